@@ -1,0 +1,13 @@
+* noise: the port's differential short-circuit noise current at 1 GHz, referred to the bench's
+* Norton source current, bench resistor noiseless, NIC enabled (.noise; KLU not used).
+.include $ROOT/benches/harness.inc
+xdut inp inn iref nic_en osc_en test_sel clk vdd 0 vescel
+.control
+set num_threads=1
+noise v(inp,inn) iin dec 20 1e8 1e10
+setplot noise1
+meas noise in1g find inoise_spectrum at=1e9
+let pa = in1g*1e12
+echo "in_pa_rthz = $&pa"
+.endc
+.end

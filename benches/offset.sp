@@ -1,0 +1,16 @@
+* offset: differential DC port voltage, normal mode, NIC enabled, bench node, no signal, taken at
+* the end of a transient from a supply ramp (mean of the last 100 ns), in mV. The sign-off runs it
+* over fixed-seed mismatch samples.
+.include $ROOT/benches/harness.inc
+xdut inp inn iref nic_en osc_en test_sel clk vdd 0 vescel
+* the deck's own settings, after the harness so that they override its defaults
+.param t_up=100n
+.control
+set num_threads=1
+tran 1n 2.1u 0 1n
+let vd = v(inp)-v(inn)
+meas tran voff avg vd from=2u to=2.1u
+let vmv = voff*1000
+echo "vdiff_mv = $&vmv"
+.endc
+.end

@@ -1,0 +1,3 @@
+.subckt probetop a b
+r1 a b 1k
+.ends

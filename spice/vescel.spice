@@ -1,0 +1,47 @@
+* Vescel top level: floating negative-capacitance cell with its test mode.
+* Hand-written SPICE above the xschem leaf cells (build/netlist/*.spice, made by `make netlist`).
+* Ports: inp inn     the differential port (receiver input node)
+*        iref        bench reference current, 50 uA sourced into the pin
+*        nic_en osc_en test_sel   static pins (architecture section 4)
+*        clk         oscillator clock for the counter (CMOS)
+*        vdd vss
+.subckt vescel inp inn iref nic_en osc_en test_sel clk vdd vss
+xtop inp inn iref nic_en osc_en test_sel clk vdd vss pg pg vc vc vescel_open
+.ends vescel
+
+* The same circuit with its two feedback loops' break points brought out: pgo/pgi (CMFB OTA output
+* and the gates it drives) and vc/vci (servo hold capacitor and the trim source's gate). vescel joins
+* each pair; the cmfb and servo benches insert their double-injection probe between them (DR6).
+.subckt vescel_open inp inn iref nic_en osc_en test_sel clk vdd vss pgo pgi vc vci
+* pin decode and switch ordering (DR9)
+xctrl nic_en osc_en test_sel nic_on osc_on osc_onb tsw tswb sv_en sv_hold vdd vss ctrl
+* bias tree; nic_on gates the NIC, CMFB and servo biases
+xbias iref nic_on vbn vbc vg vbp vbota vbosc vbsv vcm vdd vss bias
+* the drawn unit: NIC and CMFB
+xcore inp inn vg vbn vbc vcm vbp vbota sp sn nic_on vdd vss pgo pgi core
+* test-mode offset servo: trims the NIC's source currents (issue 5, case 1), held while the
+* oscillator runs (case 2)
+xservo inp inn sp sn sv_en sv_hold vbsv vdd vss vc vci servo
+* relaxation oscillator, joined to the port by two transmission gates
+xosc outp outn vbosc osc_on clk vdd vss osc
+xtgp outp inp osc_on osc_onb vdd vss tgate
+xtgn outn inn osc_on osc_onb vdd vss tgate
+* test capacitor: 2 x 400 fF cap_cmim (200 fF across the port), switched at the far plates near
+* vss where the gate has full drive (DR5); weak pull-downs hold ta/tb when the switch is open
+xct1 inp ta cap_cmim w=16.33u l=16.33u m=1
+xct2 inn tb cap_cmim w=16.33u l=16.33u m=1
+xts ta tb tsw tswb vdd vss tgate m=8
+xrpa ta vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
+xrpb tb vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
+* wire-load estimates: port wiring to the oscillator switches and the test capacitor, the test
+* capacitor's bottom plates (about 2% of 400 fF to substrate), and the long bias nets
+xwp inp vss cparasitic c=3f
+xwn inn vss cparasitic c=3f
+xwta ta vss cparasitic c=8f
+xwtb tb vss cparasitic c=8f
+xwop outp vss cparasitic c=3f
+xwon outn vss cparasitic c=3f
+xwvg vg vss cparasitic c=5f
+xwvcm vcm vss cparasitic c=5f
+xwclk clk vss cparasitic c=5f
+.ends vescel_open

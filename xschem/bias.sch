@@ -1,0 +1,238 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: cascoded-mirror bias tree from the bench reference iref (50 uA into the pin). Unit: 10 uA in sg13_lv_nmos 2u/1u (vbosc, vbsv, vbota) or sg13_lv_pmos 4u/1u.} -400 -900 0 0 0.2 0.2 {}
+T {en low turns off the NIC and CMFB biases (vbn, vbc, vg, vbota to vss; vbp to vdd); vcm and vbosc stay on whenever VDD is.} -400 -870 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -800 0 0 {name=piref lab=iref}
+C {iopin.sym} -400 -770 0 0 {name=pen lab=en}
+C {iopin.sym} -400 -740 0 0 {name=pvbn lab=vbn}
+C {iopin.sym} -400 -710 0 0 {name=pvbc lab=vbc}
+C {iopin.sym} -400 -680 0 0 {name=pvg lab=vg}
+C {iopin.sym} -400 -650 0 0 {name=pvbp lab=vbp}
+C {iopin.sym} -400 -620 0 0 {name=pvbota lab=vbota}
+C {iopin.sym} -400 -590 0 0 {name=pvbosc lab=vbosc}
+C {iopin.sym} -400 -560 0 0 {name=pvbsv lab=vbsv}
+C {iopin.sym} -400 -530 0 0 {name=pvcm lab=vcm}
+C {iopin.sym} -400 -500 0 0 {name=pvdd lab=vdd}
+C {iopin.sym} -400 -470 0 0 {name=pvss lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {master diode: 50 uA, 5 units of 2u/1u (gm/ID ~ 14)} 40 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Mn1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {10 uA into the PMOS master} 340 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mpr l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -270 0 0 {name=l9 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 280 -300 0 0 {name=l10 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 320 -330 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -300 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {PMOS master diode, 10 uA unit 4u/1u} 340 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Minvp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -270 0 0 {name=l13 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 -300 0 0 {name=l14 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 -330 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -300 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {en inverter} 40 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=Minvn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 0 {name=l17 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 -150 0 0 {name=l18 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 -120 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -150 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {en inverter} 40 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=Mpa l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -470 0 0 {name=l21 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 580 -500 0 0 {name=l22 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 620 -530 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -500 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {100 uA (10 units) to the sink reference} 640 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=Msa l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -270 0 0 {name=l25 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 580 -300 0 0 {name=l26 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 620 -330 0 0 {name=l27 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 620 -300 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {switch: off with en low; wide, so that it drops ~10 mV at 100 uA} 640 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=Mcr2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 0 {name=l29 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 580 -100 0 0 {name=l30 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 620 -70 0 0 {name=l31 sig_type=std_logic lab=xr2}
+C {lab_pin.sym} 620 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {sink reference cascode: 1/25 of Mc1 (300u/0.13u)} 640 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Msr2 l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l33 sig_type=std_logic lab=xr2}
+C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 620 130 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {sink reference: 1/25 of Ms1 (300u/0.3u); low-voltage cascode mirror gives vbn} 640 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=Mda l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l37 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 780 100 0 0 {name=l38 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 820 130 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 100 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {pulls vbn to vss with en low: sinks off} 840 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=Mpb l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -470 0 0 {name=l41 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1080 -500 0 0 {name=l42 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 1120 -530 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -500 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {100 uA (10 units) into the M1 replica} 1140 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Msb l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -270 0 0 {name=l45 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1080 -300 0 0 {name=l46 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1120 -330 0 0 {name=l47 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1120 -300 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {switch: off with en low; wide, so that it drops ~10 mV at 100 uA and vg reaches VDD - 0.1 V} 1140 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=M1r l=0.13u w=2.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -130 0 0 {name=l49 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1080 -100 0 0 {name=l50 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1120 -70 0 0 {name=l51 sig_type=std_logic lab=spr}
+C {lab_pin.sym} 1120 -100 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {replica of M1 at 1/25 (64u/0.13u at 2.5 mA): vg = V(sp) + VGS1, so the NIC sources sit where the sinks have room (DR1)} 1140 -140 0 0 0.2 0.2 {}
+T {replica sink cascode, 1/25} 1140 60 0 0 0.2 0.2 {}
+T {replica sink, 1/25} 1140 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=Mdb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 0 {name=l61 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1280 -100 0 0 {name=l62 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1320 -70 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 -100 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {pulls vg to vss with en low: M1, M2 off, so CL is not across the port} 1340 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=Mpc l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -470 0 0 {name=l65 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1580 -500 0 0 {name=l66 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 1620 -530 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -500 0 0 {name=l68 sig_type=std_logic lab=vdd}
+T {10 uA for the cascode bias} 1640 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=Msc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -270 0 0 {name=l69 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1580 -300 0 0 {name=l70 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1620 -330 0 0 {name=l71 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1620 -300 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {switch} 1640 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=Mbc l=2.1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -130 0 0 {name=l73 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1580 -100 0 0 {name=l74 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1620 -70 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {vbc ~ 0.74 V at 10 uA: VGS of the cascode plus ~0.2 V for the sink VDS at tt} 1640 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=Mdc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -130 0 0 {name=l77 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1780 -100 0 0 {name=l78 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1820 -70 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 -100 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {pulls vbc to vss with en low} 1840 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=Mpd l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -470 0 0 {name=l81 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2080 -500 0 0 {name=l82 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 2120 -530 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 -500 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {10 uA for the CMFB OTA tail bias} 2140 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=Msd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -270 0 0 {name=l85 sig_type=std_logic lab=vbota}
+C {lab_pin.sym} 2080 -300 0 0 {name=l86 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2120 -330 0 0 {name=l87 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2120 -300 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {switch} 2140 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=Mota l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -130 0 0 {name=l89 sig_type=std_logic lab=vbota}
+C {lab_pin.sym} 2080 -100 0 0 {name=l90 sig_type=std_logic lab=vbota}
+C {lab_pin.sym} 2120 -70 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 -100 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {vbota unit diode 2u/1u at 10 uA} 2140 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 0 {name=Mdd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -130 0 0 {name=l93 sig_type=std_logic lab=vbota}
+C {lab_pin.sym} 2280 -100 0 0 {name=l94 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2320 -70 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -100 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {pulls vbota to vss with en low: OTA off} 2340 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=Mne l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 70 0 0 {name=l97 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 2580 100 0 0 {name=l98 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2620 130 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 100 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {80 uA (8 units) into the PMOS diode that sets M5a/M6a} 2640 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=Mse l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -130 0 0 {name=l101 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2580 -100 0 0 {name=l102 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2620 -70 0 0 {name=l103 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 2620 -100 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {switch: off with en low} 2640 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=Mbp l=0.2u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -270 0 0 {name=l105 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2580 -300 0 0 {name=l106 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2620 -330 0 0 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 -300 0 0 {name=l108 sig_type=std_logic lab=vdd}
+T {vbp diode: M5a/M6a (80u/0.2u) are 30 x, ~2.4 mA} 2640 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=Mue l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 -270 0 0 {name=l109 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2880 -300 0 0 {name=l110 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2920 -330 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 -300 0 0 {name=l112 sig_type=std_logic lab=vdd}
+T {pulls vbp to vdd with en low: sources off} 2940 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -500 0 0 {name=Mpf l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -470 0 0 {name=l113 sig_type=std_logic lab=vbosc}
+C {lab_pin.sym} 3180 -500 0 0 {name=l114 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 3220 -530 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3220 -500 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {10 uA for the oscillator, always on} 3240 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -100 0 0 {name=Mosc l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -130 0 0 {name=l117 sig_type=std_logic lab=vbosc}
+C {lab_pin.sym} 3180 -100 0 0 {name=l118 sig_type=std_logic lab=vbosc}
+C {lab_pin.sym} 3220 -70 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 -100 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {vbosc unit diode 2u/1u at 10 uA} 3240 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -500 0 0 {name=Mpg l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -470 0 0 {name=l121 sig_type=std_logic lab=pgs}
+C {lab_pin.sym} 3480 -500 0 0 {name=l122 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 3520 -530 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3520 -500 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {10 uA for the servo, off with en low (the servo is used only with the NIC on)} 3540 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -100 0 0 {name=Msv l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -130 0 0 {name=l125 sig_type=std_logic lab=vbsv}
+C {lab_pin.sym} 3480 -100 0 0 {name=l126 sig_type=std_logic lab=vbsv}
+C {lab_pin.sym} 3520 -70 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 -100 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {vbsv unit diode 2u/1u at 10 uA} 3540 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3800 -400 0 0 {name=Rc1 w=0.5e-6 l=13.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 -430 0 0 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3800 -370 0 0 {name=l130 sig_type=std_logic lab=vcm}
+T {vcm divider 41 kOhm / 79 kOhm: vcm = 0.66 VDD (0.79 V at tt; splits the room between M5/M6 and M1), 10 uA, on whenever VDD is} 3820 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3800 -100 0 0 {name=Rc2 w=0.5e-6 l=26.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 -130 0 0 {name=l131 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3800 -70 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {as Rc1} 3820 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 -250 0 0 {name=Cvcm model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -280 0 0 {name=l133 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 4000 -220 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {600 fF: holds vcm against the keepers' CM current steps} 4020 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 -250 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4200 -280 0 0 {name=l135 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 4200 -220 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {wire-load estimate} 4220 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4300 -250 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4300 -280 0 0 {name=l137 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 4300 -220 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {wire-load estimate} 4320 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 200 0 0 {name=Rr w=1e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 170 0 0 {name=l900 sig_type=std_logic lab=spr}
+C {lab_pin.sym} 1100 230 0 0 {name=l901 sig_type=std_logic lab=vss}
+T {replica source resistor ~7.3 kOhm at 100 uA: V(sp) ~ 0.45 V, room for the cascoded sink at tt (DR1)} 1120 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -300 0 0 {name=Mss l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -270 0 0 {name=l910 sig_type=std_logic lab=vbsv}
+C {lab_pin.sym} 3480 -300 0 0 {name=l911 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3520 -330 0 0 {name=l912 sig_type=std_logic lab=pgs}
+C {lab_pin.sym} 3520 -300 0 0 {name=l913 sig_type=std_logic lab=vdd}
+T {switch: servo bias off with en low, so its trim sources stop in power-down} 3540 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -100 0 0 {name=Mds l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -130 0 0 {name=l914 sig_type=std_logic lab=vbsv}
+C {lab_pin.sym} 3680 -100 0 0 {name=l915 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3720 -70 0 0 {name=l916 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3720 -100 0 0 {name=l917 sig_type=std_logic lab=vss}
+T {pulls vbsv to vss with en low} 3740 -140 0 0 0.2 0.2 {}

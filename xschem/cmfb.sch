@@ -1,0 +1,106 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cmfb: PMOS drain sources of the NIC, port keepers, CM sense and a 5-transistor OTA. M5a/M6a carry a fixed share from vbp; the OTA trims M5b/M6b (about 1/5 of the current), which keeps its output in range and its loop gain modest.} -400 -700 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -600 0 0 {name=pinp lab=inp}
+C {iopin.sym} -400 -570 0 0 {name=pinn lab=inn}
+C {iopin.sym} -400 -540 0 0 {name=pvcm lab=vcm}
+C {iopin.sym} -400 -510 0 0 {name=pvbp lab=vbp}
+C {iopin.sym} -400 -480 0 0 {name=pvbota lab=vbota}
+C {iopin.sym} -400 -450 0 0 {name=pen lab=en}
+C {iopin.sym} -400 -420 0 0 {name=pvdd lab=vdd}
+C {iopin.sym} -400 -390 0 0 {name=pvss lab=vss}
+C {iopin.sym} -400 -360 0 0 {name=ppgo lab=pgo}
+C {iopin.sym} -400 -330 0 0 {name=ppgi lab=pgi}
+T {pgo (OTA output) and pgi (M5b/M6b gates) are joined at the level above; the cmfb bench breaks the loop there (double injection, DR6)} -380 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5a l=0.2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {fixed source ~2.4 mA from vbp (30 x the 80 uA bias diode); wide enough for Vdsat ~ 0.25 V (DR1 room), L 0.2u for output resistance, short for drain capacitance (C_off budget 30 fF)} 40 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6a l=0.2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l5 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {as M5a} 640 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M5b l=0.2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 280 0 0 {name=l9 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=pgi}
+C {lab_pin.sym} 20 220 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 250 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {CMFB-controlled source ~0.5 mA: Vsg ~0.7 V keeps pg above the OTA's input pair source} 40 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M6b l=0.2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 280 0 0 {name=l13 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 580 250 0 0 {name=l14 sig_type=std_logic lab=pgi}
+C {lab_pin.sym} 620 220 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 250 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {as M5b} 640 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -200 250 0 0 {name=Rs1 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 220 0 0 {name=l17 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -200 280 0 0 {name=l18 sig_type=std_logic lab=cms}
+T {CM sense 100 kOhm: 5 uS differential load} -180 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 250 0 0 {name=Rs2 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 220 0 0 {name=l19 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 400 280 0 0 {name=l20 sig_type=std_logic lab=cms}
+T {as Rs1} 420 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -200 500 0 0 {name=Rk1 w=0.5e-6 l=7.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 470 0 0 {name=l21 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -200 530 0 0 {name=l22 sig_type=std_logic lab=vcm}
+T {keeper 22 kOhm to vcm: 23 uS differential (25-40 uS with the sense pair); holds the port CM with the NIC off} -180 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=Rk2 w=0.5e-6 l=7.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 470 0 0 {name=l23 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 400 530 0 0 {name=l24 sig_type=std_logic lab=vcm}
+T {as Rk1} 420 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=n7}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {OTA input, 20 uA: gm ~ 0.3 mS; sense side (diode load): output in phase with the CM} 1240 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l29 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 1480 0 0 0 {name=l30 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1520 30 0 0 {name=l31 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1520 0 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {OTA input, reference vcm} 1540 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 250 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 220 0 0 {name=l33 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1330 250 0 0 {name=l34 sig_type=std_logic lab=vbota}
+C {lab_pin.sym} 1370 280 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1370 250 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {tail 40 uA: 4 x the 10 uA vbota unit (2u/1u)} 1390 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -220 0 0 {name=l37 sig_type=std_logic lab=n7}
+C {lab_pin.sym} 1180 -250 0 0 {name=l38 sig_type=std_logic lab=n7}
+C {lab_pin.sym} 1220 -280 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -250 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {mirror load, diode} 1240 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=M11 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -220 0 0 {name=l41 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 1480 -250 0 0 {name=l42 sig_type=std_logic lab=n7}
+C {lab_pin.sym} 1520 -280 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -250 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {mirror load, output; output resistance ~ 200 kOhm with the gate load of M5b/M6b sets the dominant pole} 1540 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -250 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -220 0 0 {name=l45 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 1780 -250 0 0 {name=l46 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1820 -280 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 -250 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {pulls the M5b/M6b gates to vdd when en is low (sources off)} 1840 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 500 0 0 {name=Cw1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 900 470 0 0 {name=l49 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 900 530 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {wire-load estimate, sense net} 920 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=Cw2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=l51 sig_type=std_logic lab=pgo}
+C {lab_pin.sym} 1000 530 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {wire-load estimate, OTA output to both sources} 1020 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Cc model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l950 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 30 0 0 {name=l951 sig_type=std_logic lab=pgo}
+T {Cc 1.35 pF from the OTA output to vdd (the sources' own reference): the dominant pole, for a phase margin above 55 deg with the port's CM pole} 1820 -40 0 0 0.2 0.2 {}

@@ -1,0 +1,173 @@
+v {xschem version=3.4.4 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=inp}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=inn}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=sp}
+C {iopin.sym} -400 -340 0 0 {name=p4 lab=sn}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=en}
+C {ipin.sym} -400 -300 0 0 {name=p6 lab=hold}
+C {ipin.sym} -400 -280 0 0 {name=p7 lab=vbsv}
+C {iopin.sym} -400 -260 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -240 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/rhigh.sym} 0 -300 0 0 {name=RTP model=rhigh w=0.5e-6 l=120e-6 body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=xp}
+T {RTP 350k: sets the port load, 1/(2 RTP) = 1.4 uS diff at HF (<= 2 uS)} 20 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 -150 0 0 {name=RBP model=rhigh w=0.5e-6 l=222e-6 body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=xp}
+C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=vss}
+T {RBP 650k: divides the CM 0.7 V to 0.455 V so the NMOS OTA output reaches vref - 0.1 V at ss_cold; sense pole: RTP||RBP with the M1 gates} 20 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 300 -300 0 0 {name=RTN model=rhigh w=0.5e-6 l=120e-6 body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -330 0 0 {name=l5 lab=inn}
+C {lab_pin.sym} 300 -270 0 0 {name=l6 lab=xn}
+T {RTN = RTP} 320 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 300 -150 0 0 {name=RBN model=rhigh w=0.5e-6 l=222e-6 body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -180 0 0 {name=l7 lab=xn}
+C {lab_pin.sym} 300 -120 0 0 {name=l8 lab=vss}
+T {RBN = RBP} 320 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=da}
+C {lab_pin.sym} -20 0 0 0 {name=l10 lab=xp}
+C {lab_pin.sym} 20 30 0 0 {name=l11 lab=tail}
+C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
+T {M1A/B: weak inversion at ~39 nA, gm ~1.2 uS sets the UGF with CH; narrow (1u) for V_GS so M1B keeps V_DS at vc - 0.1 V (ss_hot); L 8u for r_o} 60 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1B w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=vo}
+C {lab_pin.sym} 280 0 0 0 {name=l14 lab=xn}
+C {lab_pin.sym} 320 30 0 0 {name=l15 lab=tail}
+C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
+T {M1B = M1A (xn: inverting input)} 360 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M2A w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 180 0 0 {name=l17 lab=da}
+C {lab_pin.sym} -20 150 0 0 {name=l18 lab=da}
+C {lab_pin.sym} 20 120 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 20 150 0 0 {name=l20 lab=vdd}
+T {M2A/B: W/L 1/67, the current density of MPD (2.5 uA/sq), so da tracks vref at every corner and the 5T OTA has no systematic offset at balance} 60 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M2B w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 180 0 0 {name=l21 lab=vo}
+C {lab_pin.sym} 280 150 0 0 {name=l22 lab=da}
+C {lab_pin.sym} 320 120 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 320 150 0 0 {name=l24 lab=vdd}
+T {M2B = M2A} 360 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MT w=0.15u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=tail}
+C {lab_pin.sym} 580 0 0 0 {name=l26 lab=vbsv}
+C {lab_pin.sym} 620 30 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
+T {MT tail: W/L 1/267 of the vbsv diode -> 78 nA tt (60..97 nA over corners): slew 16 mV/us on CH} 660 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSHN w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=vo}
+C {lab_pin.sym} 880 0 0 0 {name=l30 lab=holdb}
+C {lab_pin.sym} 920 30 0 0 {name=l31 lab=vc}
+C {lab_pin.sym} 920 0 0 0 {name=l32 lab=vss}
+T {SH nmos: small, L=0.3u for low off leakage into CH during hold} 960 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSHP w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l33 lab=vc}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=hold}
+C {lab_pin.sym} 1220 -30 0 0 {name=l35 lab=vo}
+C {lab_pin.sym} 1220 0 0 0 {name=l36 lab=vdd}
+T {SH pmos: conducts where vc is high (ff_cold vref 0.77 V)} 1260 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MSPN w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 120 0 0 {name=l37 lab=vc}
+C {lab_pin.sym} 880 150 0 0 {name=l38 lab=enb}
+C {lab_pin.sym} 920 180 0 0 {name=l39 lab=vref}
+C {lab_pin.sym} 920 150 0 0 {name=l40 lab=vss}
+T {SP nmos: ties vc to vref when en is low (parked balanced)} 960 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MSPP w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 180 0 0 {name=l41 lab=vref}
+C {lab_pin.sym} 1180 150 0 0 {name=l42 lab=en}
+C {lab_pin.sym} 1220 120 0 0 {name=l43 lab=vc}
+C {lab_pin.sym} 1220 150 0 0 {name=l44 lab=vdd}
+T {SP pmos: conducts where vref is high (ff_cold)} 1260 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CH model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1500 30 0 0 {name=l46 lab=vc}
+T {CH 5 pF (58x58 um): integrator and hold capacitor; UGF 45..510 kHz with M1; held 5 us: trim drift <= 0.21 uA} 1520 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MNB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 320 0 0 {name=l47 lab=vref}
+C {lab_pin.sym} -20 350 0 0 {name=l48 lab=vbsv}
+C {lab_pin.sym} 20 380 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 20 350 0 0 {name=l50 lab=vss}
+T {MNB: copy of the vbsv diode, 10 uA into MPD} 60 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 350 0 0 {name=MPD w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 380 0 0 {name=l51 lab=vref}
+C {lab_pin.sym} 280 350 0 0 {name=l52 lab=vref}
+C {lab_pin.sym} 320 320 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 320 350 0 0 {name=l54 lab=vdd}
+T {MPD: 10 uA reference diode, vref = vdd - 0.59 V (tt)} 360 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 350 0 0 {name=MTN w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 380 0 0 {name=l55 lab=sn}
+C {lab_pin.sym} 580 350 0 0 {name=l56 lab=vref}
+C {lab_pin.sym} 620 320 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 620 350 0 0 {name=l58 lab=vdd}
+T {MTN: 8 x MPD = 80 uA (86 uA tt) into sn, the fixed half of the trim: range down to -80 uA; ~35 fF on sn} 660 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 350 0 0 {name=MTP w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 380 0 0 {name=l59 lab=sp}
+C {lab_pin.sym} 880 350 0 0 {name=l60 lab=vci}
+C {lab_pin.sym} 920 320 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 920 350 0 0 {name=l62 lab=vdd}
+T {MTP: = MTN, gate vc; 0 to > 160 uA into sp (range +-75 uA measured); gm 0.64 mS at balance (noise ~3 pA/rtHz into sp, estimate); ~35 fF on sp} 960 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=MIEN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 520 0 0 {name=l63 lab=enb}
+C {lab_pin.sym} -20 550 0 0 {name=l64 lab=en}
+C {lab_pin.sym} 20 580 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 20 550 0 0 {name=l66 lab=vss}
+T {en inverter, minimum} 60 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 550 0 0 {name=MIEP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 580 0 0 {name=l67 lab=enb}
+C {lab_pin.sym} 280 550 0 0 {name=l68 lab=en}
+C {lab_pin.sym} 320 520 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 320 550 0 0 {name=l70 lab=vdd}
+T {en inverter} 360 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=MIHN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 520 0 0 {name=l71 lab=holdb}
+C {lab_pin.sym} 580 550 0 0 {name=l72 lab=hold}
+C {lab_pin.sym} 620 580 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 620 550 0 0 {name=l74 lab=vss}
+T {hold inverter, minimum} 660 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 550 0 0 {name=MIHP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 580 0 0 {name=l75 lab=holdb}
+C {lab_pin.sym} 880 550 0 0 {name=l76 lab=hold}
+C {lab_pin.sym} 920 520 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 920 550 0 0 {name=l78 lab=vdd}
+T {hold inverter} 960 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 750 0 0 {name=CWSP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 720 0 0 {name=l79 lab=sp}
+C {lab_pin.sym} 0 780 0 0 {name=l80 lab=vss}
+T {wire to the core source node, estimate} 20 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 300 750 0 0 {name=CWSN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 720 0 0 {name=l81 lab=sn}
+C {lab_pin.sym} 300 780 0 0 {name=l82 lab=vss}
+T {wire to the core source node, estimate} 320 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 600 750 0 0 {name=CWIP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 720 0 0 {name=l83 lab=inp}
+C {lab_pin.sym} 600 780 0 0 {name=l84 lab=vss}
+T {stub from the port to RTP, estimate} 620 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 900 750 0 0 {name=CWIN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 900 720 0 0 {name=l85 lab=inn}
+C {lab_pin.sym} 900 780 0 0 {name=l86 lab=vss}
+T {stub from the port to RTN, estimate} 920 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 750 0 0 {name=CWVB model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 720 0 0 {name=l87 lab=vbsv}
+C {lab_pin.sym} 1200 780 0 0 {name=l88 lab=vss}
+T {bias wire from the bias block, estimate} 1220 790 0 0 0.15 0.15 {}
+T {servo: test-mode offset servo (Vescel). Ports: inp inn sp sn en hold vbsv vdd vss.
+Senses the DC differential port voltage through a 350k/650k rhigh divider per side (port CM 0.7 V ->
+0.455 V at the OTA, port load 1/(2*350k) = 1.4 uS differential at HF, 0.5 uS at DC; the divider and the OTA gates
+low-pass it); a 5T NMOS OTA in weak inversion (~39 nA a side, gm ~1.2 uS) integrates it on CH (vc, referred to vdd so that the held V_SG does not move with the supply). vc drives the sp trim
+source MTP; the sn trim source MTN sits at vref, the gate of the 10 uA reference diode MPD, so each side
+sources 80 uA (86 uA tt) when vc = vref (balanced). The NIC's drain currents are its sinks' less these. Trim range: I_sp from ~0 to > 140 uA against I_sn = 80 uA,
+i.e. beyond +-60 uA differential. Sign: inp high -> vc rises -> less current into sp -> the NIC's M1
+carries more current -> inp falls (negative feedback).
+en high, hold low: loop runs. hold high: SH opens, CH holds vc. en low: SP ties vc to vref (parked
+balanced, equal trim currents); with hold low too the OTA output is parked at vref through SH.
+Loop break for the double-injection (Tian) loop gain: net vc at the gate of MTP (the single wire from
+CH to that gate).} -400 -700 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -200 0 0 {name=pvc lab=vc}
+C {iopin.sym} -400 -170 0 0 {name=pvci lab=vci}
+T {vc (hold capacitor) and vci (gate of MTP) are joined at the level above; the servo bench breaks the loop there (double injection)} -380 -230 0 0 0.2 0.2 {}
