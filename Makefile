@@ -14,8 +14,40 @@ NETLISTS    := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME       := $(CURDIR)/build/xhome
 XSCHEM      := HOME=$(XHOME) xschem -q -x -n -s --rcfile xschem/xschemrc
 
-.PHONY: all netlist rtl test signoff clean
+.PHONY: all netlist setup test signoff tt clean
 all: netlist rtl
+
+# A fresh machine: the packages and checks in .ci/install.
+setup:
+	bash .ci/install
+
+include mk/rtl.mk
+
+# The tests: Python known-answer tests and the counter's Icarus bench.
+test: pytest rtl-check
+
+# The whole sign-off, as CI runs it (every configuration in signoff/).
+signoff: all
+	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c || rc=1; done; exit $$rc
+
+# The main job: the whole circuit at the typical corner: from power-up (the rise-time ratio,
+# powered down over NIC enabled), and the bench node's bandwidth ratio from .ac.
+tt: all
+	signoff sim signoff/vescel.toml system --corner tt
+	signoff sim signoff/vescel.toml node --corner tt
+
+# Long records that CI does not run; their results are written down in docs/records.md.
+#  testmode-mc: the testmode bench over 30 fixed-seed mismatch samples at tt (DR3, issue 5)
+#  pinseq:      the pin sequence N2 -> N1 -> N0 and back at tt (DR9)
+.PHONY: records testmode-mc pinseq
+records: testmode-mc pinseq
+testmode-mc: all
+	@mkdir -p build/records
+	signoff sim signoff/vescel.toml testmode --corner tt --samples 30 --out build/records/testmode_mc 2>&1 | tee build/records/testmode_mc.log
+pinseq: all
+	@mkdir -p build/records
+	signoff sim records/records.toml pinseq --corner tt --out build/records/pinseq 2>&1 | tee build/records/pinseq.log
 
 netlist: $(NETLISTS)
 

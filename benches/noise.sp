@@ -4,10 +4,11 @@
 xdut inp inn iref nic_en osc_en test_sel clk vdd 0 vescel
 .control
 set num_threads=1
-noise v(inp,inn) iin dec 20 1e8 1e10
+noise v(inp,inn) iin lin 1 1e9 1e9
 setplot noise1
-meas noise in1g find inoise_spectrum at=1e9
-let pa = in1g*1e12
+let f1 = frequency
+echo "noise_f_hz = $&f1"
+let pa = inoise_spectrum*1e12
 echo "in_pa_rthz = $&pa"
 .endc
 .end

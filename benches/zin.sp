@@ -17,6 +17,20 @@ let hd_m5b = v(vdd) - v(inp) - @n.xdut.xtop.xcore.xcmfb.xm5b.nsg13_lv_pmos[vdss]
 let hd = min(hd_m1, min(hd_mc1, min(hd_ms1, min(hd_m5a, hd_m5b))))
 let hd_mv = hd*1000
 echo "headroom_min_mv = $&hd_mv"
+let hmv_m1 = hd_m1*1000
+let hmv_mc1 = hd_mc1*1000
+let hmv_ms1 = hd_ms1*1000
+let hmv_m5a = hd_m5a*1000
+let hmv_m5b = hd_m5b*1000
+echo "headroom_m1_mv = $&hmv_m1"
+echo "headroom_mc1_mv = $&hmv_mc1"
+echo "headroom_ms1_mv = $&hmv_ms1"
+echo "headroom_m5a_mv = $&hmv_m5a"
+echo "headroom_m5b_mv = $&hmv_m5b"
+let vsp = v(xdut.xtop.sp)
+let vgg = v(xdut.xtop.vg)
+echo "v_sp = $&vsp"
+echo "v_vg = $&vgg"
 let vcm_port = (v(inp)+v(inn))/2
 echo "port_cm_v = $&vcm_port"
 ac dec 40 1e6 20e9

@@ -22,12 +22,14 @@ xcore inp inn vg vbn vbc vcm vbp vbota sp sn nic_on vdd vss pgo pgi core
 * test-mode offset servo: trims the NIC's source currents (issue 5, case 1), held while the
 * oscillator runs (case 2)
 xservo inp inn sp sn sv_en sv_hold vbsv vdd vss vc vci servo
-* relaxation oscillator, joined to the port by two transmission gates
+* relaxation oscillator, joined to the port by two transmission gates (m=4: ~950 ohm at tt,
+* 4.8 fF of differential C_off)
 xosc outp outn vbosc osc_on clk vdd vss osc
-xtgp outp inp osc_on osc_onb vdd vss tgate
-xtgn outn inn osc_on osc_onb vdd vss tgate
+xtgp outp inp osc_on osc_onb vdd vss tgate m=4
+xtgn outn inn osc_on osc_onb vdd vss tgate m=4
 * test capacitor: 2 x 400 fF cap_cmim (200 fF across the port), switched at the far plates near
-* vss where the gate has full drive (DR5); weak pull-downs hold ta/tb when the switch is open
+* vss where the gate has full drive (DR5): m=8, ~110 ohm at ss_cold (m=7 gives 123 ohm, limit 150);
+* weak pull-downs hold ta/tb when the switch is open
 xct1 inp ta cap_cmim w=16.33u l=16.33u m=1
 xct2 inn tb cap_cmim w=16.33u l=16.33u m=1
 xts ta tb tsw tswb vdd vss tgate m=8

@@ -66,12 +66,12 @@ C {lab_pin.sym} 580 -100 0 0 {name=l30 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 620 -70 0 0 {name=l31 sig_type=std_logic lab=xr2}
 C {lab_pin.sym} 620 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {sink reference cascode: 1/25 of Mc1 (300u/0.13u)} 640 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Msr2 l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Msr2 l=0.3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l33 sig_type=std_logic lab=xr2}
 C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 130 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {sink reference: 1/25 of Ms1 (300u/0.3u); low-voltage cascode mirror gives vbn} 640 60 0 0 0.2 0.2 {}
+T {sink reference: 1/25 of Ms1 (500u/0.3u); low-voltage cascode mirror gives vbn} 640 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=Mda l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 780 100 0 0 {name=l38 sig_type=std_logic lab=enb}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l70 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1620 -330 0 0 {name=l71 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1620 -300 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {switch} 1640 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=Mbc l=2.1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=Mbc l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 0 {name=l73 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1580 -100 0 0 {name=l74 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 1620 -70 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -70 0 0 {name=l75 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1620 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {vbc ~ 0.74 V at 10 uA: VGS of the cascode plus ~0.2 V for the sink VDS at tt} 1640 -140 0 0 0.2 0.2 {}
+T {vbc = VGS of the cascode (1/250 of Mc1, same current density, so it tracks over corners) + 10 uA x Rx (0.15 V: the sink VDS, Vdsat ~ 0.1 V + 50 mV)} 1640 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=Mdc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l77 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1780 -100 0 0 {name=l78 sig_type=std_logic lab=enb}
@@ -236,3 +236,7 @@ C {lab_pin.sym} 3680 -100 0 0 {name=l915 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3720 -70 0 0 {name=l916 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 -100 0 0 {name=l917 sig_type=std_logic lab=vss}
 T {pulls vbsv to vss with en low} 3740 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 70 0 0 {name=l920 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1600 130 0 0 {name=l921 sig_type=std_logic lab=vss}
+T {Rx ~15 kOhm: 0.15 V at 10 uA} 1620 60 0 0 0.2 0.2 {}

@@ -40,29 +40,29 @@ C {lab_pin.sym} 580 250 0 0 {name=l14 sig_type=std_logic lab=pgi}
 C {lab_pin.sym} 620 220 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 250 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {as M5b} 640 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -200 250 0 0 {name=Rs1 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -200 250 0 0 {name=Rs1 w=0.5e-6 l=10.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 220 0 0 {name=l17 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -200 280 0 0 {name=l18 sig_type=std_logic lab=cms}
-T {CM sense 100 kOhm: 5 uS differential load} -180 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 250 0 0 {name=Rs2 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {CM sense 30 kOhm: 17 uS differential load (keepers and sense together 33 uS, budget 25-40 uS); low enough that the sense node's pole (~300 MHz) stays well above the loop's unity gain} -180 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 250 0 0 {name=Rs2 w=0.5e-6 l=10.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 220 0 0 {name=l19 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 400 280 0 0 {name=l20 sig_type=std_logic lab=cms}
 T {as Rs1} 420 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -200 500 0 0 {name=Rk1 w=0.5e-6 l=7.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -200 500 0 0 {name=Rk1 w=0.5e-6 l=10.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 470 0 0 {name=l21 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -200 530 0 0 {name=l22 sig_type=std_logic lab=vcm}
-T {keeper 22 kOhm to vcm: 23 uS differential (25-40 uS with the sense pair); holds the port CM with the NIC off} -180 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=Rk2 w=0.5e-6 l=7.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {keeper 30 kOhm to vcm: 17 uS differential (33 uS with the sense pair, budget 25-40 uS); holds the port CM with the NIC off} -180 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=Rk2 w=0.5e-6 l=10.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 400 530 0 0 {name=l24 sig_type=std_logic lab=vcm}
 T {as Rk1} 420 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {OTA input, 20 uA: gm ~ 0.3 mS; sense side (diode load): output in phase with the CM} 1240 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {OTA input, 20 uA: gm ~ 0.25 mS; small, so its gate adds little to the sense node; sense side (diode load): output in phase with the CM} 1240 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l29 sig_type=std_logic lab=pgo}
 C {lab_pin.sym} 1480 0 0 0 {name=l30 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1520 30 0 0 {name=l31 sig_type=std_logic lab=nt}
@@ -100,7 +100,7 @@ C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=Cw2 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 1000 470 0 0 {name=l51 sig_type=std_logic lab=pgo}
 C {lab_pin.sym} 1000 530 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {wire-load estimate, OTA output to both sources} 1020 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Cc model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Cc model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l950 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 30 0 0 {name=l951 sig_type=std_logic lab=pgo}
-T {Cc 1.35 pF from the OTA output to vdd (the sources' own reference): the dominant pole, for a phase margin above 55 deg with the port's CM pole} 1820 -40 0 0 0.2 0.2 {}
+T {Cc 2.05 pF from the OTA output to vdd (the sources' own reference): the dominant pole, for a phase margin above 55 deg with the port's CM pole} 1820 -40 0 0 0.2 0.2 {}

@@ -43,29 +43,29 @@ C {sg13g2_pr/rhigh.sym} 400 -250 0 0 {name=Rb2 w=0.5e-6 l=203e-6 model=rhigh bod
 C {lab_pin.sym} 400 -280 0 0 {name=l15 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 400 -220 0 0 {name=l16 sig_type=std_logic lab=vg}
 T {as Rb1} 420 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 300 130 0 0 {name=l18 sig_type=std_logic lab=sn}
-T {CL 96 fF: with the sinks. drain capacitance on the sources (~60 fF each), C_neg ~ -155 fF at tt in the whole circuit} 320 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mc1 l=0.13u w=300u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CL 74 fF: with the cascodes. drain capacitance on the sources, C_neg ~ -145 fF at tt, centred between the corners (cap_cmim +-10%)} 320 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mc1 l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l19 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 20 280 0 0 {name=l21 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 250 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {sink cascode, 2.5 mA at ~8 uA/um (Vdsat ~ 0.12 V): raises the sink's output resistance so Re Y_nic stays small (DR2, DR3)} 40 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Ms1 l=0.3u w=300u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink cascode, 2.5 mA at 8 uA/um: kept saturated (vbc tracks its VGS), it hides the sink's large drain capacitance from the source node, where it would add to CL: raises the sink's output resistance so Re Y_nic stays small (DR2, DR3)} 40 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Ms1 l=0.3u w=500u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l23 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 450 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 480 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 450 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {sink 2.5 mA, 25 x the bias reference (12u/0.3u at 100 uA); wide for a low Vdsat (DR1 headroom)} 40 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mc2 l=0.13u w=300u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink 2.5 mA, 25 x the bias reference (20u/0.3u at 100 uA); wide for a low Vdsat (~0.1 V); wide for a low Vdsat (DR1 headroom)} 40 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mc2 l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l27 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 250 0 0 {name=l28 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 620 280 0 0 {name=l29 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 620 250 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {as Mc1} 640 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=Ms2 l=0.3u w=300u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=Ms2 l=0.3u w=500u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=l31 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 580 450 0 0 {name=l32 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 480 0 0 {name=l33 sig_type=std_logic lab=vss}

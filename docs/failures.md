@@ -48,3 +48,57 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
 - **Known-answer tolerances of 1e-6 failed.** wrdata keeps nine significant digits and
   Y_on - Y_off loses about three more against the bench's 5 mS: Re Y_nic came out 4.5e-6 uS off.
   Fix: tolerances of 1e-3 fF, 1e-3 %, 1e-4 uS in tests/cases (the rounding, with margin).
+
+## osc (test-mode relaxation oscillator) and tgate
+
+- **Allstot comparator (diode + cross-coupled PMOS loads, alpha 1.5) too slow: t_d 0.95 ns, Vh only
+  10.6 mV (tt).** Its off-side node swings to the rail and must come back before the output stage
+  (PMOS/NMOS-mirror class AB) turns over; N0 ran at 196 MHz with 88 mV p-p. Fix: linear
+  resistor-loaded stages (rppd, bounded 0.2 V swing) with the hysteresis set by a current I_h
+  steered into the first stage's loads (Vh = I_h/gm), not by a latch.
+- **Hysteresis fed back from the CMOS logic, H-bridge switched by the logic: t_d 0.6 to 0.85 ns.**
+  The 5T converter and two inverters sat inside the loop, each ~100 to 200 ps on the slow edge of
+  the stage before. Fix: the I_h pair and the current steering are both driven straight from the
+  third CML stage (sa/sb); the steering is an NMOS pair sinking 2I against fixed PMOS sources of I
+  on each pin, so no PMOS switch needs full swing; the 5T and inverters now only make `clk`.
+  N0 went from 180 to 243 MHz, swing at the osc pins from 97 to 71 mV p-p (tt).
+- **98 uA drawn with en low.** The parked 5T output (pulled low) fought its own PMOS mirror through
+  the unbiased input pair. Fix: park that node high (its mirror is then off) and gate the first
+  inverter as NAND(cd, en); off current now 0.08 uA (tt, op).
+
+## core (nic, cmfb), bias and the top level
+
+- **C_neg read positive at first; the powered-down state railed the port.** The exploration's
+  powered-down run left the CMFB sources on with the sinks off. Fix: `en` low pulls the PMOS gates
+  to vdd (cmfb) and vg, vbn, vbc, vbota to vss (bias), so that M1/M2 are off and CL is not across
+  the port.
+- **The CMFB could not reach its set point (port CM 0.58 V for 0.75 V).** With M5/M6 driven
+  wholly by the 5T OTA, the OTA's output had to sit near 0.2 V, below its NMOS pair's source. Fix:
+  M5a/M6a fixed from vbp, M5b/M6b (about a fifth of the current) trimmed by the OTA.
+- **vg from the replica was undefined.** A replica M1 diode on a cascoded current-sink replica leaves
+  the replica's source node at whatever the output conductances make it. Fix: the replica's source
+  goes to a resistor (Rr), so V(sp) = 100 uA x Rr and vg = V(sp) + VGS(M1).
+- **Sinks in triode at tt (headroom -106 mV), Re Y_nic -100 uS, the (1,0,1) kick running away
+  (4332 %).** The sinks' Vdsat and the vg switch's 0.2 V drop left V(sp) near 0.31 V. Fixes: wider
+  sinks, a wide switch in the vg branch, Rr raised, and a vbc that tracks the cascode's VGS (a
+  diode at the cascode's current density over a 15 kOhm resistor setting the sink's VDS).
+- **C_neg spread -131 to -318 fF across corners.** With the cascode in triode at ss_hot the sinks'
+  large drain capacitance reached the source node and added to CL. Fix: the tracking vbc keeps the
+  cascode saturated; CL re-centred (74 fF): -131 to -177 fF over the four corners.
+- **CMFB phase margin 51 deg at tt, 49 deg at ff_cold.** No dominant pole, and the 100 kOhm sense
+  resistors with the OTA's gate made a pole near 100 MHz. Fix: 2 pF from the OTA output to vdd;
+  sense and keeper resistors 30 kOhm each (33 uS differential together, inside the 25-40 uS
+  budget); a smaller OTA input pair. 58 to 116 deg over the corners.
+- **The loop-gain benches read a loop gain of -1 (servo).** The bench harness's 1 A AC Norton
+  source was still on in the loop-gain runs. Fix: the harness's AC stimulus is a parameter, 0 in
+  the cmfb and servo benches.
+- **Node capacitance negative below about 5 MHz (cnode_positive, open).** Near the Rb-Cc corner the
+  gate coupling's phase turns the source node's conductance into a negative susceptance at the
+  port, which scales as 1/Rb; with Rb 600 kOhm it is -20 uS at 1 MHz. A larger Rb (2.4 MOhm gave
+  -0.6 pF, 9.5 MOhm +33 fF at 1 MHz) helps at the cost of area and start-up time; not yet fixed.
+- **Icarus runs once per ngspice process.** A testmode deck with `reset` between the three counts,
+  and one with three counters, both stopped ("This VVP simulation has already run and can not be
+  reused", then a hang). Fix: one counter and one transient that steps the pins N2 -> N1 -> N0,
+  resetting the counter at each step.
+- **The noise bench's measure found nothing:** ngspice's `meas` does not read a .noise plot. Fix:
+  the noise analysis runs at the one frequency, 1 GHz, and the deck prints that point.

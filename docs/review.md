@@ -1,0 +1,34 @@
+# Vescel review table
+
+The project's own record of the design review's findings (Vescel design review of the plan, DR1 to
+DR9) and of the second review's cases (issue 5): for each, what in the design handles it, the bench,
+figure or test that shows it, and its value at the typical corner. Values name the run that made
+them and come from the schematic (no block is drawn yet); "not built" marks a part still listed
+in `signoff/pending`.
+
+Run named below: `signoff sim signoff/vescel.toml BENCH --corner tt` on the schematic netlists
+(see the datasheet for the whole `signoff run`).
+
+| finding | handled by | shown by | value at tt (schematic) |
+|---|---|---|---|
+| DR1 stack does not fit | gates cross-coupled through Cc (1.35 pF) with Rb from a replica-derived `vg`; cascoded sinks; `vcm` = 0.66 VDD | `zin.headroom_min_mv` (smallest Vds - Vdsat of M1, sink cascode, sink, M5a, M5b) | see datasheet: positive at tt, below the 50 mV budget; negative at the slow corners (pending) |
+| DR2 series form reads conductance as capacitance | C_neg in the parallel form (python/vescel/figures.py); R_neg at 3 GHz | known-answer tests `tests/cases/dr2_crosscheck.json`, `zin_series_rc*.json`, `zin_parallel_gc*.json`; `zin.re_ynic_100m_us` printed | tests pass; Re Y_nic is positive and above the +-40 uS budget (PMOS source output conductance), listed |
+| DR3 NIC-on test states latch, mismatch rails the port | Cc coupling (no DC cross-coupling), keepers 22 kOhm (23 uS + 5 uS sense), offset servo steering trim currents into the NIC sources (issue 5 case 1) | `servo.pm_deg`; `kick.residual_pct_1` in (1,0,1); `make testmode-mc` (30 fixed-seed mismatch samples) | see datasheet; the mismatch record is in docs/records.md |
+| DR4 kick state was N2 | kick in (1,0,1) with no bench node; residual = largest deviation 15 to 20 ns after | `kick.residual_pct` | see datasheet |
+| DR5 test-capacitor switch resistance | 2 x 400 fF cap_cmim switched at the far plates near vss by a tgate (m=8) | `testmode` at ss_cold; `kick` at ss_cold | corner runs in the sign-off |
+| DR6 CMFB phase margin on another loop | the loop is broken in the wire from the OTA output (pgo) to the gates it drives (pgi), both brought out of `core`; Tian double injection keeps the loop's own loading; a CM current step checks it | `cmfb.pm_deg`, `cmfb.cm_step_overshoot_pct` | see datasheet |
+| DR7 C_off budget | C_off printed; M5/M6 widened only as far as the headroom needs | `zin.coff_100m_ff` | above the 100 fF budget at tt (listed); bandwidth ratio still met at tt |
+| DR8 oscillator span | Cosc in the oscillator; frequencies printed per state | `testmode.f_osc_mhz_n0..2` | see datasheet |
+| DR9 leaving N2 | `ctrl` orders nic_on against the test switch (RC delays of kit devices) | `make pinseq` (N2 -> N1 -> N0 and back) | record in docs/records.md |
+| Issue 5, case 1: a gate-driven servo cannot cancel mismatch | the servo steers a trim current difference into the NIC's source nodes (PMOS sources, +-75 uA at every corner on a stand-in), balanced when parked | `servo.pm_deg`; `make testmode-mc` | see datasheet and records |
+| Issue 5, case 2: a servo running in N2 nulls the comparator's offset | `sv_hold = osc_en`: the servo settles in (1,0,1) and holds through the count; N2 is entered from (1,0,1) (datasheet rule); the testmode bench enters N2 that way | `testmode` (N2 entered from (1,0,1)) | see datasheet |
+
+Second review, case by case (issue 5), in the project's words:
+
+1. With each NIC source on its own cascoded sink and the gates AC-coupled, the DC drain currents
+   follow the sinks, so moving the gates only moves the sources: a servo on the gates has a few uA
+   of authority against about 50 uA of 3-sigma mismatch. The servo now adds its correction as
+   current at the sources, in parallel with the sinks.
+2. In N2 the comparator fixes both triangle peaks, so a servo running there would null the
+   comparator's offset by adding a mismatch current, which changes the N2 period. The servo now
+   settles in (1,0,1) with the oscillator off and holds its output while `osc_en` is high.
