@@ -9,11 +9,13 @@
 .include $ROOT/spice/vescel.spice
 vsup vdd 0 pwl(0 {t_up > 0 ? 0 : vdd} {t_up+1p} {vdd})
 iref vdd iref 50u
-* pins: from level s_X (default: p_X for a DC start, 0 with a supply ramp) to p_X at t_up + t_pin
+* pins: from level s_X (default: p_X for a DC start, 0 with a supply ramp) to p_X at t_up + t_X
+* (t_nic, t_osc, t_tsel; default t_pin)
 .param t_pin=0 s_nic={t_up > 0 ? 0 : p_nic} s_osc={t_up > 0 ? 0 : p_osc} s_tsel={t_up > 0 ? 0 : p_tsel}
-vnic nic_s 0 pwl(0 {s_nic*vdd} {t_up+t_pin+1p} {s_nic*vdd} {t_up+t_pin+101p} {p_nic*vdd})
-vosc osc_s 0 pwl(0 {s_osc*vdd} {t_up+t_pin+1p} {s_osc*vdd} {t_up+t_pin+101p} {p_osc*vdd})
-vtsel tsel_s 0 pwl(0 {s_tsel*vdd} {t_up+t_pin+1p} {s_tsel*vdd} {t_up+t_pin+101p} {p_tsel*vdd})
+.param t_nic={t_pin} t_osc={t_pin} t_tsel={t_pin}
+vnic nic_s 0 pwl(0 {s_nic*vdd} {t_up+t_nic+1p} {s_nic*vdd} {t_up+t_nic+101p} {p_nic*vdd})
+vosc osc_s 0 pwl(0 {s_osc*vdd} {t_up+t_osc+1p} {s_osc*vdd} {t_up+t_osc+101p} {p_osc*vdd})
+vtsel tsel_s 0 pwl(0 {s_tsel*vdd} {t_up+t_tsel+1p} {s_tsel*vdd} {t_up+t_tsel+101p} {p_tsel*vdd})
 rirefp vdd iref 10meg
 rnic nic_s nic_en 1k
 rosc osc_s osc_en 1k

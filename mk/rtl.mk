@@ -44,3 +44,11 @@ rtl-check: build/rtl/tb_vescel_counter
 
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+# For the sign-off's rtl bench: run the same bench and print its two figures; exit 0 whenever the
+# bench ran to its end (the figures judge it), non-zero when it did not.
+.PHONY: rtl-figures
+rtl-figures: build/rtl/tb_vescel_counter
+	@cd build/rtl && $(VVP) -n tb_vescel_counter > tb_vescel_counter.log 2>&1; \
+	 grep -E "^(failures|unknown_outputs) = [0-9]+$$" tb_vescel_counter.log; \
+	 test $$(grep -cE "^(failures|unknown_outputs) = [0-9]+$$" tb_vescel_counter.log) -eq 2

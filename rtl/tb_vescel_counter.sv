@@ -18,7 +18,7 @@
 
 module tb_vescel_counter;
 
-    localparam int unsigned SETTLE  = 100;
+    localparam int unsigned SETTLE  = 20;
     localparam int unsigned WINDOW  = 100;
     localparam int unsigned TIMEOUT = 64;
     localparam realtime     TREF    = 10.0;   // ns, 100 MHz

@@ -16,7 +16,8 @@
 `timescale 1ns/1ps
 
 module vescel_counter #(
-    parameter int unsigned SETTLE  = 100,  // ref cycles before the window opens (1 us at 100 MHz)
+    parameter int unsigned SETTLE  = 20,   // ref cycles before the window opens (200 ns at 100 MHz: the
+                                           // oscillator starts in a few cycles, the NIC turns off in ns)
     parameter int unsigned WINDOW  = 100,  // M: ref cycles the window is open (1 us at 100 MHz)
     parameter int unsigned TIMEOUT = 64    // ref cycles to wait for the osc domain's req
 ) (

@@ -16,9 +16,9 @@ xtop inp inn iref nic_en osc_en test_sel clk vdd vss pg pg vc vc vescel_open
 * pin decode and switch ordering (DR9)
 xctrl nic_en osc_en test_sel nic_on osc_on osc_onb tsw tswb sv_en sv_hold vdd vss ctrl
 * bias tree; nic_on gates the NIC, CMFB and servo biases
-xbias iref nic_on vbn vbc vg vbp vbota vbosc vbsv vcm vdd vss bias
+xbias iref nic_on vbn vbc vg vbp vbota vbosc vbsv vcm vdd vss vbpc bias
 * the drawn unit: NIC and CMFB
-xcore inp inn vg vbn vbc vcm vbp vbota sp sn nic_on vdd vss pgo pgi core
+xcore inp inn vg vbn vbc vcm vbp vbota sp sn nic_on vdd vss pgo pgi vbpc core
 * test-mode offset servo: trims the NIC's source currents (issue 5, case 1), held while the
 * oscillator runs (case 2)
 xservo inp inn sp sn sv_en sv_hold vbsv vdd vss vc vci servo

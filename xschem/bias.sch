@@ -18,6 +18,7 @@ C {iopin.sym} -400 -560 0 0 {name=pvbsv lab=vbsv}
 C {iopin.sym} -400 -530 0 0 {name=pvcm lab=vcm}
 C {iopin.sym} -400 -500 0 0 {name=pvdd lab=vdd}
 C {iopin.sym} -400 -470 0 0 {name=pvss lab=vss}
+C {iopin.sym} -400 -440 0 0 {name=pvbpc lab=vbpc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
@@ -164,12 +165,12 @@ C {lab_pin.sym} 2580 -100 0 0 {name=l102 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2620 -70 0 0 {name=l103 sig_type=std_logic lab=ne}
 C {lab_pin.sym} 2620 -100 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {switch: off with en low} 2640 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=Mbp l=0.2u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=Mbp l=0.2u w=5.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -270 0 0 {name=l105 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2580 -300 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2620 -330 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 -300 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {vbp diode: M5a/M6a (80u/0.2u) are 30 x, ~2.4 mA} 2640 -340 0 0 0.2 0.2 {}
+T {vbp diode: M5a/M6a (160u/0.2u) are 30 x, ~2.4 mA} 2640 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=Mue l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -270 0 0 {name=l109 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2880 -300 0 0 {name=l110 sig_type=std_logic lab=en}
@@ -200,11 +201,11 @@ C {lab_pin.sym} 3480 -100 0 0 {name=l126 sig_type=std_logic lab=vbsv}
 C {lab_pin.sym} 3520 -70 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 -100 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {vbsv unit diode 2u/1u at 10 uA} 3540 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3800 -400 0 0 {name=Rc1 w=0.5e-6 l=13.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3800 -400 0 0 {name=Rc1 w=0.5e-6 l=15.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 -430 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3800 -370 0 0 {name=l130 sig_type=std_logic lab=vcm}
-T {vcm divider 41 kOhm / 79 kOhm: vcm = 0.66 VDD (0.79 V at tt; splits the room between M5/M6 and M1), 10 uA, on whenever VDD is} 3820 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3800 -100 0 0 {name=Rc2 w=0.5e-6 l=26.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {vcm divider 46 kOhm / 74 kOhm: vcm = 0.62 VDD (0.74 V at tt; splits the room between the cascoded sources and M1), 10 uA, on whenever VDD is} 3820 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3800 -100 0 0 {name=Rc2 w=0.5e-6 l=25.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 -130 0 0 {name=l131 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3800 -70 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {as Rc1} 3820 -140 0 0 0.2 0.2 {}
@@ -240,3 +241,31 @@ C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=57e-6 model=rppd body=vss 
 C {lab_pin.sym} 1600 70 0 0 {name=l920 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1600 130 0 0 {name=l921 sig_type=std_logic lab=vss}
 T {Rx ~15 kOhm: 0.15 V at 10 uA} 1620 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 4600 -500 0 0 {name=Rpc w=0.5e-6 l=8.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 -530 0 0 {name=l1001 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4600 -470 0 0 {name=l1002 sig_type=std_logic lab=pcx}
+T {Rpc 25 kOhm: 0.25 V at 10 uA, the VSD left to M5a/M5b under the cascode (Vdsat ~ 0.2 V + 50 mV)} 4620 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -250 0 0 {name=Mpcd l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 -220 0 0 {name=l1003 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 4580 -250 0 0 {name=l1004 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 4620 -280 0 0 {name=l1005 sig_type=std_logic lab=pcx}
+C {lab_pin.sym} 4620 -250 0 0 {name=l1006 sig_type=std_logic lab=vdd}
+T {diode at M5c's current density (1/250 of 160u/0.13u): vbpc = vdd - 0.25 V - VSG(M5c), tracks over corners} 4640 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=Mnpc l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 -30 0 0 {name=l1007 sig_type=std_logic lab=npc}
+C {lab_pin.sym} 4580 0 0 0 {name=l1008 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 4620 30 0 0 {name=l1009 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 0 0 0 {name=l1010 sig_type=std_logic lab=vss}
+T {10 uA sink for the vbpc diode (unit 2u/1u from the master)} 4640 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 200 0 0 {name=Mspc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 170 0 0 {name=l1011 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 4580 200 0 0 {name=l1012 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4620 230 0 0 {name=l1013 sig_type=std_logic lab=npc}
+C {lab_pin.sym} 4620 200 0 0 {name=l1014 sig_type=std_logic lab=vss}
+T {switch: off with en low} 4640 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -250 0 0 {name=Mupc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -220 0 0 {name=l1015 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 4780 -250 0 0 {name=l1016 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4820 -280 0 0 {name=l1017 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4820 -250 0 0 {name=l1018 sig_type=std_logic lab=vdd}
+T {pulls vbpc to vdd with en low: cascodes off} 4840 -290 0 0 0.2 0.2 {}

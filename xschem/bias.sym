@@ -23,5 +23,6 @@ B 5 -102.5 37.5 -97.5 42.5 {name=vbsv dir=inout}
 B 5 -102.5 57.5 -97.5 62.5 {name=vcm dir=inout}
 B 5 -102.5 77.5 -97.5 82.5 {name=vdd dir=inout}
 B 5 -102.5 97.5 -97.5 102.5 {name=vss dir=inout}
+B 5 -102.5 117.5 -97.5 122.5 {name=vbpc dir=inout}
 T {@symname} -40 -160 0 0 0.3 0.3 {}
 T {@name} -40 145 0 0 0.2 0.2 {}

@@ -20,6 +20,7 @@ C {iopin.sym} -400 -70 0 0 {name=pvdd lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=pvss lab=vss}
 C {iopin.sym} -400 -10 0 0 {name=ppgo lab=pgo}
 C {iopin.sym} -400 20 0 0 {name=ppgi lab=pgi}
+C {iopin.sym} -400 50 0 0 {name=pvbpc lab=vbpc}
 C {nic.sym} 200 0 0 0 {name=xnic}
 C {lab_pin.sym} 100 -80 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 100 -60 0 0 {name=l2 sig_type=std_logic lab=inn}
@@ -32,6 +33,7 @@ C {lab_pin.sym} 100 60 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {cmfb.sym} 600 0 0 0 {name=xcmfb}
 C {lab_pin.sym} 700 -80 0 0 {name=l990 sig_type=std_logic lab=pgo}
 C {lab_pin.sym} 700 -60 0 0 {name=l991 sig_type=std_logic lab=pgi}
+C {lab_pin.sym} 700 -40 0 0 {name=l992 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 500 -80 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 500 -60 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 500 -40 0 0 {name=l11 sig_type=std_logic lab=vcm}

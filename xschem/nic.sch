@@ -43,10 +43,10 @@ C {sg13g2_pr/rhigh.sym} 400 -250 0 0 {name=Rb2 w=0.5e-6 l=203e-6 model=rhigh bod
 C {lab_pin.sym} 400 -280 0 0 {name=l15 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 400 -220 0 0 {name=l16 sig_type=std_logic lab=vg}
 T {as Rb1} 420 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 300 130 0 0 {name=l18 sig_type=std_logic lab=sn}
-T {CL 74 fF: with the cascodes. drain capacitance on the sources, C_neg ~ -145 fF at tt, centred between the corners (cap_cmim +-10%)} 320 60 0 0 0.2 0.2 {}
+T {CL 96 fF: with the cascodes. drain capacitance on the sources, C_neg ~ -145 fF at tt, centred between the corners (cap_cmim +-10%)} 320 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mc1 l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l19 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=vbc}
