@@ -25,8 +25,8 @@ xservo inp inn sp sn sv_en sv_hold vbsv vdd vss vc vci servo
 * relaxation oscillator, joined to the port by two transmission gates (m=4: ~950 ohm at tt,
 * 4.8 fF of differential C_off)
 xosc outp outn vbosc osc_on clk vdd vss osc
-xtgp outp inp osc_on osc_onb vdd vss tgate m=4
-xtgn outn inn osc_on osc_onb vdd vss tgate m=4
+xtgp outp inp osc_on osc_onb vdd vss tgate m=12
+xtgn outn inn osc_on osc_onb vdd vss tgate m=12
 * test capacitor: 2 x 400 fF cap_cmim (200 fF across the port), switched at the far plates near
 * vss where the gate has full drive (DR5): m=8, ~110 ohm at ss_cold (m=7 gives 123 ohm, limit 150);
 * weak pull-downs hold ta/tb when the switch is open

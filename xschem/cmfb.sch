@@ -69,12 +69,12 @@ C {lab_pin.sym} 1480 0 0 0 {name=l30 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1520 30 0 0 {name=l31 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1520 0 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {OTA input, reference vcm} 1540 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 250 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 250 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 220 0 0 {name=l33 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1330 250 0 0 {name=l34 sig_type=std_logic lab=vbota}
 C {lab_pin.sym} 1370 280 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1370 250 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {tail 40 uA: 4 x the 10 uA vbota unit (2u/1u)} 1390 210 0 0 0.2 0.2 {}
+T {tail 10 uA: one vbota unit (2u/1u); a small gm puts the loop.s unity gain near 5 MHz, below the poles of the cascode node and of vcm} 1390 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -220 0 0 {name=l37 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 1180 -250 0 0 {name=l38 sig_type=std_logic lab=n7}
@@ -101,10 +101,10 @@ C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=Cw2 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 1000 470 0 0 {name=l51 sig_type=std_logic lab=pgo}
 C {lab_pin.sym} 1000 530 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {wire-load estimate, OTA output to both sources} 1020 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Cc model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l950 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Cc model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l950 sig_type=std_logic lab=ccz}
 C {lab_pin.sym} 1800 30 0 0 {name=l951 sig_type=std_logic lab=pgo}
-T {Cc 2.05 pF from the OTA output to vdd (the sources' own reference): the dominant pole, for a phase margin above 55 deg with the port's CM pole} 1820 -40 0 0 0.2 0.2 {}
+T {Cc 3.0 pF from the OTA output to vdd (the sources' own reference): the dominant pole, for a phase margin above 55 deg with the port's CM pole} 1820 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M5c l=0.13u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l960 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 600 0 0 {name=l961 sig_type=std_logic lab=vbpc}
@@ -117,3 +117,7 @@ C {lab_pin.sym} 580 600 0 0 {name=l965 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 620 570 0 0 {name=l966 sig_type=std_logic lab=pdn}
 C {lab_pin.sym} 620 600 0 0 {name=l967 sig_type=std_logic lab=vdd}
 T {as M5c} 640 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=Rz w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -230 0 0 {name=l952 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 -170 0 0 {name=l953 sig_type=std_logic lab=ccz}
+T {Rz ~5 kOhm in series with Cc: a zero near the loop's unity gain (~10 MHz) for phase lead against the port's CM pole} 1820 -240 0 0 0.2 0.2 {}

@@ -6,10 +6,13 @@ V {}
 S {}
 E {}
 T {osc: differential comparator-based relaxation oscillator (test mode).
-Ports: outp outn vbosc en clk vdd vss.  I = 8 uA flows into each of outp/outn from PMOS sources and 2I is steered out of one of them
+Ports: outp outn vbosc en clk vdd vss.  I = 25 uA flows into each of outp/outn from PMOS sources and 2I is steered out of one of them
 (net +-I) and reverses when the hysteretic comparator sees outp - outn cross +-Vh.
-Cosc = 2 x 75 fF cap_cmim across outp/outn (antiparallel: equal plate parasitics on both sides).
+Cosc = 2 x 390 fF cap_cmim across outp/outn (antiparallel: equal plate parasitics on both sides).
 CM of outp/outn is held by the port (keepers, CMFB): sources 2 x I and sink 2I: CM-balanced.
+Sized for the real port (N2: G up to 165 uS differential): I/G >= 150 mV against Vh ~30 mV, so the triangle stays linear;
+Cosc large against C_port for the same reason (error ~ G^2 / (f^2 C)) and to hold 100-400 MHz; CML stages at 2 kOhm / 200 uA for a short delay.
+Current mirrors in units of the vbosc diode (NMOS w=2u l=1u) and of MPB (w=5u l=1u): sink 2I and sources 2 x I match by construction (port CM).
 en low: mirror gate vbg grounded, PMOS gate vbp at vdd, comparator and output nodes parked: no current, clk low.} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=outn}
@@ -54,88 +57,88 @@ C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 2520 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2520 0 0 0 {name=l24 lab=vdd}
 T {en low: PMOS source gate to vdd, source off} 2440 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNS l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNS l=1u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=ns}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=vbg}
 C {lab_pin.sym} 20 330 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l28 lab=vss}
-T {steered sink 2I = 16 uA: 1.6 x the vbosc diode, L=1u as the diode} -60 345 0 0 0.15 0.15 {}
+T {steered sink 2I = 50 uA: 5 units of the vbosc diode (same w, l: no narrow-width error)} -60 345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} 480 300 0 0 {name=l30 lab=vbg}
 C {lab_pin.sym} 520 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 520 300 0 0 {name=l32 lab=vss}
 T {10 uA into the PMOS diode MPB} 440 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MPB l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MPB l=1u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 330 0 0 {name=l33 lab=vbp}
 C {lab_pin.sym} 980 300 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 1020 270 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1020 300 0 0 {name=l36 lab=vdd}
-T {PMOS diode, 10 uA: Vsg about 0.5 V, Vdsat ~0.12 V} 940 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MPSP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS diode, 10 uA in 2 units of 5 uA: Vsg about 0.5 V, Vdsat ~0.12 V} 940 345 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MPSP l=1u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 330 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 1480 300 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 1520 270 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1520 300 0 0 {name=l40 lab=vdd}
-T {fixed source I = 8 uA into outp: 0.8 x MPB; 0.38 V room at ss_cold} 1440 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPSN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed source I = 25 uA into outp: 5 units of MPB; 0.3 V room at ss_cold} 1440 345 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPSN l=1u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} 1980 300 0 0 {name=l42 lab=vbp}
 C {lab_pin.sym} 2020 270 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 2020 300 0 0 {name=l44 lab=vdd}
-T {fixed source I = 8 uA into outn; with MNS the CM current balances} 1940 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 300 0 0 {name=MSNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed source I = 25 uA into outn, 5 units; with MNS the CM current balances} 1940 345 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 300 0 0 {name=MSNP l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 2480 300 0 0 {name=l46 lab=sa}
 C {lab_pin.sym} 2520 330 0 0 {name=l47 lab=ns}
 C {lab_pin.sym} 2520 300 0 0 {name=l48 lab=vss}
 T {sinks 2I from outp while outp falls (sa high): outp gets -I} 2440 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MSNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MSNN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l49 lab=outn}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=sb}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=ns}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=vss}
 T {sinks 2I from outn while outp rises (sb high): outn gets -I} -60 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=COP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=COP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 500 630 0 0 {name=l54 lab=outn}
-T {Cosc half, 74.6 fF: 49 um2 x 1.5 fF/um2 + edge} 440 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=CON model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {Cosc half, ~390 fF: 256 um2 x 1.5 fF/um2 + edge} 440 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=CON model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l55 lab=outn}
 C {lab_pin.sym} 1000 630 0 0 {name=l56 lab=outp}
 T {Cosc half, antiparallel so both pins see one bottom plate} 940 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MT l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MT l=1u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l57 lab=tail}
 C {lab_pin.sym} 1480 600 0 0 {name=l58 lab=vbg}
 C {lab_pin.sym} 1520 630 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1520 600 0 0 {name=l60 lab=vss}
-T {preamp tail 100 uA = 10 x the vbosc diode: gm/C for a ~1 V/ns output slope} 1440 645 0 0 0.15 0.15 {}
+T {preamp tail 200 uA = 20 x the vbosc diode: gm/C for a short delay} 1440 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=M1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l61 lab=pa}
 C {lab_pin.sym} 1980 600 0 0 {name=l62 lab=outp}
 C {lab_pin.sym} 2020 630 0 0 {name=l63 lab=tail}
 C {lab_pin.sym} 2020 600 0 0 {name=l64 lab=vss}
-T {preamp input, 50 uA: moderate inversion, Vgs ~0.45 V leaves the tail 0.25 V} 1940 645 0 0 0.15 0.15 {}
+T {preamp input, 100 uA: moderate inversion, leaves the tail ~0.2 V} 1940 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 570 0 0 {name=l65 lab=pb}
 C {lab_pin.sym} 2480 600 0 0 {name=l66 lab=outn}
 C {lab_pin.sym} 2520 630 0 0 {name=l67 lab=tail}
 C {lab_pin.sym} 2520 600 0 0 {name=l68 lab=vss}
 T {preamp input, matched to M1} 2440 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RA model=rppd w=0.5e-6 l=7.5e-6 body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RA model=rppd w=0.5e-6 l=3.75e-6 body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 0 930 0 0 {name=l70 lab=pa}
-T {load 4 kOhm: gain gm R ~3, pole R C ~25 ps, 0.2 V drop} -60 945 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=RB model=rppd w=0.5e-6 l=7.5e-6 body=vss b=0 m=1 spiceprefix=X}
+T {load 2 kOhm: gain gm R ~2, pole R C ~15 ps, bounded swing} -60 945 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=RB model=rppd w=0.5e-6 l=3.75e-6 body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 870 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 500 930 0 0 {name=l72 lab=pb}
-T {load 4 kOhm, 0.2 V drop} 440 945 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=MTH l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load 2 kOhm at 200 uA tails} 440 945 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=MTH l=1u w=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 0 {name=l73 lab=th}
 C {lab_pin.sym} 980 900 0 0 {name=l74 lab=vbg}
 C {lab_pin.sym} 1020 930 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1020 900 0 0 {name=l76 lab=vss}
-T {hysteresis current I_h: Vh = I_h / gm(M1)} 940 945 0 0 0.15 0.15 {}
+T {hysteresis current I_h ~45 uA: Vh = I_h / gm(M1) ~30 mV} 940 945 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MH1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l77 lab=pb}
 C {lab_pin.sym} 1480 900 0 0 {name=l78 lab=sb}
@@ -148,12 +151,12 @@ C {lab_pin.sym} 1980 900 0 0 {name=l82 lab=sa}
 C {lab_pin.sym} 2020 930 0 0 {name=l83 lab=th}
 C {lab_pin.sym} 2020 900 0 0 {name=l84 lab=vss}
 T {while outp falls (sa high) I_h sinks from pa: trip at -Vh} 1940 945 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=MT3 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=MT3 l=1u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 0 {name=l85 lab=tail3}
 C {lab_pin.sym} 2480 900 0 0 {name=l86 lab=vbg}
 C {lab_pin.sym} 2520 930 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 2520 900 0 0 {name=l88 lab=vss}
-T {stage 2 tail 100 uA} 2440 945 0 0 0.15 0.15 {}
+T {stage 2 tail 200 uA} 2440 945 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M1C l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l89 lab=ra}
 C {lab_pin.sym} -20 1200 0 0 {name=l90 lab=pa}
@@ -166,20 +169,20 @@ C {lab_pin.sym} 480 1200 0 0 {name=l94 lab=pb}
 C {lab_pin.sym} 520 1230 0 0 {name=l95 lab=tail3}
 C {lab_pin.sym} 520 1200 0 0 {name=l96 lab=vss}
 T {stage 2 input} 440 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=RC model=rppd w=0.5e-6 l=7.5e-6 body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=RC model=rppd w=0.5e-6 l=3.75e-6 body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1170 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1000 1230 0 0 {name=l98 lab=ra}
-T {load 4 kOhm, 0.2 V drop} 940 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 1200 0 0 {name=RD model=rppd w=0.5e-6 l=7.5e-6 body=vss b=0 m=1 spiceprefix=X}
+T {load 2 kOhm at 200 uA tails} 940 1245 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1500 1200 0 0 {name=RD model=rppd w=0.5e-6 l=3.75e-6 body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1170 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 1500 1230 0 0 {name=l100 lab=rb}
-T {load 4 kOhm, 0.2 V drop} 1440 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MT4 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load 2 kOhm at 200 uA tails} 1440 1245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MT4 l=1u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l101 lab=tail4}
 C {lab_pin.sym} 1980 1200 0 0 {name=l102 lab=vbg}
 C {lab_pin.sym} 2020 1230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2020 1200 0 0 {name=l104 lab=vss}
-T {stage 3 tail 100 uA} 1940 1245 0 0 0.15 0.15 {}
+T {stage 3 tail 200 uA} 1940 1245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1200 0 0 {name=M1D l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 1170 0 0 {name=l105 lab=sa}
 C {lab_pin.sym} 2480 1200 0 0 {name=l106 lab=rb}
@@ -192,14 +195,14 @@ C {lab_pin.sym} -20 1500 0 0 {name=l110 lab=ra}
 C {lab_pin.sym} 20 1530 0 0 {name=l111 lab=tail4}
 C {lab_pin.sym} 20 1500 0 0 {name=l112 lab=vss}
 T {stage 3 input} -60 1545 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 500 1500 0 0 {name=RE model=rppd w=0.5e-6 l=7.5e-6 body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 500 1500 0 0 {name=RE model=rppd w=0.5e-6 l=3.75e-6 body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1470 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 500 1530 0 0 {name=l114 lab=sa}
-T {load 4 kOhm, 0.2 V drop} 440 1545 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1000 1500 0 0 {name=RF model=rppd w=0.5e-6 l=7.5e-6 body=vss b=0 m=1 spiceprefix=X}
+T {load 2 kOhm at 200 uA tails} 440 1545 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 1500 0 0 {name=RF model=rppd w=0.5e-6 l=3.75e-6 body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1470 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1000 1530 0 0 {name=l116 lab=sb}
-T {load 4 kOhm, 0.2 V drop} 940 1545 0 0 0.15 0.15 {}
+T {load 2 kOhm at 200 uA tails} 940 1545 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=MT2 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 0 {name=l117 lab=tail2}
 C {lab_pin.sym} 1480 1500 0 0 {name=l118 lab=vbg}
