@@ -22,6 +22,7 @@ setup:
 	bash .ci/install
 
 include mk/rtl.mk
+include mk/flow.mk
 
 # The tests: Python known-answer tests and the counter's Icarus bench.
 test: pytest rtl-check

@@ -22,8 +22,8 @@ xcore inp inn vg vbn vbc vcm vbp vbota sp sn nic_on vdd vss pgo pgi vbpc core
 * test-mode offset servo: trims the NIC's source currents (issue 5, case 1), held while the
 * oscillator runs (case 2)
 xservo inp inn sp sn sv_en sv_hold vbsv vdd vss vc vci servo
-* relaxation oscillator, joined to the port by two transmission gates (m=4: ~950 ohm at tt,
-* 4.8 fF of differential C_off)
+* relaxation oscillator, joined to the port by two transmission gates (m=12: ~320 ohm at tt, so that
+* the reversal of the 25 uA current through them stays small against Vh; ~14 fF of differential C_off)
 xosc outp outn vbosc osc_on clk vdd vss osc
 xtgp outp inp osc_on osc_onb vdd vss tgate m=12
 xtgn outn inn osc_on osc_onb vdd vss tgate m=12

@@ -65,6 +65,20 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
 - **98 uA drawn with en low.** The parked 5T output (pulled low) fought its own PMOS mirror through
   the unbiased input pair. Fix: park that node high (its mirror is then off) and gate the first
   inverter as NAND(cd, en); off current now 0.08 uA (tt, op).
+- **Stalled in N2 on the real port (+-15 mV, never reached Vh).** Designed on a stand-in port
+  of ~33 uS; with the NIC on the port holds 115 to 165 uS, so I/G (8 uA) was below 2 Vh and the
+  ramp went exponential. The ratio error grows as G^2 / (f^2 C2 |C_neg|), whatever I and Vh are
+  (x = Vh G / I = G / (4 f C)). Fix: I 8 -> 25 uA (I/G >= 150 mV against Vh ~25 mV), Cosc
+  150 -> ~780 fF to keep 100-400 MHz, CML stages 4 kOhm/100 uA -> 2 kOhm/200 uA for a shorter
+  delay. tt (scratch, /tmp/osc2): N2 260 MHz, 45 mV p-p; ff_cold N0 338 MHz; ss_hot N2 189 MHz.
+- **Sink and sources unbalanced by 19 uA at I = 24 uA: the port CM fell to 0.24 V in N0/N1.**
+  The sink was one w=9.6u device against the w=2u vbosc diode (narrow-width and Vds error, 68 uA
+  for 48); only the keepers (67 uS CM) hold the CM with the NIC off. Fix: sink and sources as
+  m-units of the diodes they mirror (w=2u l=1u, w=5u l=1u): 53.3 uA against 2 x 27.4 uA (tt, op).
+- **The tgates' R_on (m=4, ~950 ohm a side) bends r_count.** With Cosc on the far side of R,
+  the half-period is 2 C Vh / I - 2 R Cp^2 / C: not linear in the port's Cp; estimated 21% ratio
+  error at m=4 with the new Cosc, 4% at m=8. Fix: m=12 (~2.5% estimated); costs ~10 fF more
+  differential C_off in normal mode.
 
 ## core (nic, cmfb), bias and the top level
 
@@ -102,3 +116,32 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   resetting the counter at each step.
 - **The noise bench's measure found nothing:** ngspice's `meas` does not read a .noise plot. Fix:
   the noise analysis runs at the one frequency, 1 GHz, and the deck prints that point.
+
+## flow (the counter through the stock ORFS flow: flow/, mk/flow.mk)
+
+- **Reset into the osc domain at -0.740 ns (slow) and -0.310 ns (fast) on the first routed run.**
+  The crossings were bounded clock to clock (`set_max_delay 2.0 -from ref_clk -to osc_clk
+  -ignore_clock_latency`), and rst_n is an input timed from ref_clk: its 2.0 ns outside budget
+  (the input delay) was counted inside the 2.0 ns bound to the reset synchroniser's clear pins, and
+  no repair can win that back. Fix: a port-specific bound, `set_max_delay 4.0 -from rst_n -to
+  osc_clk` (the 2.0 ns outside budget plus the same 2.0 ns inside), which overrides the clock-level
+  bound for that port alone; slacks then +0.127 / +0.064 ns, no other path touched.
+- **Thin setup margin on the 16-bit osc-domain count (0.066 ns at slow) after the routing-grid
+  change.** Moving the tracks onto the cells' grid (detailed routing 70 s -> 28 s, global 27 s -> 7 s) gave another placement,
+  and the flow's repair had stopped at SETUP_SLACK_MARGIN 0.05. Fix: repair margins setup 0.15 ns,
+  hold 0.10 ns: 0.116 ns at slow (setup, count_osc increment) and 0.111 ns at fast (hold), the
+  flow's own final report agreeing (0.12 ns).
+
+## model (the Verilog-A port model and its bench: model/, python/vescel/model.py)
+
+- **The fit ran away on a circuit whose series resistance falls with frequency.** A known-answer
+  test with a negative roll-off (tgm = -3 ps, outside the model) ended at tgm = 2e7 s and
+  cneg = +5.9 F: Levy's linearised start gave a2/a1 = 0.46 s (its high-frequency bias), and
+  Levenberg-Marquardt went on from there. Fix: a linearised tgm outside 0 to 100 ps starts at 0,
+  and a fit whose tgm leaves the .va's range (0 to 1 ns) is refitted from the start with tgm
+  held at 0; the test now recovers cneg within 2% with tgm = 0.
+- **ngspice takes an unknown `.model` parameter of an OSDI device without a word.** A deck that
+  still said `f_gm=` after the parameter became `tgm` simulated the default. Fix: the bench
+  compares the compiled model's ngspice admittance with its own equation over the fitted band
+  (`model_sim_err_pct`, 6e-9 % at tt) and fails above 0.1%; a test checks that a wrong
+  parameter set is caught.
