@@ -15,7 +15,7 @@ XHOME       := $(CURDIR)/build/xhome
 XSCHEM      := HOME=$(XHOME) xschem -q -x -n -s --rcfile xschem/xschemrc
 
 .PHONY: all netlist setup test signoff tt clean
-all: netlist rtl
+all: netlist rtl model
 
 # A fresh machine: the packages and checks in .ci/install.
 setup:
@@ -23,6 +23,7 @@ setup:
 
 include mk/rtl.mk
 include mk/flow.mk
+include mk/model.mk
 
 # The tests: Python known-answer tests and the counter's Icarus bench.
 test: pytest rtl-check

@@ -24,17 +24,17 @@ let vd = v(inp)-v(inn)
 * state: the time its count is read, and the window over which its swing is taken
 foreach st 2 1 0
   if $st = 2
-    set tr = 1.28u
+    set tr = 1.295u
     set w0 = 0.4u
     set w1 = 1.2u
   end
   if $st = 1
-    set tr = 2.58u
+    set tr = 2.595u
     set w0 = 1.7u
     set w1 = 2.5u
   end
   if $st = 0
-    set tr = 3.88u
+    set tr = 3.895u
     set w0 = 3.0u
     set w1 = 3.8u
   end

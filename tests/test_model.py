@@ -162,3 +162,19 @@ def test_compiled_model_matches_its_equation(tmp_path):
     wrong = dict(p, tgm=0.0)
     with pytest.raises(VescelError, match="differs from its equation"):
         model.check_sim(f, y, wrong)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("openvaf") is None,
+                    reason="needs openvaf and ngspice")
+def test_unknown_model_parameter_fails_the_run(tmp_path):
+    import subprocess
+    osdi = tmp_path / "vescel_port.osdi"
+    subprocess.run(["openvaf", str(ROOT / model.VA), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    header = tmp_path / "header.spice"
+    header.write_text("* no models needed\n")
+    deck = model.model_deck(tmp_path, header, osdi, dict(load("model_rolloff")["params"]),
+                            "ac dec 10 1e8 3e9")
+    deck.write_text(deck.read_text().replace(" tgm=", " f_gm="))
+    with pytest.raises(VescelError, match="unrecognized parameter"):
+        model.run_ngspice(deck, tmp_path)

@@ -22,6 +22,8 @@ C {iopin.sym} -400 -10 0 0 {name=ppgo lab=pgo}
 C {iopin.sym} -400 20 0 0 {name=ppgi lab=pgi}
 C {iopin.sym} -400 50 0 0 {name=pvbpc lab=vbpc}
 C {nic.sym} 200 0 0 0 {name=xnic}
+C {lab_pin.sym} 300 -80 0 0 {name=l980 sig_type=std_logic lab=en}
+C {lab_pin.sym} 300 -60 0 0 {name=l981 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -80 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 100 -60 0 0 {name=l2 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 100 -40 0 0 {name=l3 sig_type=std_logic lab=vg}

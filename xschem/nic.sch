@@ -15,6 +15,8 @@ C {iopin.sym} -400 -440 0 0 {name=pvbc lab=vbc}
 C {iopin.sym} -400 -410 0 0 {name=psp lab=sp}
 C {iopin.sym} -400 -380 0 0 {name=psn lab=sn}
 C {iopin.sym} -400 -350 0 0 {name=pvss lab=vss}
+C {iopin.sym} -400 -320 0 0 {name=pen lab=en}
+C {iopin.sym} -400 -290 0 0 {name=pvdd lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1}
@@ -43,10 +45,10 @@ C {sg13g2_pr/rhigh.sym} 400 -250 0 0 {name=Rb2 w=0.5e-6 l=203e-6 model=rhigh bod
 C {lab_pin.sym} 400 -280 0 0 {name=l15 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 400 -220 0 0 {name=l16 sig_type=std_logic lab=vg}
 T {as Rb1} 420 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 300 130 0 0 {name=l18 sig_type=std_logic lab=sn}
-T {CL 96 fF: with the cascodes. drain capacitance on the sources, C_neg ~ -145 fF at tt, centred between the corners (cap_cmim +-10%)} 320 60 0 0 0.2 0.2 {}
+T {CL 101 fF: with the cascodes. drain capacitance on the sources, C_neg ~ -145 fF at tt, centred between the corners (cap_cmim +-10%)} 320 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mc1 l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l19 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=vbc}
@@ -87,3 +89,35 @@ C {sg13g2_pr/cap_cpara.sym} 1000 100 0 0 {name=Cw4 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1000 70 0 0 {name=l41 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1000 130 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {wire-load estimate, source net} 1020 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1300 -250 0 0 {name=Rpd1 w=0.5e-6 l=5.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -280 0 0 {name=l801 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1300 -220 0 0 {name=l802 sig_type=std_logic lab=gd1}
+T {Rpd 15 kOhm: with the NIC off the gate falls with Cc x Rpd ~ 20 ns (not Rb Cc ~ 0.8 us), so M1 stops bridging CL across the port soon after nic_en falls; in series, the switch loads the port with only ~4 fF (Cc seen through 15 kOhm at 100 MHz)} 1320 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=Mpd1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l803 sig_type=std_logic lab=gd1}
+C {lab_pin.sym} 1280 0 0 0 {name=l804 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1320 30 0 0 {name=l805 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=l806 sig_type=std_logic lab=vss}
+T {off with the NIC on (~0.5 fF on the gate through Rpd)} 1340 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 -250 0 0 {name=Rpd2 w=0.5e-6 l=5.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -280 0 0 {name=l807 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1500 -220 0 0 {name=l808 sig_type=std_logic lab=gd2}
+T {as Rpd1} 1520 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mpd2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l809 sig_type=std_logic lab=gd2}
+C {lab_pin.sym} 1480 0 0 0 {name=l810 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1520 30 0 0 {name=l811 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 0 0 0 {name=l812 sig_type=std_logic lab=vss}
+T {as Mpd1} 1540 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -250 0 0 {name=Mip l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -220 0 0 {name=l813 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1780 -250 0 0 {name=l814 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1820 -280 0 0 {name=l815 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 -250 0 0 {name=l816 sig_type=std_logic lab=vdd}
+T {en inverter} 1840 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Min l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l817 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1780 0 0 0 {name=l818 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1820 30 0 0 {name=l819 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 0 0 0 {name=l820 sig_type=std_logic lab=vss}
+T {en inverter} 1840 -40 0 0 0.2 0.2 {}

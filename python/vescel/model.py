@@ -28,10 +28,11 @@ $SIGNOFF_HEADER and compares the two on the specification's figure `model.cneg_1
          fit_rms_err_pct      rms of |Y_fit / Y_nic - 1| over the fitted band, %
          fit_max_err_pct      largest |Y_fit / Y_nic - 1| over the fitted band, %
          model_sim_err_pct    largest |Y_sim / Y_fit - 1| over the fitted band, %: the compiled
-                              model against its own equation (a misnamed parameter shows here)
+                              model against its own equation (a parameter not taken shows here)
 
-Any failure (ngspice exit or `Error` line, a missing file, a fit that does not converge, a model
-run that disagrees with its equation by more than SIM_TOL) prints no figure and exits 1.
+Any failure (ngspice exit, `Error` or "unrecognized parameter" line, a missing file, a fit that
+does not converge, a model run that disagrees with its equation by more than SIM_TOL) prints no
+figure and exits 1.
 """
 
 from __future__ import annotations
@@ -184,7 +185,7 @@ def fit(f, y, f_lo: float = F_LO, f_hi: float = F_HI) -> dict[str, float]:
 
 def check_sim(f, y_sim, p: dict, f_lo: float = F_LO, f_hi: float = F_HI) -> float:
     """Largest |Y_sim / Y(p) - 1| over [f_lo, f_hi]: the compiled model against its equation.
-    Above SIM_TOL it is an error (ngspice ignores a misnamed .model parameter silently)."""
+    Above SIM_TOL it is an error (ngspice runs on past a misnamed .model parameter)."""
     f = np.asarray(f, dtype=float)
     band = (f >= f_lo * (1 - 1e-6)) & (f <= f_hi * (1 + 1e-6))
     if not np.any(band):
@@ -269,7 +270,10 @@ def run_ngspice(deck: Path, run: Path) -> None:
     with open(log, "w") as fh:
         rc = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=fh,
                             stderr=subprocess.STDOUT).returncode
-    bad = failures(deck.stem, rc, log.read_text(errors="replace"))
+    text = log.read_text(errors="replace")
+    bad = failures(deck.stem, rc, text)
+    bad += [f"{deck.stem}: {line.strip()}" for line in text.splitlines()
+            if "unrecognized parameter" in line.lower()]
     if bad:
         raise VescelError("; ".join(bad[:6]))
 

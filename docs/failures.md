@@ -114,6 +114,22 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   and one with three counters, both stopped ("This VVP simulation has already run and can not be
   reused", then a hang). Fix: one counter and one transient that steps the pins N2 -> N1 -> N0,
   resetting the counter at each step.
+- **Re Y_nic +0.56 mS: the test oscillator stalled in N2.** The PMOS sources (L 0.2 um, 2.5 mA) had
+  about 1.2 mS of output conductance a side, all of it in Y_on and none in Y_off. Fix: cascoded
+  sources (M5c/M6c, gate from a diode at their current density over a 25 kOhm resistor), room
+  made by lowering vcm to 0.62 VDD: Re Y_nic 70 to 130 uS. Still above the +-40 uS budget.
+- **The cascode first made it worse (0.66 mS) and the CMFB margin fell to 46 deg.** At a port
+  CM of 0.80 V the two PMOS had 0.40 V and the cascode sat in triode; with the cascode working,
+  the loop gain and the port's CM pole moved. Fixes: vcm 0.62 VDD and wider M5a/M5c; the OTA at
+  10 uA, 3 pF with a 5 kOhm zero at its output.
+- **Gate pull-down switches put Cc on the port: C_off 360 fF.** Switches that tied the NIC's gates
+  to vss with the NIC off (to turn M1/M2 off in ns rather than through Rb Cc, 0.8 us) hung the
+  1.35 pF coupling capacitors from the port pins to ground. Fix: a 15 kOhm resistor in series with
+  each switch: the gates still fall in about 20 ns, and the port sees Cc only through 15 kOhm
+  (about 4 fF differential at 100 MHz).
+- **The counter's Icarus process also dies on a second analysis in the same run** ("This VVP
+  simulation has already run and can not be reused" after an .op or .ac before the .tran).
+  Fix: the testmode bench is a command that runs two decks, .ac and .tran, each its own process.
 - **The noise bench's measure found nothing:** ngspice's `meas` does not read a .noise plot. Fix:
   the noise analysis runs at the one frequency, 1 GHz, and the deck prints that point.
 
@@ -140,8 +156,9 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   Levenberg-Marquardt went on from there. Fix: a linearised tgm outside 0 to 100 ps starts at 0,
   and a fit whose tgm leaves the .va's range (0 to 1 ns) is refitted from the start with tgm
   held at 0; the test now recovers cneg within 2% with tgm = 0.
-- **ngspice takes an unknown `.model` parameter of an OSDI device without a word.** A deck that
-  still said `f_gm=` after the parameter became `tgm` simulated the default. Fix: the bench
-  compares the compiled model's ngspice admittance with its own equation over the fitted band
-  (`model_sim_err_pct`, 6e-9 % at tt) and fails above 0.1%; a test checks that a wrong
-  parameter set is caught.
+- **ngspice runs on past an unknown `.model` parameter of an OSDI device.** A scratch deck that
+  still said `f_gm=` after the parameter became `tgm` only got a warning ("unrecognized parameter
+  (f_gm) - ignored") and simulated the default. Fix: the bench fails on that warning in its
+  logs, and compares the compiled model's ngspice admittance with its own equation over the
+  fitted band (`model_sim_err_pct`, 6e-9 % at tt), failing above 0.1%; a test checks that a
+  wrong parameter set is caught.
