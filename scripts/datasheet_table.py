@@ -15,6 +15,7 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 EXTRA = {
     "zin": ["headroom_min_mv", "headroom_m1_mv", "headroom_mc1_mv", "headroom_ms1_mv",
+            "headroom_m5a_mv", "headroom_m5b_mv", "headroom_m5c_mv",
             "port_cm_v", "v_sp", "v_vg", "re_ynic_100m_us", "coff_100m_ff", "rneg_3g_ohm",
             "cneg_1g_ff"],
     "node": ["bw_on_ghz", "bw_off_ghz"],

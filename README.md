@@ -37,7 +37,33 @@ is `rtl/vescel_counter.sv`; the figures are computed by the Python package in `p
 
 ## Results
 
-RESULTS_TABLE
+From `spec/table.md` of `signoff run signoff/vescel.toml` (22 Dec 2026, 19:15 UTC; verdict SIGNOFF OPEN). Every figure comes from the schematic netlists: no block is drawn yet, so the rows marked "extracted" are met on the schematic only. Per-corner values and the design-review figures are in docs/datasheet_table.md; what is not met is in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| C_neg at 100 MHz, on extracted transistors | at least -180, at most -120 | -122.07 | fF | ff_cold | -177.29 | -122.07 | met on the schematic |
+| largest deviation of \|C_neg\| from its 100 MHz value, 100 MHz to 3 GHz, on extracted transistors | at most 20 | 33.029 | % | ss_hot | 22.81 | 33.029 | missed on the schematic |
+| bench node -3 dB bandwidth, NIC enabled over powered down, core extracted | at least 1.5 | 1.5473 |  | ff_cold | 1.5473 | 1.8004 | met on the schematic |
+| bench node response peaking with the NIC enabled, core extracted | at most 1 | 0.017842 | dB | ss_cold | 0 | 0.017842 | met on the schematic |
+| smallest total node capacitance, 1 MHz to 10 GHz, NIC enabled, on transistors | at least 0 | -4264.7 | fF | ss_hot | -4264.7 | -2280.7 | missed on the schematic |
+| 10 mV differential kick: largest deviation of the port voltage from its value before the kick, 15 to 20 ns later, as a share of the kick; normal and (1,0,1) states | at most 10 | 0.68771 | % | ss_hot | 0.14139 | 0.68771 | met on the schematic |
+| common-mode feedback loop phase margin, on transistors | at least 55 | 86.003 | deg | ff_cold | 86.003 | 113.76 | met on the schematic |
+| test-mode offset servo loop phase margin, on transistors | at least 55 | 95.379 | deg | ff_cold | 95.379 | 98.917 | met on the schematic |
+| test-mode ratio C_neg/C_test from three counts against the .ac ratio, on transistors | at most 15 |  | % |  |  |  | not measured |
+| oscillator's peak-to-peak differential port swing in test mode | at most 100 |  | mV |  |  |  | not measured |
+| fewest oscillator cycles gated in one window, over the three counts | at least 100 |  |  |  |  |  | not measured |
+| differential DC offset at the port, NIC enabled, fixed-seed mismatch | at least -15, at most 15 | 9.2803 | mV | tt, 3sigma of 30 samples | -9.2501 | 9.2803 | met on the schematic |
+| supply power, NIC enabled, test mode off | at most 11 | 6.9098 | mW | tt | 6.9098 | 6.9098 | met on the schematic |
+| stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.5473 |  | ff_cold | 1.5473 | 1.8004 | missed on the schematic (stretch) |
+| stretch: differential short-circuit port noise current at 1 GHz, from .noise | at most 20 | 20.503 | pA/rtHz | tt | 18.811 | 20.503 | missed on the schematic (stretch) |
+| whole circuit from power-up: port step 10-90% rise time, powered down over enabled | at least 1.5 | 1.7778 |  | tt | 1.7778 | 1.7778 | met on the schematic |
+| the same, at every corner | at least 1.5 | 1.6415 |  | ff_cold | 1.6415 | 1.8061 | met on the schematic |
+| model's C_neg at 1 GHz against the transistors' at the same corner | at most 10 | 1.2315 | % | ff_cold | 0.63331 | 1.2315 | met on the schematic |
+| failed checks of the self-checking counter bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| output bits still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup or hold slack at the slow corner | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
+| worst setup or hold slack at the fast corner | at least 0 | 0.111 | ns | tt | 0.111 | 0.111 | met |
 
 ## Use
 

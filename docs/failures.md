@@ -130,6 +130,11 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
 - **The counter's Icarus process also dies on a second analysis in the same run** ("This VVP
   simulation has already run and can not be reused" after an .op or .ac before the .tran).
   Fix: the testmode bench is a command that runs two decks, .ac and .tran, each its own process.
+- **The counter counts nothing when fed from the circuit's clk (open).** In the testmode bench the
+  oscillator runs (260 MHz, clean 40 ps edges in N2 at tt) but the d_cosim counter's outputs stay 0
+  and done never rises; with an ideal pulse in place of the circuit's clk the same deck counts 250.
+  d_cosim cannot abandon a timestep; the run also reports an Icarus shim time reversal. Tried:
+  cosim delay 100 ps, irreversible=1: no change. Not yet fixed (signoff/pending).
 - **The noise bench's measure found nothing:** ngspice's `meas` does not read a .noise plot. Fix:
   the noise analysis runs at the one frequency, 1 GHz, and the deck prints that point.
 

@@ -11,17 +11,17 @@ Run named below: `signoff sim signoff/vescel.toml BENCH --corner tt` on the sche
 
 | finding | handled by | shown by | value at tt (schematic) |
 |---|---|---|---|
-| DR1 stack does not fit | gates cross-coupled through Cc (1.35 pF) with Rb from a replica-derived `vg`; cascoded sinks; `vcm` = 0.66 VDD | `zin.headroom_min_mv` (smallest Vds - Vdsat of M1, sink cascode, sink, M5a, M5b) | see datasheet: positive at tt, below the 50 mV budget; negative at the slow corners (pending) |
-| DR2 series form reads conductance as capacitance | C_neg in the parallel form (python/vescel/figures.py); R_neg at 3 GHz | known-answer tests `tests/cases/dr2_crosscheck.json`, `zin_series_rc*.json`, `zin_parallel_gc*.json`; `zin.re_ynic_100m_us` printed | tests pass; Re Y_nic is positive and above the +-40 uS budget (PMOS source output conductance), listed |
-| DR3 NIC-on test states latch, mismatch rails the port | Cc coupling (no DC cross-coupling), keepers 22 kOhm (23 uS + 5 uS sense), offset servo steering trim currents into the NIC sources (issue 5 case 1) | `servo.pm_deg`; `kick.residual_pct_1` in (1,0,1); `make testmode-mc` (30 fixed-seed mismatch samples) | see datasheet; the mismatch record is in docs/records.md |
-| DR4 kick state was N2 | kick in (1,0,1) with no bench node; residual = largest deviation 15 to 20 ns after | `kick.residual_pct` | see datasheet |
-| DR5 test-capacitor switch resistance | 2 x 400 fF cap_cmim switched at the far plates near vss by a tgate (m=8) | `testmode` at ss_cold; `kick` at ss_cold | corner runs in the sign-off |
-| DR6 CMFB phase margin on another loop | the loop is broken in the wire from the OTA output (pgo) to the gates it drives (pgi), both brought out of `core`; Tian double injection keeps the loop's own loading; a CM current step checks it | `cmfb.pm_deg`, `cmfb.cm_step_overshoot_pct` | see datasheet |
-| DR7 C_off budget | C_off printed; M5/M6 widened only as far as the headroom needs | `zin.coff_100m_ff` | above the 100 fF budget at tt (listed); bandwidth ratio still met at tt |
-| DR8 oscillator span | Cosc in the oscillator; frequencies printed per state | `testmode.f_osc_mhz_n0..2` | see datasheet |
-| DR9 leaving N2 | `ctrl` orders nic_on against the test switch (RC delays of kit devices) | `make pinseq` (N2 -> N1 -> N0 and back) | record in docs/records.md |
-| Issue 5, case 1: a gate-driven servo cannot cancel mismatch | the servo steers a trim current difference into the NIC's source nodes (PMOS sources, +-75 uA at every corner on a stand-in), balanced when parked | `servo.pm_deg`; `make testmode-mc` | see datasheet and records |
-| Issue 5, case 2: a servo running in N2 nulls the comparator's offset | `sv_hold = osc_en`: the servo settles in (1,0,1) and holds through the count; N2 is entered from (1,0,1) (datasheet rule); the testmode bench enters N2 that way | `testmode` (N2 entered from (1,0,1)) | see datasheet |
+| DR1 stack does not fit | gates cross-coupled through Cc (1.35 pF) with Rb from a replica-derived `vg`; cascoded sinks; `vcm` = 0.66 VDD | `zin.headroom_min_mv` (smallest Vds - Vdsat of M1, sink cascode, sink, M5a, M5b, M5c) | -65 mV at tt (M5b; M5a -29 mV, M5c +37, M1 +57, sink cascode +70, sink +20): the cascoded PMOS sources do not fit with the 50 mV margin; worse at the slow corners (datasheet). Not handled yet |
+| DR2 series form reads conductance as capacitance | C_neg in the parallel form (python/vescel/figures.py); R_neg at 3 GHz | known-answer tests `tests/cases/dr2_crosscheck.json`, `zin_series_rc*.json`, `zin_parallel_gc*.json`; `zin.re_ynic_100m_us` printed | tests pass; Re Y_nic +73 uS at tt (15 to 73 uS over the corners), above the +-40 uS budget at tt and ff_cold |
+| DR3 NIC-on test states latch, mismatch rails the port | Cc coupling (no DC cross-coupling), keepers 22 kOhm (23 uS + 5 uS sense), offset servo steering trim currents into the NIC sources (issue 5 case 1) | `servo.pm_deg`; `kick.residual_pct_1` in (1,0,1); `make testmode-mc` (30 fixed-seed mismatch samples) | servo PM 95 deg at tt; kick residual 0.14 % at tt in (1,0,1); the mismatch record of the testmode bench is not run (docs/records.md) |
+| DR4 kick state was N2 | kick in (1,0,1) with no bench node; residual = largest deviation 15 to 20 ns after | `kick.residual_pct` | 0.14 % at tt, at most 0.69 % over the corners |
+| DR5 test-capacitor switch resistance | 2 x 400 fF cap_cmim switched at the far plates near vss by a tgate (m=8) | `kick` at ss_cold; `testmode` at ss_cold | kick met at ss_cold; testmode gives no counts yet |
+| DR6 CMFB phase margin on another loop | the loop is broken in the wire from the OTA output (pgo) to the gates it drives (pgi), both brought out of `core`; Tian double injection keeps the loop's own loading; a CM current step checks it | `cmfb.pm_deg`, `cmfb.cm_step_overshoot_pct` | PM 86 to 114 deg over the corners |
+| DR7 C_off budget | C_off printed; M5/M6 widened only as far as the headroom needs | `zin.coff_100m_ff` | C_off 154 fF at tt, above the 100 fF budget; the bandwidth ratio is still met (1.55 to 1.80) |
+| DR8 oscillator span | Cosc in the oscillator; frequencies printed per state | `testmode.f_osc_mhz_n0..2` | not measured in the sign-off (testmode gives no counts yet); 189 to 338 MHz in scratch runs |
+| DR9 leaving N2 | `ctrl` orders nic_on against the test switch (RC delays of kit devices) | `make pinseq` (N2 -> N1 -> N0 and back) | no latch going down; back into N2 straight from N1 the port latches at -1 V (docs/records.md, pending) |
+| Issue 5, case 1: a gate-driven servo cannot cancel mismatch | the servo steers a trim current difference into the NIC's source nodes (PMOS sources, +-75 uA at every corner on a stand-in), balanced when parked | `servo.pm_deg` | servo PM 95 to 99 deg; the servo nulls the port in (1,0,1) (kick state's pre-kick offset); the 30-sample record is not run |
+| Issue 5, case 2: a servo running in N2 nulls the comparator's offset | `sv_hold = osc_en`: the servo settles in (1,0,1) and holds through the count; N2 is entered from (1,0,1) (datasheet rule); the testmode bench enters N2 that way | `testmode` (N2 entered from (1,0,1)); `make pinseq` | N2 from (1,0,1) oscillates with a -0.06 mV mean (pinseq); from N1 it latches |
 
 Second review, case by case (issue 5), in the project's words:
 
