@@ -37,7 +37,7 @@ is `rtl/vescel_counter.sv`; the figures are computed by the Python package in `p
 
 ## Results
 
-From `spec/table.md` of `signoff run signoff/vescel.toml` (22 Dec 2026, 19:15 UTC; verdict SIGNOFF OPEN). Every figure comes from the schematic netlists: no block is drawn yet, so the rows marked "extracted" are met on the schematic only. Per-corner values and the design-review figures are in docs/datasheet_table.md; what is not met is in `signoff/pending`.
+From `spec/table.md` of `signoff run signoff/vescel.toml` as `.ci/run` ran it on a clean clone (22 Dec 2026, 20:08 UTC; verdict SIGNOFF OPEN). Every figure comes from the schematic netlists: no block is drawn yet, so the rows marked "extracted" are met on the schematic only. Per-corner values and the design-review figures are in docs/datasheet_table.md; what is not met is in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
