@@ -1,6 +1,8 @@
 * system: the whole circuit from a supply ramp, powered down and NIC enabled; a 100 uA differential
 * current step with 20 ps edges through the bench's Norton source at t = 2 us; 10-90% rise time of
-* the differential port voltage in each run, and their ratio (specification section 9).
+* the differential port voltage in each run, and their ratio (specification section 9). With the NIC
+* enabled it also prints how far the NIC gates are from their bias just before the step (RV5), and
+* fails above 5 mV.
 .include $ROOT/benches/harness.inc
 xdut inp inn iref nic_en osc_en test_sel clk vdd 0 vescel
 * time marks every 5 ps for 600 ps after the step (breakpoints only: an unloaded source), so that
@@ -28,6 +30,19 @@ foreach st 0 1
   let tr = (t90 - t10)*1e12
   echo "rise_ps_$st = $&tr"
   set tr$st = "$&tr"
+  if $st = 1
+  * RV5: the NIC gates must sit at their bias (vgt) by the measurement time; above 5 mV the run fails
+  let dg1 = abs(v(xdut.xtop.xcore.xnic.g1) - v(xdut.xtop.vgt))
+  let dg2 = abs(v(xdut.xtop.xcore.xnic.g2) - v(xdut.xtop.vgt))
+  meas tran dga max dg1 from=1.95u to=2u
+  meas tran dgb max dg2 from=1.95u to=2u
+  let dgmv = max(dga, dgb)*1000
+  echo "gate_settle_mv = $&dgmv"
+  if dgmv > 5
+    echo "error: the NIC gates are $&dgmv mV from their bias at the measurement time (limit 5 mV, RV5)"
+    quit 1
+  end
+  end
 end
 let ratio = $tr0 / $tr1
 echo "rise_ratio = $&ratio"

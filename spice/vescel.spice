@@ -15,16 +15,19 @@ xtop inp inn iref nic_en osc_en test_sel clk vdd vss pg pg vc vc vescel_open
 .subckt vescel_open inp inn iref nic_en osc_en test_sel clk vdd vss pgo pgi vc vci
 * pin decode and switch ordering (DR9)
 xctrl nic_en osc_en test_sel nic_on osc_on osc_onb tsw tswb sv_en sv_hold vdd vss ctrl
-* bias tree; nic_on gates the NIC, CMFB and servo biases
-xbias iref nic_on vbn vbc vg vbp vbota vbosc vbsv vcm vdd vss vbpc bias
+* bias tree; nic_on gates the NIC, CMFB and servo biases, drives vgt (the NIC gates' DC level) and
+* fires the gates' precharge (preb) when it rises
+xbias iref nic_on vbn vbc vgt vbp vbota vbosc vbsv vcm vdd vss preb bias
 * the drawn unit: NIC and CMFB
-xcore inp inn vg vbn vbc vcm vbp vbota sp sn nic_on vdd vss pgo pgi vbpc core
-* test-mode offset servo: trims the NIC's source currents (issue 5, case 1), held while the
-* oscillator runs (case 2)
-xservo inp inn sp sn sv_en sv_hold vbsv vdd vss vc vci servo
+xcore inp inn vgt vbn vbc vcm vbp vbota trp trn nic_on vdd vss pgo pgi preb core
+* test-mode offset servo: trims the NIC's currents at the sink cascodes' sources trp/trn (issue 5,
+* case 1), held while the oscillator runs (case 2)
+xservo inp inn trp trn sv_en sv_hold vbsv vdd vss vc vci servo
 * relaxation oscillator, joined to the port by two transmission gates (m=12: ~320 ohm at tt, so that
-* the reversal of the 25 uA current through them stays small against Vh; ~14 fF of differential C_off)
-xosc outp outn vbosc osc_on clk vdd vss osc
+* the reversal of the 25 uA current through them stays small against Vh; ~14 fF of differential C_off).
+* Its comparator reads inp/inn themselves through its own current-free sense switches, and while
+* nic_on is low it holds the port CM at vcm (RV6: osc.sch)
+xosc outp outn vbosc osc_on clk vdd vss inp inn vcm nic_on osc
 xtgp outp inp osc_on osc_onb vdd vss tgate m=12
 xtgn outn inn osc_on osc_onb vdd vss tgate m=12
 * test capacitor: 2 x 400 fF cap_cmim (200 fF across the port), switched at the far plates near
@@ -43,7 +46,7 @@ xwta ta vss cparasitic c=8f
 xwtb tb vss cparasitic c=8f
 xwop outp vss cparasitic c=3f
 xwon outn vss cparasitic c=3f
-xwvg vg vss cparasitic c=5f
+xwvg vgt vss cparasitic c=5f
 xwvcm vcm vss cparasitic c=5f
 xwclk clk vss cparasitic c=5f
 .ends vescel_open

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {bias: cascoded-mirror bias tree from the bench reference iref (50 uA into the pin). Unit: 10 uA in sg13_lv_nmos 2u/1u (vbosc, vbsv, vbota) or sg13_lv_pmos 4u/1u.} -400 -900 0 0 0.2 0.2 {}
-T {en low turns off the NIC and CMFB biases (vbn, vbc, vg, vbota to vss; vbp to vdd); vcm and vbosc stay on whenever VDD is.} -400 -870 0 0 0.2 0.2 {}
+T {en low turns off the NIC and CMFB biases (vbn, vbc, vgt, vbota to vss; vbp to vdd); vcm and vbosc stay on whenever VDD is. en rising fires the precharge one-shot (preb low ~0.3 us).} -400 -870 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -800 0 0 {name=piref lab=iref}
 C {iopin.sym} -400 -770 0 0 {name=pen lab=en}
 C {iopin.sym} -400 -740 0 0 {name=pvbn lab=vbn}
 C {iopin.sym} -400 -710 0 0 {name=pvbc lab=vbc}
-C {iopin.sym} -400 -680 0 0 {name=pvg lab=vg}
+C {iopin.sym} -400 -680 0 0 {name=pvgt lab=vgt}
 C {iopin.sym} -400 -650 0 0 {name=pvbp lab=vbp}
 C {iopin.sym} -400 -620 0 0 {name=pvbota lab=vbota}
 C {iopin.sym} -400 -590 0 0 {name=pvbosc lab=vbosc}
@@ -18,7 +18,7 @@ C {iopin.sym} -400 -560 0 0 {name=pvbsv lab=vbsv}
 C {iopin.sym} -400 -530 0 0 {name=pvcm lab=vcm}
 C {iopin.sym} -400 -500 0 0 {name=pvdd lab=vdd}
 C {iopin.sym} -400 -470 0 0 {name=pvss lab=vss}
-C {iopin.sym} -400 -440 0 0 {name=pvbpc lab=vbpc}
+C {iopin.sym} -400 -440 0 0 {name=ppreb lab=preb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
@@ -61,68 +61,42 @@ C {lab_pin.sym} 580 -300 0 0 {name=l26 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 620 -330 0 0 {name=l27 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 620 -300 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {switch: off with en low; wide, so that it drops ~10 mV at 100 uA} 640 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=Mcr2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=Mcr2 l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 580 -100 0 0 {name=l30 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 620 -70 0 0 {name=l31 sig_type=std_logic lab=xr2}
 C {lab_pin.sym} 620 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {sink reference cascode: 1/25 of Mc1 (300u/0.13u)} 640 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Msr2 l=0.3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink reference cascode: one 8u/0.2u finger of Mc1 (20 fingers), at 100 uA: the same current density} 640 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Msr2 l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l33 sig_type=std_logic lab=xr2}
 C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 130 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {sink reference: 1/25 of Ms1 (500u/0.3u); low-voltage cascode mirror gives vbn} 640 60 0 0 0.2 0.2 {}
+T {sink reference: one 12u/0.5u finger of Ms1 (20 fingers): 100 uA x 20 = 2 mA a side; low-voltage cascode mirror gives vbn} 640 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=Mda l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 780 100 0 0 {name=l38 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 820 130 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 100 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {pulls vbn to vss with en low: sinks off} 840 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=Mpb l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -470 0 0 {name=l41 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1080 -500 0 0 {name=l42 sig_type=std_logic lab=vpr}
-C {lab_pin.sym} 1120 -530 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 -500 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {100 uA (10 units) into the M1 replica} 1140 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Msb l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -270 0 0 {name=l45 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1080 -300 0 0 {name=l46 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1120 -330 0 0 {name=l47 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1120 -300 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {switch: off with en low; wide, so that it drops ~10 mV at 100 uA and vg reaches VDD - 0.1 V} 1140 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=M1r l=0.13u w=2.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 0 {name=l49 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1080 -100 0 0 {name=l50 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1120 -70 0 0 {name=l51 sig_type=std_logic lab=spr}
-C {lab_pin.sym} 1120 -100 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {replica of M1 at 1/25 (64u/0.13u at 2.5 mA): vg = V(sp) + VGS1, so the NIC sources sit where the sinks have room (DR1)} 1140 -140 0 0 0.2 0.2 {}
-T {replica sink cascode, 1/25} 1140 60 0 0 0.2 0.2 {}
-T {replica sink, 1/25} 1140 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=Mdb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 0 {name=l61 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1280 -100 0 0 {name=l62 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1320 -70 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 -100 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {pulls vg to vss with en low: M1, M2 off, so CL is not across the port} 1340 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=Mpc l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=Mpc l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -470 0 0 {name=l65 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1580 -500 0 0 {name=l66 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 1620 -530 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -500 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {10 uA for the cascode bias} 1640 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=Msc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {50 uA (5 units) for the cascode bias} 1640 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=Msc l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 0 {name=l69 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1580 -300 0 0 {name=l70 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1620 -330 0 0 {name=l71 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1620 -300 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {switch} 1640 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=Mbc l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=Mbc l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 0 {name=l73 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1580 -100 0 0 {name=l74 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1620 -70 0 0 {name=l75 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1620 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {vbc = VGS of the cascode (1/250 of Mc1, same current density, so it tracks over corners) + 10 uA x Rx (0.15 V: the sink VDS, Vdsat ~ 0.1 V + 50 mV)} 1640 -140 0 0 0.2 0.2 {}
+T {vbc = VGS of a cascode-like diode (2u/0.2u at 50 uA: twice Mc1's density, ~40 mV more VGS) + 50 uA x Rx: the sink's VDS ~0.25 V (Vdsat ~0.15-0.2 V + 50 mV)} 1640 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=Mdc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l77 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1780 -100 0 0 {name=l78 sig_type=std_logic lab=enb}
@@ -153,24 +127,24 @@ C {lab_pin.sym} 2280 -100 0 0 {name=l94 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2320 -70 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 -100 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {pulls vbota to vss with en low: OTA off} 2340 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=Mne l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=Mne l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 70 0 0 {name=l97 sig_type=std_logic lab=ne}
 C {lab_pin.sym} 2580 100 0 0 {name=l98 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2620 130 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 100 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {80 uA (8 units) into the PMOS diode that sets M5a/M6a} 2640 60 0 0 0.2 0.2 {}
+T {50 uA (5 units) into the PMOS diode that sets M5a/M6a} 2640 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=Mse l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -130 0 0 {name=l101 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2580 -100 0 0 {name=l102 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2620 -70 0 0 {name=l103 sig_type=std_logic lab=ne}
 C {lab_pin.sym} 2620 -100 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {switch: off with en low} 2640 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=Mbp l=0.2u w=5.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=Mbp l=0.3u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -270 0 0 {name=l105 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2580 -300 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2620 -330 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 -300 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {vbp diode: M5a/M6a (160u/0.2u) are 30 x, ~2.4 mA} 2640 -340 0 0 0.2 0.2 {}
+T {vbp diode: M5a/M6a (116u/0.3u) are 32 x, ~1.6 mA of the 2 mA a side; the CMFB's M5b/M6b add the rest} 2640 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=Mue l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -270 0 0 {name=l109 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2880 -300 0 0 {name=l110 sig_type=std_logic lab=en}
@@ -201,30 +175,18 @@ C {lab_pin.sym} 3480 -100 0 0 {name=l126 sig_type=std_logic lab=vbsv}
 C {lab_pin.sym} 3520 -70 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 -100 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {vbsv unit diode 2u/1u at 10 uA} 3540 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3800 -400 0 0 {name=Rc1 w=0.5e-6 l=15.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3800 -430 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 -370 0 0 {name=l130 sig_type=std_logic lab=vcm}
-T {vcm divider 46 kOhm / 74 kOhm: vcm = 0.62 VDD (0.74 V at tt; splits the room between the cascoded sources and M1), 10 uA, on whenever VDD is} 3820 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3800 -100 0 0 {name=Rc2 w=0.5e-6 l=25.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3800 -130 0 0 {name=l131 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 3800 -70 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {as Rc1} 3820 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 -250 0 0 {name=Cvcm model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -280 0 0 {name=l133 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 4000 -220 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {600 fF: holds vcm against the keepers' CM current steps} 4020 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4200 -250 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4200 -280 0 0 {name=l135 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 4200 -280 0 0 {name=l135 sig_type=std_logic lab=vgt}
 C {lab_pin.sym} 4200 -220 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {wire-load estimate} 4220 -290 0 0 0.2 0.2 {}
+T {wire-load estimate (vgt)} 4220 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 -250 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 4300 -280 0 0 {name=l137 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 4300 -220 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {wire-load estimate} 4320 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 200 0 0 {name=Rr w=1e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 170 0 0 {name=l900 sig_type=std_logic lab=spr}
-C {lab_pin.sym} 1100 230 0 0 {name=l901 sig_type=std_logic lab=vss}
-T {replica source resistor ~7.3 kOhm at 100 uA: V(sp) ~ 0.45 V, room for the cascoded sink at tt (DR1)} 1120 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -300 0 0 {name=Mss l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -270 0 0 {name=l910 sig_type=std_logic lab=vbsv}
 C {lab_pin.sym} 3480 -300 0 0 {name=l911 sig_type=std_logic lab=enb}
@@ -237,35 +199,73 @@ C {lab_pin.sym} 3680 -100 0 0 {name=l915 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3720 -70 0 0 {name=l916 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 -100 0 0 {name=l917 sig_type=std_logic lab=vss}
 T {pulls vbsv to vss with en low} 3740 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 70 0 0 {name=l920 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1600 130 0 0 {name=l921 sig_type=std_logic lab=vss}
-T {Rx ~15 kOhm: 0.15 V at 10 uA} 1620 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 4600 -500 0 0 {name=Rpc w=0.5e-6 l=8.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4600 -530 0 0 {name=l1001 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4600 -470 0 0 {name=l1002 sig_type=std_logic lab=pcx}
-T {Rpc 25 kOhm: 0.25 V at 10 uA, the VSD left to M5a/M5b under the cascode (Vdsat ~ 0.2 V + 50 mV)} 4620 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -250 0 0 {name=Mpcd l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -220 0 0 {name=l1003 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 4580 -250 0 0 {name=l1004 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 4620 -280 0 0 {name=l1005 sig_type=std_logic lab=pcx}
-C {lab_pin.sym} 4620 -250 0 0 {name=l1006 sig_type=std_logic lab=vdd}
-T {diode at M5c's current density (1/250 of 160u/0.13u): vbpc = vdd - 0.25 V - VSG(M5c), tracks over corners} 4640 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=Mnpc l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 -30 0 0 {name=l1007 sig_type=std_logic lab=npc}
-C {lab_pin.sym} 4580 0 0 0 {name=l1008 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 4620 30 0 0 {name=l1009 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4620 0 0 0 {name=l1010 sig_type=std_logic lab=vss}
-T {10 uA sink for the vbpc diode (unit 2u/1u from the master)} 4640 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 200 0 0 {name=Mspc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 170 0 0 {name=l1011 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 4580 200 0 0 {name=l1012 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4620 230 0 0 {name=l1013 sig_type=std_logic lab=npc}
-C {lab_pin.sym} 4620 200 0 0 {name=l1014 sig_type=std_logic lab=vss}
-T {switch: off with en low} 4640 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -250 0 0 {name=Mupc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 -220 0 0 {name=l1015 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 4780 -250 0 0 {name=l1016 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4820 -280 0 0 {name=l1017 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4820 -250 0 0 {name=l1018 sig_type=std_logic lab=vdd}
-T {pulls vbpc to vdd with en low: cascodes off} 4840 -290 0 0 0.2 0.2 {}
+T {Rx ~3 kOhm: ~0.15 V at 50 uA} 1620 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -100 0 0 {name=Mcm l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -130 0 0 {name=l2001 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3780 -100 0 0 {name=l2002 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 3820 -70 0 0 {name=l2003 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 -100 0 0 {name=l2004 sig_type=std_logic lab=vss}
+T {50 uA (5 units) from the master, always on} 3840 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3800 -400 0 0 {name=Rc w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 -430 0 0 {name=l2005 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3800 -370 0 0 {name=l2006 sig_type=std_logic lab=vcm}
+T {vcm = VDD - 50 uA x Rc (~6 kOhm): ~0.3 V below VDD at every supply, since with the gates at VDD the whole NIC stack hangs from VDD: the port sits VSD(M5) below it and VGS1 above sp} 3820 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Mgp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -270 0 0 {name=l2010 sig_type=std_logic lab=vgt}
+C {lab_pin.sym} 1080 -300 0 0 {name=l2011 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1120 -330 0 0 {name=l2012 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -300 0 0 {name=l2013 sig_type=std_logic lab=vdd}
+T {vgt driver: VDD with en high (the NIC gates' DC level through Rb), vss with en low (M1, M2 off, so CL is not across the port); it carries only the gates' leakage} 1140 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=Mgn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -130 0 0 {name=l2014 sig_type=std_logic lab=vgt}
+C {lab_pin.sym} 1080 -100 0 0 {name=l2015 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1120 -70 0 0 {name=l2016 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 -100 0 0 {name=l2017 sig_type=std_logic lab=vss}
+T {vgt driver, pull-down} 1140 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 4600 -500 0 0 {name=Rd w=0.5e-6 l=120e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 -530 0 0 {name=l2020 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4600 -470 0 0 {name=l2021 sig_type=std_logic lab=dl}
+T {one-shot delay: Rd ~350 kOhm x Cd ~1.2 pF: preb stays low ~0.7 us, until the CMFB has brought the port CM to vcm (the gates then float at exactly VDD; their RC through the precharge switches is ~3 ns)} 4620 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4600 -300 0 0 {name=Cd model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 4600 -330 0 0 {name=l2022 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 4600 -270 0 0 {name=l2023 sig_type=std_logic lab=vss}
+T {delay capacitor} 4620 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -400 0 0 {name=Mdlp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 -370 0 0 {name=l2024 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 4880 -400 0 0 {name=l2025 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 4920 -430 0 0 {name=l2026 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4920 -400 0 0 {name=l2027 sig_type=std_logic lab=vdd}
+T {delayed-en inverter} 4940 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -200 0 0 {name=Mdln l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 -230 0 0 {name=l2028 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 4880 -200 0 0 {name=l2029 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 4920 -170 0 0 {name=l2030 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4920 -200 0 0 {name=l2031 sig_type=std_logic lab=vss}
+T {delayed-en inverter} 4940 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -400 0 0 {name=Mnap l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 -370 0 0 {name=l2032 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 5180 -400 0 0 {name=l2033 sig_type=std_logic lab=en}
+C {lab_pin.sym} 5220 -430 0 0 {name=l2034 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5220 -400 0 0 {name=l2035 sig_type=std_logic lab=vdd}
+T {preb = nand(en, not delayed en): low from en's rise until the delay runs out} 5240 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -400 0 0 {name=Mnbp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 -370 0 0 {name=l2036 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 5380 -400 0 0 {name=l2037 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 5420 -430 0 0 {name=l2038 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5420 -400 0 0 {name=l2039 sig_type=std_logic lab=vdd}
+T {nand} 5440 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -200 0 0 {name=Mnan l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -230 0 0 {name=l2040 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 5180 -200 0 0 {name=l2041 sig_type=std_logic lab=en}
+C {lab_pin.sym} 5220 -170 0 0 {name=l2042 sig_type=std_logic lab=nax}
+C {lab_pin.sym} 5220 -200 0 0 {name=l2043 sig_type=std_logic lab=vss}
+T {nand} 5240 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -200 0 0 {name=Mnbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 -230 0 0 {name=l2044 sig_type=std_logic lab=nax}
+C {lab_pin.sym} 5380 -200 0 0 {name=l2045 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 5420 -170 0 0 {name=l2046 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 -200 0 0 {name=l2047 sig_type=std_logic lab=vss}
+T {nand} 5440 -240 0 0 0.2 0.2 {}

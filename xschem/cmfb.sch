@@ -13,30 +13,29 @@ C {iopin.sym} -400 -480 0 0 {name=pvbota lab=vbota}
 C {iopin.sym} -400 -450 0 0 {name=pen lab=en}
 C {iopin.sym} -400 -420 0 0 {name=pvdd lab=vdd}
 C {iopin.sym} -400 -390 0 0 {name=pvss lab=vss}
-C {iopin.sym} -400 -300 0 0 {name=pvbpc lab=vbpc}
 C {iopin.sym} -400 -360 0 0 {name=ppgo lab=pgo}
 C {iopin.sym} -400 -330 0 0 {name=ppgi lab=pgi}
 T {pgo (OTA output) and pgi (M5b/M6b gates) are joined at the level above; the cmfb bench breaks the loop there (double injection, DR6)} -380 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5a l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=pdp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5a l=0.3u w=116u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {fixed source ~2.4 mA from vbp (30 x the 80 uA bias diode); wide for Vdsat ~ 0.2 V, so that a cascode fits above the port (DR1); its drain is hidden from the port by M5c} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6a l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l5 sig_type=std_logic lab=pdn}
+T {fixed source ~1.6 mA from vbp (32 x the 50 uA bias diode, 4u fingers), straight onto the port: no cascode, so the stack is four devices at 1.08 V (RV1). L 0.3u: ~0.45 mS/mA of output conductance against ~0.25 fF/um of drain capacitance on the port} 40 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6a l=0.3u w=116u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l5 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {as M5a} 640 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M5b l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 280 0 0 {name=l9 sig_type=std_logic lab=pdp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M5b l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 280 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=pgi}
 C {lab_pin.sym} 20 220 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 250 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {CMFB-controlled source ~0.5 mA: Vsg ~0.7 V keeps pg above the OTA's input pair source} 40 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M6b l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 280 0 0 {name=l13 sig_type=std_logic lab=pdn}
+T {CMFB-controlled source ~0.4 mA (of the 2 mA a side): enough range for the sink's spread over corners; Vsg ~0.7 V keeps pg above the OTA's input pair source} 40 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M6b l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 280 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 250 0 0 {name=l14 sig_type=std_logic lab=pgi}
 C {lab_pin.sym} 620 220 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 250 0 0 {name=l16 sig_type=std_logic lab=vdd}
@@ -105,18 +104,6 @@ C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Cc model=cap_cmim w=45u l=45u m=1 sp
 C {lab_pin.sym} 1800 -30 0 0 {name=l950 sig_type=std_logic lab=ccz}
 C {lab_pin.sym} 1800 30 0 0 {name=l951 sig_type=std_logic lab=pgo}
 T {Cc 3.0 pF from the OTA output to vdd (the sources' own reference): the dominant pole, for a phase margin above 55 deg with the port's CM pole} 1820 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M5c l=0.13u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l960 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -20 600 0 0 {name=l961 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 20 570 0 0 {name=l962 sig_type=std_logic lab=pdp}
-C {lab_pin.sym} 20 600 0 0 {name=l963 sig_type=std_logic lab=vdd}
-T {source cascode: the sources' differential output conductance falls from ~0.6 mS to tens of uS (Re Y_nic budget +-40 uS; the test-mode oscillator needs a light port in N2); its drain on the port is the only PMOS drain capacitance in C_off} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M6c l=0.13u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 0 {name=l964 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 580 600 0 0 {name=l965 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 620 570 0 0 {name=l966 sig_type=std_logic lab=pdn}
-C {lab_pin.sym} 620 600 0 0 {name=l967 sig_type=std_logic lab=vdd}
-T {as M5c} 640 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=Rz w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -230 0 0 {name=l952 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 -170 0 0 {name=l953 sig_type=std_logic lab=ccz}

@@ -21,7 +21,6 @@ B 5 -102.5 37.5 -97.5 42.5 {name=vdd dir=inout}
 B 5 -102.5 57.5 -97.5 62.5 {name=vss dir=inout}
 B 5 97.5 -82.5 102.5 -77.5 {name=pgo dir=inout}
 B 5 97.5 -62.5 102.5 -57.5 {name=pgi dir=inout}
-B 5 97.5 -42.5 102.5 -37.5 {name=vbpc dir=inout}
 L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
