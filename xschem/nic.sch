@@ -17,57 +17,57 @@ C {iopin.sym} -400 -380 0 0 {name=ptrn lab=trn}
 C {iopin.sym} -400 -350 0 0 {name=pvss lab=vss}
 C {iopin.sym} -400 -320 0 0 {name=ppreb lab=preb}
 C {iopin.sym} -400 -290 0 0 {name=pvdd lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {2 mA, gm ~ 20 mS at tt, 8u fingers; L minimum for fT. Wider lowers VGS1 (room for the sinks) but its Cgd sits across the port (~0.9 fF/um of C_off) and its Cgs adds to the roll-off} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.7 mA, gm ~ 30 mS at tt, 8u fingers, L minimum for fT. The roll-off x = w (2|C_neg| + alpha Cgs)/(alpha gm - gds) falls with W up to Cgs ~ 2|C_neg|; wider also lowers VGS1 (room for the sinks at ss_hot) but its Cgd sits across the port (~0.9 fF/um of C_off)} 40 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matched to M1 (common-centroid in layout)} 640 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=Cc1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=Cc1 model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l9 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 -220 0 0 {name=l10 sig_type=std_logic lab=g1}
-T {Cc ~2.4 pF >= 10 x Cgg of M1 (~130 fF): gate divider alpha ~ 0.93; top plate on the port, bottom plate on the gate} 20 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=Cc2 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+T {Cc ~3.5 pF >= 10 x Cgg of M1 (~250 fF): gate divider alpha ~ 0.93; top plate on the port, bottom plate on the gate} 20 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=Cc2 model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 600 -220 0 0 {name=l12 sig_type=std_logic lab=g2}
 T {as Cc1} 620 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -200 -250 0 0 {name=Rb1 w=0.5e-6 l=1000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -280 0 0 {name=l13 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -200 -220 0 0 {name=l14 sig_type=std_logic lab=vgt}
-T {Rb ~ 3 MOhm: Rb (Cc + Cgg) ~ 7 us, nine times the first cut's: the sinks' conductance G_n, turned by the corner into C ~ -G_n / (w^2 tau) at 1 MHz, stays below the node's own (RV2); the precharge switches set the gates at power-up, so tau costs no settling (RV5)} -180 -290 0 0 0.2 0.2 {}
+T {Rb ~ 3 MOhm: Rb (Cc + Cgg) ~ 10 us, twelve times the first cut's: the sinks' conductance G_n, turned by the corner into C ~ -G_n / (w^2 tau) at 1 MHz, stays below the node's own (RV2); the precharge switches set the gates at power-up, so tau costs no settling (RV5)} -180 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 -250 0 0 {name=Rb2 w=0.5e-6 l=1000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -280 0 0 {name=l15 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 400 -220 0 0 {name=l16 sig_type=std_logic lab=vgt}
 T {as Rb1} 420 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 300 130 0 0 {name=l18 sig_type=std_logic lab=sn}
-T {CL ~150 fF: with the source nodes' own capacitance (M1 sources, cascode drains, ~10 fF wiring), C_neg ~ -140 fF at tt, centred between ss_cold and ff_cold} 320 60 0 0 0.2 0.2 {}
+T {CL ~60 fF: with the source nodes' own capacitance (M1 sources, cascode drains, Mk, ~10 fF wiring), C_neg ~ -138 fF at tt} 320 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mc1 l=0.2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l19 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 20 280 0 0 {name=l21 sig_type=std_logic lab=trp}
 C {lab_pin.sym} 20 250 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {sink cascode, 2 mA at 12.5 uA/um, L 0.2u: wide for a low Vdsat at ss_hot, where sp = VDD - VGS1 is lowest; it hides the sink and the servo's trim devices from the source node} 40 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Ms1 l=0.5u w=240u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink cascode, 2.7 mA at 17 uA/um (20 fingers of 8u), L 0.2u: Vdsat low enough at ss_hot, where sp = VDD - VGS1 is lowest; it hides the sink and the servo's trim devices from the source node, where they spread C_neg over the corners when it leaves saturation} 40 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Ms1 l=0.5u w=360u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l23 sig_type=std_logic lab=trp}
 C {lab_pin.sym} -20 450 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 480 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 450 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {sink 2 mA, 20 x the bias replica (one 12u/0.5u finger at 100 uA); L 0.5u for its output resistance, wide for Vdsat ~0.15 V} 40 410 0 0 0.2 0.2 {}
+T {sink 2.7 mA, 20 x the bias replica (one 18u/0.5u finger at 130 uA); L 0.5u for its output resistance, wide for Vdsat ~0.15 V} 40 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mc2 l=0.2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l27 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 250 0 0 {name=l28 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 620 280 0 0 {name=l29 sig_type=std_logic lab=trn}
 C {lab_pin.sym} 620 250 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {as Mc1} 640 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=Ms2 l=0.5u w=240u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=Ms2 l=0.5u w=360u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=l31 sig_type=std_logic lab=trn}
 C {lab_pin.sym} 580 450 0 0 {name=l32 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 480 0 0 {name=l33 sig_type=std_logic lab=vss}
@@ -101,3 +101,15 @@ C {lab_pin.sym} 1480 -250 0 0 {name=l806 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 1520 -280 0 0 {name=l807 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -250 0 0 {name=l808 sig_type=std_logic lab=vdd}
 T {as Mp1} 1540 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=Mk1 l=0.2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 420 0 0 {name=l901 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 450 0 0 {name=l902 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 320 480 0 0 {name=l903 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 450 0 0 {name=l904 sig_type=std_logic lab=vss}
+T {threshold-tracking capacitor, gate on sp: V(sp) = VDD - VGS1 sits near its threshold, so it is nearly off at ss_cold (high Vth, low sp) and inverted at ff_cold; it moves the opposite way to cap_cmim (+-10%) and the junctions: C_neg -135 to -141 fF over the corners instead of -124 to -176. L 0.2u: its channel RC stays above the band} 340 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=Mk2 l=0.2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 420 0 0 {name=l905 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 450 0 0 {name=l906 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 920 480 0 0 {name=l907 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 450 0 0 {name=l908 sig_type=std_logic lab=vss}
+T {as Mk1} 940 410 0 0 0.2 0.2 {}

@@ -138,6 +138,39 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
 - **The noise bench's measure found nothing:** ngspice's `meas` does not read a .noise plot. Fix:
   the noise analysis runs at the one frequency, 1 GHz, and the deck prints that point.
 
+### Issue 7: the core re-sized for 1.08 V (scratch decks on the schematic netlists, `signoff sim` runs named in docs/review.md)
+
+- **A vg replica cannot reach the gate bias at ss_cold.** With sp about 0.35 V and VGS1 about
+  0.65 to 0.7 V at ss_cold, vg must sit at 1.0 to 1.05 V, inside 0.03 to 0.08 V of VDD = 1.08 V:
+  the replica's PMOS source leaves saturation (RV1: vg = VDD - 0.07 V in the first cut). Fix: the
+  gates take VDD itself through Rb (from `vgt`, a CMOS driver that is VDD with the NIC on and vss
+  with it off); sp = VDD - VGS1 sets itself and vcm = VDD - 0.3 V follows the supply.
+- **Gates held at VDD with the NIC off put CL across the port.** Tying Rb straight to VDD left
+  M1/M2 on in power-down: the source nodes and CL hung on the port, C_off 470 fF. Fix: Rb's far
+  end is `vgt`, pulled to vss with the NIC off.
+- **The PMOS source cascode does not fit beside a sink cascode at 1.08 V (RV1).** Five devices
+  needed about 1.04 V of Vdsat; removing the cascode took the PMOS sources from -65..-126 mV of
+  headroom to +46..+74 mV, at the cost of their output conductance on the port (Re Y_nic
+  +350 to +590 uS, against +-40 uS planned; docs/review.md, RV2 row, says why it is harmless).
+- **The servo's trim devices on the source nodes made C_neg fall with frequency.** The 32u/1u trim
+  PMOS (with their gate nodes' RC through Cgd) hung on sp/sn: removing them took the tt flatness
+  from 17.8 % to 12.7 % in a scratch run with an ideal CL. Fix: the trim current enters at the sink
+  cascodes' sources (trp/trn), where the cascode hides it; the nic exports trp/trn.
+- **The precharge ended before the port CM had settled.** The first one-shot (~0.3 us) let the
+  gates go while the CMFB was still slewing the port CM up; Cc carried the step onto the floating
+  gates: 1.63 V at 0.3 us, 190 mV off at 2 us (power bench, tt). Fix: the one-shot lasts ~0.7 us
+  (Cd 28u x 28u): gate_settle_mv 0.72 to 0.89 over the corners.
+- **Cascodes in triode at the slow corners spread C_neg and its roll-off.** With the sink cascode
+  near triode, the large capacitance behind it (sink drain, trim devices) reached sp: C_neg spread
+  -114..-175 fF, flatness 29 % at ss_hot. Lower x (Rx 10u) and a 0.2u cascode at 12.5 uA/um
+  left headroom +10 mV (cascode) and -3 mV (sink) at ss_hot: spread -123..-176 fF. Open: the sink
+  has no more room at ss_hot, where sp = VDD - VGS1 = 0.41 V and PSP's Vdsat is at least ~0.15 V
+  a device even in weak inversion.
+- **The sinks' output resistance stays near 4.5 to 12 kOhm (RV2 asks >= 50 kOhm).** At 0.2 V a
+  device, PSP gives gds/ID ~ 1/V near Vdsat: the cascode gains only 10 to 20. Fix for the row it
+  threatened (`cnode_positive`): Rb 1000 um of rhigh (~3 MOhm), tau ~7 us, nine times the first cut;
+  the low-frequency term -G_n/(w^2 tau) then stays above -100 fF at 1 MHz.
+
 ## flow (the counter through the stock ORFS flow: flow/, mk/flow.mk)
 
 - **Reset into the osc domain at -0.740 ns (slow) and -0.310 ns (fast) on the first routed run.**
