@@ -13,8 +13,8 @@ meas tran voff avg vd from=2u to=2.1u
 let vmv = voff*1000
 echo "vdiff_mv = $&vmv"
 * RV5: the NIC gates must sit at their bias (vgt) by the measurement time; above 5 mV the run fails
-let dg1 = abs(v(xdut.xtop.xcore.xnic.g1) - v(xdut.xtop.vgt))
-let dg2 = abs(v(xdut.xtop.xcore.xnic.g2) - v(xdut.xtop.vgt))
+let dg1 = abs(v(xdut.xtop.xcore.g1) - v(xdut.xtop.vgt))
+let dg2 = abs(v(xdut.xtop.xcore.g2) - v(xdut.xtop.vgt))
 meas tran dga max dg1 from=2u to=2.1u
 meas tran dgb max dg2 from=2u to=2.1u
 let dgmv = max(dga, dgb)*1000

@@ -32,8 +32,8 @@ foreach st 0 1
   set tr$st = "$&tr"
   if $st = 1
   * RV5: the NIC gates must sit at their bias (vgt) by the measurement time; above 5 mV the run fails
-  let dg1 = abs(v(xdut.xtop.xcore.xnic.g1) - v(xdut.xtop.vgt))
-  let dg2 = abs(v(xdut.xtop.xcore.xnic.g2) - v(xdut.xtop.vgt))
+  let dg1 = abs(v(xdut.xtop.xcore.g1) - v(xdut.xtop.vgt))
+  let dg2 = abs(v(xdut.xtop.xcore.g2) - v(xdut.xtop.vgt))
   meas tran dga max dg1 from=1.95u to=2u
   meas tran dgb max dg2 from=1.95u to=2u
   let dgmv = max(dga, dgb)*1000

@@ -144,7 +144,7 @@ C {lab_pin.sym} 2620 -270 0 0 {name=l105 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2580 -300 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2620 -330 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 -300 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {vbp diode: M5a/M6a (156u/0.3u) are 43 x, ~2.2 mA of the 2.7 mA a side; the CMFB's M5b/M6b add the rest} 2640 -340 0 0 0.2 0.2 {}
+T {vbp diode: M5a/M6a (180u/0.3u) are 50 x, ~2.4 mA of the 2.7 mA a side; the CMFB's M5b/M6b add the rest} 2640 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=Mue l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -270 0 0 {name=l109 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2880 -300 0 0 {name=l110 sig_type=std_logic lab=en}

@@ -16,13 +16,13 @@ C {iopin.sym} -400 -390 0 0 {name=pvss lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=ppgo lab=pgo}
 C {iopin.sym} -400 -330 0 0 {name=ppgi lab=pgi}
 T {pgo (OTA output) and pgi (M5b/M6b gates) are joined at the level above; the cmfb bench breaks the loop there (double injection, DR6)} -380 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5a l=0.3u w=156u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5a l=0.3u w=180u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {fixed source ~2.2 mA from vbp (43 x the 50 uA bias diode, 4u fingers), straight onto the port: no cascode, so the stack is four devices at 1.08 V (RV1). L 0.3u: ~0.45 mS/mA of output conductance against ~0.25 fF/um of drain capacitance on the port} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6a l=0.3u w=156u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed source ~2.4 mA from vbp (50 x the 50 uA bias diode, 4u fingers; at its lower VSD it carries ~2.1 to 2.4 mA), straight onto the port: no cascode, so the stack is four devices at 1.08 V (RV1). L 0.3u: ~0.45 mS/mA of output conductance against ~0.25 fF/um of drain capacitance on the port} 40 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6a l=0.3u w=180u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l5 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 280 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=pgi}
 C {lab_pin.sym} 20 220 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 250 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {CMFB-controlled source ~0.5 mA (of the 2.7 mA a side): enough range for the sink's spread over corners; Vsg ~0.7 V keeps pg above the OTA's input pair source} 40 210 0 0 0.2 0.2 {}
+T {CMFB-controlled source ~0.3 mA (of the 2.7 mA a side): with the fixed part carrying most, the OTA's output sits near its mirror node and the port CM within 10 to 20 mV of vcm (the test mode's N2 against N1 CM): enough range for the sink's spread over corners; Vsg ~0.7 V keeps pg above the OTA's input pair source} 40 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M6b l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 280 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 250 0 0 {name=l14 sig_type=std_logic lab=pgi}
@@ -92,14 +92,6 @@ C {lab_pin.sym} 1780 -250 0 0 {name=l46 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1820 -280 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -250 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {pulls the M5b/M6b gates to vdd when en is low (sources off)} 1840 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 500 0 0 {name=Cw1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 470 0 0 {name=l49 sig_type=std_logic lab=cms}
-C {lab_pin.sym} 900 530 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {wire-load estimate, sense net} 920 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=Cw2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 0 {name=l51 sig_type=std_logic lab=pgo}
-C {lab_pin.sym} 1000 530 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {wire-load estimate, OTA output to both sources} 1020 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Cc model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l950 sig_type=std_logic lab=ccz}
 C {lab_pin.sym} 1800 30 0 0 {name=l951 sig_type=std_logic lab=pgo}

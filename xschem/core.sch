@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {core: the drawn unit, nic + cmfb, listed to sign-off as one leaf cell. Port wiring is estimated at 5 fF a pin (wiring budget 10 fF).} -400 -500 0 0 0.2 0.2 {}
+T {core: the drawn unit, nic + cmfb, listed to sign-off as one leaf cell (layout/core.tcl). No wire-load estimates: the sign-off simulates the extracted layout.} -400 -500 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=pinp lab=inp}
 C {iopin.sym} -400 -370 0 0 {name=pinn lab=inn}
 C {iopin.sym} -400 -340 0 0 {name=pvgt lab=vgt}
@@ -24,6 +24,10 @@ C {iopin.sym} -400 50 0 0 {name=ppreb lab=preb}
 C {nic.sym} 200 0 0 0 {name=xnic}
 C {lab_pin.sym} 300 -80 0 0 {name=l980 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 300 -60 0 0 {name=l981 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 -40 0 0 {name=l982 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 300 -20 0 0 {name=l983 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 300 0 0 0 {name=l984 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 300 20 0 0 {name=l985 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 100 -80 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 100 -60 0 0 {name=l2 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 100 -40 0 0 {name=l3 sig_type=std_logic lab=vgt}
@@ -43,11 +47,3 @@ C {lab_pin.sym} 500 0 0 0 {name=l13 sig_type=std_logic lab=vbota}
 C {lab_pin.sym} 500 20 0 0 {name=l14 sig_type=std_logic lab=en}
 C {lab_pin.sym} 500 40 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 60 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=Cwp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l17 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 900 30 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {port wire-load estimate} 920 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=Cwn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l19 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1000 30 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {port wire-load estimate} 1020 -40 0 0 0.2 0.2 {}

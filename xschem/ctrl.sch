@@ -46,11 +46,11 @@ C {lab_pin.sym} 1820 30 0 0 {name=l17 lab=oeb}
 C {lab_pin.sym} 1780 0 0 0 {name=l18 lab=osc_en}
 C {lab_pin.sym} 1820 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1820 0 0 0 {name=l20 lab=vdd}
-T {inverter, unit size} 1860 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2050 0 0 0 {name=I3N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {G0: oeb = !(osc_en & w): osc_en gated by the settle (w low holds the oscillator off)} 1860 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 0 0 0 {name=I3N w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2070 -30 0 0 {name=l21 lab=oeb}
 C {lab_pin.sym} 2030 0 0 0 {name=l22 lab=osc_en}
-C {lab_pin.sym} 2070 30 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 2070 30 0 0 {name=l23 lab=g0_x}
 C {lab_pin.sym} 2070 0 0 0 {name=l24 lab=vss}
 T {} 2110 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=I4P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -485,6 +485,108 @@ C {sg13g2_pr/cap_cpara.sym} 1600 1550 0 0 {name=CW4 model=cparasitic C=10f spice
 C {lab_pin.sym} 1600 1520 0 0 {name=l305 lab=tswb}
 C {lab_pin.sym} 1600 1580 0 0 {name=l306 lab=vss}
 T {} 1620 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2300 0 0 {name=I3PB w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2330 0 0 {name=l1001 lab=oeb}
+C {lab_pin.sym} 2380 2300 0 0 {name=l1002 lab=w}
+C {lab_pin.sym} 2420 2270 0 0 {name=l1003 lab=vdd}
+C {lab_pin.sym} 2420 2300 0 0 {name=l1004 lab=vdd}
+T {G0, second input} 2460 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 2300 0 0 {name=I3NB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2670 2270 0 0 {name=l1005 lab=g0_x}
+C {lab_pin.sym} 2630 2300 0 0 {name=l1006 lab=w}
+C {lab_pin.sym} 2670 2330 0 0 {name=l1007 lab=vss}
+C {lab_pin.sym} 2670 2300 0 0 {name=l1008 lab=vss}
+T {} 2710 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=RST model=rhigh w=0.5e-6 l=2040e-6 body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l1009 lab=sv_en}
+C {lab_pin.sym} 0 1830 0 0 {name=l1010 lab=src}
+T {RST 6 MOhm (rhigh 0.5 x 2040 um; drawn folded, b=0 in the model: b=40 read as 40 bends multiplied R about 80 times) with CST 5 pF: RC 30 us; I16 switches near 0.47 V, 16 us after sv_en rises at tt (measured). The servo needs 4 us (tt) to 8 us (ss_hot) to bring a 50 uA mismatch difference below 10 mV at the port, from parked and with the NIC starting} 20 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CST model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1770 0 0 {name=l1011 lab=src}
+C {lab_pin.sym} 300 1830 0 0 {name=l1012 lab=vss}
+T {CST 5 pF (58x58 um)} 320 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MRS w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l1013 lab=src}
+C {lab_pin.sym} 580 1800 0 0 {name=l1014 lab=sven_b}
+C {lab_pin.sym} 620 1830 0 0 {name=l1015 lab=vss}
+C {lab_pin.sym} 620 1800 0 0 {name=l1016 lab=vss}
+T {MRS: empties CST within ns whenever sv_en is low, so every entry into a servo state times a whole settle} 660 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=I16P w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1830 0 0 {name=l1017 lab=rsb}
+C {lab_pin.sym} 880 1800 0 0 {name=l1018 lab=src}
+C {lab_pin.sym} 920 1770 0 0 {name=l1019 lab=vdd}
+C {lab_pin.sym} 920 1800 0 0 {name=l1020 lab=vdd}
+T {I16: first inverter after the slow ramp: L 2u limits its through-current while src crosses (~10 uA for a few us)} 960 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 1800 0 0 {name=I16N w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 1770 0 0 {name=l1021 lab=rsb}
+C {lab_pin.sym} 1130 1800 0 0 {name=l1022 lab=src}
+C {lab_pin.sym} 1170 1830 0 0 {name=l1023 lab=vss}
+C {lab_pin.sym} 1170 1800 0 0 {name=l1024 lab=vss}
+T {} 1210 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=I17P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1830 0 0 {name=l1025 lab=rsx}
+C {lab_pin.sym} 1380 1800 0 0 {name=l1026 lab=rsb}
+C {lab_pin.sym} 1420 1770 0 0 {name=l1027 lab=vdd}
+C {lab_pin.sym} 1420 1800 0 0 {name=l1028 lab=vdd}
+T {inverter, unit size} 1460 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1800 0 0 {name=I17N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 1770 0 0 {name=l1029 lab=rsx}
+C {lab_pin.sym} 1630 1800 0 0 {name=l1030 lab=rsb}
+C {lab_pin.sym} 1670 1830 0 0 {name=l1031 lab=vss}
+C {lab_pin.sym} 1670 1800 0 0 {name=l1032 lab=vss}
+T {} 1710 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1800 0 0 {name=I18P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1830 0 0 {name=l1033 lab=rdy_b}
+C {lab_pin.sym} 1880 1800 0 0 {name=l1034 lab=rsx}
+C {lab_pin.sym} 1920 1770 0 0 {name=l1035 lab=vdd}
+C {lab_pin.sym} 1920 1800 0 0 {name=l1036 lab=vdd}
+T {inverter, unit size: rdy_b low once the servo has run a settle time} 1960 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 1800 0 0 {name=I18N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2170 1770 0 0 {name=l1037 lab=rdy_b}
+C {lab_pin.sym} 2130 1800 0 0 {name=l1038 lab=rsx}
+C {lab_pin.sym} 2170 1830 0 0 {name=l1039 lab=vss}
+C {lab_pin.sym} 2170 1800 0 0 {name=l1040 lab=vss}
+T {} 2210 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2050 0 0 {name=G8PA w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2080 0 0 {name=l1041 lab=w}
+C {lab_pin.sym} -20 2050 0 0 {name=l1042 lab=ne}
+C {lab_pin.sym} 20 2020 0 0 {name=l1043 lab=vdd}
+C {lab_pin.sym} 20 2050 0 0 {name=l1044 lab=vdd}
+T {G8: w = !(ne & tf & rdy_b): low while the pins ask for the NIC with C_test and the servo has not run a settle time} 60 2090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 2050 0 0 {name=G8PB w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 2080 0 0 {name=l1045 lab=w}
+C {lab_pin.sym} 230 2050 0 0 {name=l1046 lab=tf}
+C {lab_pin.sym} 270 2020 0 0 {name=l1047 lab=vdd}
+C {lab_pin.sym} 270 2050 0 0 {name=l1048 lab=vdd}
+T {} 310 2090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2050 0 0 {name=G8PC w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2080 0 0 {name=l1049 lab=w}
+C {lab_pin.sym} 480 2050 0 0 {name=l1050 lab=rdy_b}
+C {lab_pin.sym} 520 2020 0 0 {name=l1051 lab=vdd}
+C {lab_pin.sym} 520 2050 0 0 {name=l1052 lab=vdd}
+T {} 560 2090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 2050 0 0 {name=G8NA w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 2020 0 0 {name=l1053 lab=w}
+C {lab_pin.sym} 730 2050 0 0 {name=l1054 lab=ne}
+C {lab_pin.sym} 770 2080 0 0 {name=l1055 lab=g8_x}
+C {lab_pin.sym} 770 2050 0 0 {name=l1056 lab=vss}
+T {} 810 2090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2050 0 0 {name=G8NB w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2020 0 0 {name=l1057 lab=g8_x}
+C {lab_pin.sym} 980 2050 0 0 {name=l1058 lab=tf}
+C {lab_pin.sym} 1020 2080 0 0 {name=l1059 lab=g8_y}
+C {lab_pin.sym} 1020 2050 0 0 {name=l1060 lab=vss}
+T {} 1060 2090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 2050 0 0 {name=G8NC w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 2020 0 0 {name=l1061 lab=g8_y}
+C {lab_pin.sym} 1230 2050 0 0 {name=l1062 lab=rdy_b}
+C {lab_pin.sym} 1270 2080 0 0 {name=l1063 lab=vss}
+C {lab_pin.sym} 1270 2050 0 0 {name=l1064 lab=vss}
+T {} 1310 2090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 2050 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1700 2020 0 0 {name=l1065 lab=src}
+C {lab_pin.sym} 1700 2080 0 0 {name=l1066 lab=vss}
+T {wire estimate} 1720 2090 0 0 0.15 0.15 {}
 T {ctrl: static CMOS decode of the test pins (Vescel). Ports: nic_en osc_en test_sel nic_on osc_on osc_onb tsw tswb sv_en sv_hold vdd vss.
 nic_on = nic_en & (test_sel | !osc_en); osc_on = osc_en; tsw = test_sel (C_test far-plate switch); sv_en = nic_on & test_sel; sv_hold = osc_en.
 Ordering (DR9): each of test_sel and osc_en is split into a fast copy (tf, of) and a copy delayed by a kit RC (rhigh 200k x cmim 300 fF,
@@ -492,5 +594,10 @@ Ordering (DR9): each of test_sel and osc_en is split into a fast copy (tf, of) a
 and falls at once, so nic_on falls before tsw opens and rises after it closes. sv_hold = of | od rises at once and falls late; osc_on =
 of & od rises late and falls at once: the servo holds before the oscillator starts and runs again only after it stops; the !osc_en term
 of nic_on uses of | od, so in (1,0,0) <-> (1,1,0) nic_on falls before osc_on rises and rises after it falls.
+Settle (RV7): the servo must null the port before it is held. A timer (RST 6 MOhm, CST 5 pF, emptied by MRS while sv_en is low)
+makes rdy_b fall about 16 us (tt) after sv_en rises. G0/G8 gate the osc_en pin: of = osc_en & !(ne & tf & rdy_b), so while the pins
+ask for the NIC with C_test and the servo has not run a whole settle (N2 entered from N1, N0, normal mode, or a short (1,0,1)),
+the oscillator stays off and sv_hold low; when rdy_b falls, sv_hold rises at once and osc_on ~40 ns later. N2 entered from a
+settled (1,0,1) starts at once, as before. Leaving, tf and ne fall before sv_en (and so rdy_b) moves: no glitch on of.
 Loads assumed: tsw, tswb, osc_on, osc_onb, nic_on 300 fF each (switch gates, the bias and CMFB enables, wire); sv_en, sv_hold 50 fF
 (the servo's inverters and switches). Output drivers NMOS 2u / PMOS 4u: ~0.3 ns edges into 300 fF at tt.} -400 -700 0 0 0.3 0.3 {}

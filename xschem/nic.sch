@@ -17,6 +17,11 @@ C {iopin.sym} -400 -380 0 0 {name=ptrn lab=trn}
 C {iopin.sym} -400 -350 0 0 {name=pvss lab=vss}
 C {iopin.sym} -400 -320 0 0 {name=ppreb lab=preb}
 C {iopin.sym} -400 -290 0 0 {name=pvdd lab=vdd}
+C {iopin.sym} -400 -260 0 0 {name=psp lab=sp}
+C {iopin.sym} -400 -230 0 0 {name=psn lab=sn}
+C {iopin.sym} -400 -200 0 0 {name=pg1 lab=g1}
+C {iopin.sym} -400 -170 0 0 {name=pg2 lab=g2}
+T {sp, sn, g1, g2 are brought out so that they are nets of the drawn cell core, where a bench can probe them on the extracted layout too} -380 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1}
@@ -73,22 +78,6 @@ C {lab_pin.sym} 580 450 0 0 {name=l32 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 480 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 450 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {as Ms1} 640 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 -280 0 0 {name=l35 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 900 -220 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire-load estimate, gate net} 920 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -250 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 -280 0 0 {name=l37 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1000 -220 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire-load estimate, gate net} 1020 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 70 0 0 {name=l39 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 900 130 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire-load estimate, source net (CL and cascode wiring; RV4)} 920 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 100 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 0 {name=l41 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1000 130 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {wire-load estimate, source net} 1020 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -250 0 0 {name=Mp1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -220 0 0 {name=l801 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1280 -250 0 0 {name=l802 sig_type=std_logic lab=preb}

@@ -21,6 +21,18 @@ B 5 -102.5 37.5 -97.5 42.5 {name=trn dir=inout}
 B 5 -102.5 57.5 -97.5 62.5 {name=vss dir=inout}
 B 5 97.5 -82.5 102.5 -77.5 {name=preb dir=inout}
 B 5 97.5 -62.5 102.5 -57.5 {name=vdd dir=inout}
+B 5 97.5 -42.5 102.5 -37.5 {name=sp dir=inout}
+B 5 97.5 -22.5 102.5 -17.5 {name=sn dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=g1 dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=g2 dir=inout}
+L 4 80 -40 100 -40 {}
+L 4 80 -20 100 -20 {}
+L 4 80 0 100 0 {}
+L 4 80 20 100 20 {}
+T {sp} 55 -47 0 0 0.15 0.15 {}
+T {sn} 55 -27 0 0 0.15 0.15 {}
+T {g1} 55 -7 0 0 0.15 0.15 {}
+T {g2} 55 13 0 0 0.15 0.15 {}
 L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}

@@ -6,12 +6,14 @@ V {}
 S {}
 E {}
 T {osc: differential comparator-based relaxation oscillator (test mode).
-Ports: outp outn vbosc en clk vdd vss.  I = 25 uA flows into each of outp/outn from PMOS sources and 2I is steered out of one of them
-(net +-I) and reverses when the hysteretic comparator sees outp - outn cross +-Vh.
-Cosc = 2 x 390 fF cap_cmim across outp/outn (antiparallel: equal plate parasitics on both sides).
-CM of outp/outn is held by the port (keepers, CMFB): sources 2 x I and sink 2I: CM-balanced.
+Ports: outp outn vbosc en clk vdd vss senp senn. outp/outn carry the current (through the top level's joins to the port);
+senp/senn are the port pins themselves: Cosc hangs on them, and the comparator reads them through its own current-free switches.  I = 25 uA flows into each of outp/outn from PMOS sources and 2I is steered out of one of them
+(net +-I) and reverses when the hysteretic comparator sees the port voltage senp - senn cross +-Vh.
+Cosc = 2 x 1.0 pF cap_cmim from the port pins (senp/senn) to far plates joined near vss while en is high: 500 fF differential.
+CM of outp/outn is held by the port (keepers, CMFB): sources 2 x I and sink 2I: CM-balanced by construction, but a few uA apart in fact,
+which with the NIC off (keepers and vcm's 26 kOhm alone) moves the port CM by ~0.1 V: the period moves ~0.13 %/mV of CM (RV6, open).
 Sized for the real port (N2: G up to 165 uS differential): I/G >= 150 mV against Vh ~30 mV, so the triangle stays linear;
-Cosc large against C_port for the same reason (error ~ G^2 / (f^2 C)) and to hold 100-400 MHz; CML stages at 2 kOhm / 200 uA for a short delay.
+Cosc (500 fF) against C_port for the same reason (error ~ G^2 / (f^2 C)) and to hold 100-400 MHz; CML stages at 2 kOhm / 200 uA for a short delay.
 Current mirrors in units of the vbosc diode (NMOS w=2u l=1u) and of MPB (w=5u l=1u): sink 2I and sources 2 x I match by construction (port CM).
 en low: mirror gate vbg grounded, PMOS gate vbp at vdd, comparator and output nodes parked: no current, clk low.} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=outp}
@@ -21,6 +23,8 @@ C {ipin.sym} -400 -140 0 0 {name=p4 lab=en}
 C {opin.sym} -400 -120 0 0 {name=p5 lab=clk}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
+C {ipin.sym} -400 -60 0 0 {name=p8 lab=senp}
+C {ipin.sym} -400 -40 0 0 {name=p9 lab=senn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
@@ -99,14 +103,16 @@ C {lab_pin.sym} -20 600 0 0 {name=l50 lab=sb}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=ns}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=vss}
 T {sinks 2I from outn while outp rises (sb high): outn gets -I} -60 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=COP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=l53 lab=outp}
-C {lab_pin.sym} 500 630 0 0 {name=l54 lab=outn}
-T {Cosc half, ~390 fF: 256 um2 x 1.5 fF/um2 + edge} 440 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=CON model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l55 lab=outn}
-C {lab_pin.sym} 1000 630 0 0 {name=l56 lab=outp}
-T {Cosc half, antiparallel so both pins see one bottom plate} 940 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=COP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 570 0 0 {name=l53 lab=senp}
+C {lab_pin.sym} 500 630 0 0 {name=l54 lab=fa}
+T {Cosc half, ~1.0 pF from the port pin inp itself to the far plate fa: Cosc = 500 fF differential with CON (RV6)} 440 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=CON model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 570 0 0 {name=l55 lab=senn}
+C {lab_pin.sym} 1000 630 0 0 {name=l56 lab=fb}
+T {Cosc half from inn to fb. Cosc sits on the port side of every resistance, switched at its far plates near vss (DR5):
+behind the current joins (~320 ohm, PMOS-carried at the port CM) it made the period depend on the join resistance,
+~0.14 %/mV of port CM, and read C_port wrongly by up to 4 % (RV6)} 940 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MT l=1u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l57 lab=tail}
 C {lab_pin.sym} 1480 600 0 0 {name=l58 lab=vbg}
@@ -115,13 +121,13 @@ C {lab_pin.sym} 1520 600 0 0 {name=l60 lab=vss}
 T {preamp tail 200 uA = 20 x the vbosc diode: gm/C for a short delay} 1440 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=M1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l61 lab=pa}
-C {lab_pin.sym} 1980 600 0 0 {name=l62 lab=outp}
+C {lab_pin.sym} 1980 600 0 0 {name=l62 lab=cinp}
 C {lab_pin.sym} 2020 630 0 0 {name=l63 lab=tail}
 C {lab_pin.sym} 2020 600 0 0 {name=l64 lab=vss}
-T {preamp input, 100 uA: moderate inversion, leaves the tail ~0.2 V} 1940 645 0 0 0.15 0.15 {}
+T {preamp input, 100 uA: moderate inversion, leaves the tail ~0.2 V; gate cinp = the port itself (Kelvin sense)} 1940 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 570 0 0 {name=l65 lab=pb}
-C {lab_pin.sym} 2480 600 0 0 {name=l66 lab=outn}
+C {lab_pin.sym} 2480 600 0 0 {name=l66 lab=cinn}
 C {lab_pin.sym} 2520 630 0 0 {name=l67 lab=tail}
 C {lab_pin.sym} 2520 600 0 0 {name=l68 lab=vss}
 T {preamp input, matched to M1} 2440 645 0 0 0.15 0.15 {}
@@ -305,3 +311,44 @@ C {lab_pin.sym} 480 2400 0 0 {name=l182 lab=clkb}
 C {lab_pin.sym} 520 2370 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 520 2400 0 0 {name=l184 lab=vdd}
 T {clk driver} 440 2445 0 0 0.15 0.15 {}
+T {Kelvin sense (RV6): the comparator reads the port itself through current-free switches, not outp/outn behind the
+current-carrying joins (xtgp/xtgn, ~320 ohm): sensing behind them read the port capacitance in N1 4 % low against N0 1 %,
+so that r_count came out 11 % over-cancelled at tt. Behind a current-free switch the error is a common scale factor.} -400 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MKNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l1001 lab=senp}
+C {lab_pin.sym} -20 2700 0 0 {name=l1002 lab=en}
+C {lab_pin.sym} 20 2730 0 0 {name=l1003 lab=cinp}
+C {lab_pin.sym} 20 2700 0 0 {name=l1004 lab=vss}
+T {sense join, NMOS (carries only the preamp gate current)} -60 2745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2700 0 0 {name=MKPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2730 0 0 {name=l1005 lab=cinp}
+C {lab_pin.sym} 480 2700 0 0 {name=l1006 lab=enb}
+C {lab_pin.sym} 520 2670 0 0 {name=l1007 lab=senp}
+C {lab_pin.sym} 520 2700 0 0 {name=l1008 lab=vdd}
+T {sense join, PMOS: one tgate unit, ~2.4 fF off on the port pin} 440 2745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2700 0 0 {name=MKNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2670 0 0 {name=l1009 lab=senn}
+C {lab_pin.sym} 980 2700 0 0 {name=l1010 lab=en}
+C {lab_pin.sym} 1020 2730 0 0 {name=l1011 lab=cinn}
+C {lab_pin.sym} 1020 2700 0 0 {name=l1012 lab=vss}
+T {sense join, NMOS} 940 2745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2700 0 0 {name=MKPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2730 0 0 {name=l1013 lab=cinn}
+C {lab_pin.sym} 1480 2700 0 0 {name=l1014 lab=enb}
+C {lab_pin.sym} 1520 2670 0 0 {name=l1015 lab=senn}
+C {lab_pin.sym} 1520 2700 0 0 {name=l1016 lab=vdd}
+T {sense join, PMOS} 1440 2745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MFS l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3870 0 0 {name=l1201 lab=fa}
+C {lab_pin.sym} -20 3900 0 0 {name=l1202 lab=en}
+C {lab_pin.sym} 20 3930 0 0 {name=l1203 lab=fb}
+C {lab_pin.sym} 20 3900 0 0 {name=l1204 lab=vss}
+T {Cosc far-plate switch at ~0 V: full gate drive, ~90 ohm at tt, not moved by the port CM} -60 3945 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 500 3900 0 0 {name=RFA w=0.5e-6 l=67.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 3870 0 0 {name=l1205 lab=fa}
+C {lab_pin.sym} 500 3930 0 0 {name=l1206 lab=vss}
+T {far plate pull-down, ~180 kOhm (as the test capacitor)} 440 3945 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1000 3900 0 0 {name=RFB w=0.5e-6 l=67.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 3870 0 0 {name=l1207 lab=fb}
+C {lab_pin.sym} 1000 3930 0 0 {name=l1208 lab=vss}
+T {far plate pull-down} 940 3945 0 0 0.15 0.15 {}

@@ -30,36 +30,36 @@ C {sg13g2_pr/rhigh.sym} 300 -150 0 0 {name=RBN model=rhigh w=0.5e-6 l=222e-6 bod
 C {lab_pin.sym} 300 -180 0 0 {name=l7 lab=xn}
 C {lab_pin.sym} 300 -120 0 0 {name=l8 lab=vss}
 T {RBN = RBP} 320 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=da}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=xp}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-T {M1A/B: weak inversion at ~39 nA, gm ~1.2 uS sets the UGF with CH; narrow (1u) for V_GS so M1B keeps V_DS at vc - 0.1 V (ss_hot); L 8u for r_o} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1B w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1A/B: ~340 nA a side (tt), gm ~7 uS sets the UGF with CH (105 to 580 kHz over the corners, 1 to 2 us settling); w 4u keeps them near weak inversion; L 8u for r_o} 60 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1B w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=vo}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=xn}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
 T {M1B = M1A (xn: inverting input)} 360 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M2A w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M2A w=1.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 180 0 0 {name=l17 lab=da}
 C {lab_pin.sym} -20 150 0 0 {name=l18 lab=da}
 C {lab_pin.sym} 20 120 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 150 0 0 {name=l20 lab=vdd}
-T {M2A/B: W/L 1/67, the current density of MPD (2.5 uA/sq), so da tracks vref at every corner and the 5T OTA has no systematic offset at balance} 60 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M2B w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M2A/B: W/L 0.15, near the current density of MPD (2.3 against 2.8 uA/sq at tt), so da tracks vref (0.64 against 0.59 V) and the 5T OTA has little systematic offset at balance} 60 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M2B w=1.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 180 0 0 {name=l21 lab=vo}
 C {lab_pin.sym} 280 150 0 0 {name=l22 lab=da}
 C {lab_pin.sym} 320 120 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 320 150 0 0 {name=l24 lab=vdd}
 T {M2B = M2A} 360 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MT w=0.15u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MT w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l26 lab=vbsv}
 C {lab_pin.sym} 620 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
-T {MT tail: W/L 1/267 of the vbsv diode -> 78 nA tt (60..97 nA over corners): slew 16 mV/us on CH} 660 40 0 0 0.15 0.15 {}
+T {MT tail: W/L 1/27 of the vbsv diode -> 680 nA tt: slew 135 mV/us on CH, so the trim for 50 uA of mismatch (~80 mV on vc) slews in < 1 us} 660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSHN w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=vo}
 C {lab_pin.sym} 880 0 0 0 {name=l30 lab=holdb}
@@ -85,9 +85,9 @@ C {lab_pin.sym} 1220 120 0 0 {name=l43 lab=vc}
 C {lab_pin.sym} 1220 150 0 0 {name=l44 lab=vdd}
 T {SP pmos: conducts where vref is high (ff_cold)} 1260 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CH model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1500 -30 0 0 {name=l45 lab=vref}
 C {lab_pin.sym} 1500 30 0 0 {name=l46 lab=vc}
-T {CH 5 pF (58x58 um): integrator and hold capacitor; UGF 45..510 kHz with M1; held 5 us: trim drift <= 0.21 uA} 1520 40 0 0 0.15 0.15 {}
+T {CH 5 pF (58x58 um): integrator and hold capacitor, referred to vref: V(vc) - V(vref) is the stored trim, so the parked servo (vc = vref, CH shorted) is balanced whatever the bias did while it was off, and a held trim follows vref with the supply; held 5 us: trim drift <= 0.21 uA} 1520 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MNB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 0 {name=l47 lab=vref}
 C {lab_pin.sym} -20 350 0 0 {name=l48 lab=vbsv}
@@ -156,10 +156,10 @@ C {sg13g2_pr/cap_cpara.sym} 1200 750 0 0 {name=CWVB model=cparasitic C=10f spice
 C {lab_pin.sym} 1200 720 0 0 {name=l87 lab=vbsv}
 C {lab_pin.sym} 1200 780 0 0 {name=l88 lab=vss}
 T {bias wire from the bias block, estimate} 1220 790 0 0 0.15 0.15 {}
-T {servo: test-mode offset servo (Vescel). Ports: inp inn sp sn en hold vbsv vdd vss.
+T {servo: test-mode offset servo (Vescel). Ports: inp inn sp sn en hold vbsv vdd vss vc vci. sp/sn join the NIC sinks' cascode sources (trp/trn) at the level above: a current into them is taken from M1/M2.
 Senses the DC differential port voltage through a 350k/650k rhigh divider per side (port CM 0.7 V ->
 0.455 V at the OTA, port load 1/(2*350k) = 1.4 uS differential at HF, 0.5 uS at DC; the divider and the OTA gates
-low-pass it); a 5T NMOS OTA in weak inversion (~39 nA a side, gm ~1.2 uS) integrates it on CH (vc, referred to vdd so that the held V_SG does not move with the supply). vc drives the sp trim
+low-pass it); a 5T NMOS OTA near weak inversion (~340 nA a side, gm ~7 uS) integrates it on CH (vc, referred to vref, the gate of the fixed sn trim, so that the held trim is the gate difference of MTP and MTN and moves with neither the supply nor the bias). vc drives the sp trim
 source MTP; the sn trim source MTN sits at vref, the gate of the 10 uA reference diode MPD, so each side
 sources 80 uA (86 uA tt) when vc = vref (balanced). The NIC's drain currents are its sinks' less these. Trim range: I_sp from ~0 to > 140 uA against I_sn = 80 uA,
 i.e. beyond +-60 uA differential. Sign: inp high -> vc rises -> less current into sp -> the NIC's M1

@@ -32,3 +32,33 @@ Second review, case by case (issue 5), in the project's words:
 2. In N2 the comparator fixes both triangle peaks, so a servo running there would null the
    comparator's offset by adding a mismatch current, which changes the N2 period. The servo now
    settles in (1,0,1) with the oscillator off and holds its output while `osc_en` is high.
+
+## Headroom budget at 1.08 V (RV1)
+
+Operating points from `op` on the schematic netlists (scratch decks with the zin bench's harness,
+22 Dec 2026), each stacked device's Vds and PSP's Vdsat (`vdss`), in V, with the budget of
+Vdsat + 50 mV for each. First cut (five devices, PMOS source cascode, vg from an M1 replica):
+
+| corner | M5a Vds / Vdsat | M5c | M1 | Mc1 | Ms1 | sum of Vdsat + 5 x 50 mV | vg |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0.218 / 0.225 | 0.236 / 0.213 | 0.346 / 0.207 | 0.120 / 0.145 | 0.161 / 0.130 | 1.17 V > 1.08 V | 1.022 V: VDD - 58 mV, the replica's PMOS out of saturation |
+| ss_hot | 0.203 / 0.275 | 0.290 / 0.252 | 0.294 / 0.236 | 0.130 / 0.173 | 0.163 / 0.170 | 1.36 V > 1.08 V | 1.007 V: VDD - 73 mV |
+
+Levers weighed: less NIC current for the same R_neg needs gm/ID ~ 15 (moderate inversion), whose
+Cgs then dominates the roll-off x = w (2|C_neg| + alpha Cgs)/(alpha gm - gds); an isolated p-well
+(`isolbox`, bulk on source) lowers VGS1 by only 40 to 50 mV at ss_hot in a scratch run and adds its
+well junction to the source nodes, at the cost of a deep-well structure in layout and LVS; vcm
+between the halves moves room between M1 and the PMOS only. Taken: the PMOS source cascode is
+removed (its conductance on the port is the cost: RV2 row), and the vg replica goes: the gates sit
+at VDD through Rb, so sp = VDD - VGS1 and no bias node needs to reach VDD. New design (four
+devices, 2.7 mA a side at tt):
+
+| corner | M5a Vds / Vdsat | M1 | Mc1 | Ms1 | sum of Vdsat + 4 x 50 mV | gate |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.337 / 0.252 | 0.340 / 0.164 | 0.206 / 0.165 | 0.196 / 0.153 | 0.93 V < 1.08 V | 1.0799 V (VDD) |
+| ss_hot | 0.376 / 0.308 | 0.267 / 0.193 | 0.230 / 0.202 | 0.206 / 0.203 | 1.11 V > 1.08 V | 1.0799 V (VDD) |
+
+At ss_hot the four Vdsat alone take 0.91 V: PSP's Vdsat there is about 0.15 V even in weak
+inversion, and the roll-off row (`cneg_flat`) needs the current. The sink and its cascode keep
++3 and +28 mV (zin bench, ss_hot); the budget of +50 mV is met by the PMOS sources and M1 at
+every corner and by the sinks at none but ff_cold. This stays open (signoff/pending, `headroom`).
