@@ -497,7 +497,7 @@ C {lab_pin.sym} 2630 2300 0 0 {name=l1006 lab=w}
 C {lab_pin.sym} 2670 2330 0 0 {name=l1007 lab=vss}
 C {lab_pin.sym} 2670 2300 0 0 {name=l1008 lab=vss}
 T {} 2710 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=RST model=rhigh w=0.5e-6 l=2040e-6 body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=RST model=rhigh w=0.5e-6 l=680e-6 body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l1009 lab=sv_en}
 C {lab_pin.sym} 0 1830 0 0 {name=l1010 lab=src}
 T {RST 6 MOhm (rhigh 0.5 x 2040 um; drawn folded, b=0 in the model: b=40 read as 40 bends multiplied R about 80 times) with CST 5 pF: RC 30 us; I16 switches near 0.47 V, 16 us after sv_en rises at tt (measured). The servo needs 4 us (tt) to 8 us (ss_hot) to bring a 50 uA mismatch difference below 10 mV at the port, from parked and with the NIC starting} 20 1840 0 0 0.15 0.15 {}
@@ -511,13 +511,13 @@ C {lab_pin.sym} 580 1800 0 0 {name=l1014 lab=sven_b}
 C {lab_pin.sym} 620 1830 0 0 {name=l1015 lab=vss}
 C {lab_pin.sym} 620 1800 0 0 {name=l1016 lab=vss}
 T {MRS: empties CST within ns whenever sv_en is low, so every entry into a servo state times a whole settle} 660 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=I16P w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=I16P w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1830 0 0 {name=l1017 lab=rsb}
 C {lab_pin.sym} 880 1800 0 0 {name=l1018 lab=src}
 C {lab_pin.sym} 920 1770 0 0 {name=l1019 lab=vdd}
 C {lab_pin.sym} 920 1800 0 0 {name=l1020 lab=vdd}
-T {I16: first inverter after the slow ramp: L 2u limits its through-current while src crosses (~10 uA for a few us)} 960 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 1800 0 0 {name=I16N w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {I16: first inverter after the slow ramp (minimum L: an L 2u inverter here left the operating point unsolved in some runs)} 960 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 1800 0 0 {name=I16N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1170 1770 0 0 {name=l1021 lab=rsb}
 C {lab_pin.sym} 1130 1800 0 0 {name=l1022 lab=src}
 C {lab_pin.sym} 1170 1830 0 0 {name=l1023 lab=vss}

@@ -102,3 +102,15 @@ C {lab_pin.sym} 880 450 0 0 {name=l906 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 920 480 0 0 {name=l907 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 450 0 0 {name=l908 sig_type=std_logic lab=vss}
 T {as Mk1} 940 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=Mq1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l811 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1280 0 0 0 {name=l812 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 30 0 0 {name=l813 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=l814 sig_type=std_logic lab=vss}
+T {gate clamp: an off NMOS whose drain junction bounds the gate net below (the gate is held only through 3 MOhm: the diode protects M1's oxide while the long net is processed, and keeps the operating-point solver off the resistor model's range); ~0.5 fF, leakage of fA} 1340 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mq2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l815 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1480 0 0 0 {name=l816 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 30 0 0 {name=l817 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 0 0 0 {name=l818 sig_type=std_logic lab=vss}
+T {as Mq1} 1540 -40 0 0 0.2 0.2 {}

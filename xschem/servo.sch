@@ -42,19 +42,19 @@ C {lab_pin.sym} 280 0 0 0 {name=l14 lab=xn}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
 T {M1B = M1A (xn: inverting input)} 360 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M2A w=1.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M2A w=4.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 180 0 0 {name=l17 lab=da}
 C {lab_pin.sym} -20 150 0 0 {name=l18 lab=da}
 C {lab_pin.sym} 20 120 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 150 0 0 {name=l20 lab=vdd}
 T {M2A/B: W/L 0.15, near the current density of MPD (2.3 against 2.8 uA/sq at tt), so da tracks vref (0.64 against 0.59 V) and the 5T OTA has little systematic offset at balance} 60 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M2B w=1.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M2B w=4.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 180 0 0 {name=l21 lab=vo}
 C {lab_pin.sym} 280 150 0 0 {name=l22 lab=da}
 C {lab_pin.sym} 320 120 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 320 150 0 0 {name=l24 lab=vdd}
 T {M2B = M2A} 360 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MT w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MT w=4.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l26 lab=vbsv}
 C {lab_pin.sym} 620 30 0 0 {name=l27 lab=vss}
@@ -62,13 +62,13 @@ C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
 T {MT tail: W/L 1/27 of the vbsv diode -> 680 nA tt: slew 135 mV/us on CH, so the trim for 50 uA of mismatch (~80 mV on vc) slews in < 1 us} 660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSHN w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=vo}
-C {lab_pin.sym} 880 0 0 0 {name=l30 lab=holdb}
+C {lab_pin.sym} 880 0 0 0 {name=l30 lab=trk}
 C {lab_pin.sym} 920 30 0 0 {name=l31 lab=vc}
 C {lab_pin.sym} 920 0 0 0 {name=l32 lab=vss}
 T {SH nmos: small, L=0.3u for low off leakage into CH during hold} 960 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSHP w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l33 lab=vc}
-C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=hold}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=trkb}
 C {lab_pin.sym} 1220 -30 0 0 {name=l35 lab=vo}
 C {lab_pin.sym} 1220 0 0 0 {name=l36 lab=vdd}
 T {SH pmos: conducts where vc is high (ff_cold vref 0.77 V)} 1260 40 0 0 0.15 0.15 {}
@@ -171,3 +171,43 @@ CH to that gate).} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=pvc lab=vc}
 C {iopin.sym} -400 -170 0 0 {name=pvci lab=vci}
 T {vc (hold capacitor) and vci (gate of MTP) are joined at the level above; the servo bench breaks the loop there (double injection)} -380 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=CR model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l2101 lab=vdd}
+C {lab_pin.sym} 1700 30 0 0 {name=l2102 lab=vref}
+T {CR ~1 pF: holds vref (the trim sources' shared gate node, 1/gm of MPD ~100 kOhm) still at signal frequencies; without it, with CH referred to vref, the trim devices' Cgd coupled trp to trn through vref and the node's capacitance went negative below 5 MHz (cnode_positive)} 1720 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=MKPA w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 330 0 0 {name=l2110 lab=trkb}
+C {lab_pin.sym} 1880 300 0 0 {name=l2111 lab=en}
+C {lab_pin.sym} 1920 270 0 0 {name=l2112 lab=vdd}
+C {lab_pin.sym} 1920 300 0 0 {name=l2113 lab=vdd}
+T {trkb = nand(en, holdb): the integrator's output reaches vc only while the servo runs (en high, hold low); parked (en low), vc sits on vref alone, so the amplifier, active whenever the NIC is, cannot trim the NIC in normal mode (it did: the node's capacitance went to -4.5 pF near 1 MHz)} 1940 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MKPB w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 330 0 0 {name=l2114 lab=trkb}
+C {lab_pin.sym} 2080 300 0 0 {name=l2115 lab=holdb}
+C {lab_pin.sym} 2120 270 0 0 {name=l2116 lab=vdd}
+C {lab_pin.sym} 2120 300 0 0 {name=l2117 lab=vdd}
+T {nand} 2140 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 500 0 0 {name=MKNA w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 470 0 0 {name=l2118 lab=trkb}
+C {lab_pin.sym} 1880 500 0 0 {name=l2119 lab=en}
+C {lab_pin.sym} 1920 530 0 0 {name=l2120 lab=kx}
+C {lab_pin.sym} 1920 500 0 0 {name=l2121 lab=vss}
+T {nand} 1940 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=MKNB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 0 {name=l2122 lab=kx}
+C {lab_pin.sym} 2080 500 0 0 {name=l2123 lab=holdb}
+C {lab_pin.sym} 2120 530 0 0 {name=l2124 lab=vss}
+C {lab_pin.sym} 2120 500 0 0 {name=l2125 lab=vss}
+T {nand} 2140 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=MKIP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 330 0 0 {name=l2126 lab=trk}
+C {lab_pin.sym} 2280 300 0 0 {name=l2127 lab=trkb}
+C {lab_pin.sym} 2320 270 0 0 {name=l2128 lab=vdd}
+C {lab_pin.sym} 2320 300 0 0 {name=l2129 lab=vdd}
+T {trk = not trkb} 2340 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 500 0 0 {name=MKIN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 470 0 0 {name=l2130 lab=trk}
+C {lab_pin.sym} 2280 500 0 0 {name=l2131 lab=trkb}
+C {lab_pin.sym} 2320 530 0 0 {name=l2132 lab=vss}
+C {lab_pin.sym} 2320 500 0 0 {name=l2133 lab=vss}
+T {inverter} 2340 460 0 0 0.15 0.15 {}
