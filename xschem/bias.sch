@@ -209,10 +209,10 @@ C {lab_pin.sym} 3780 -100 0 0 {name=l2002 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 3820 -70 0 0 {name=l2003 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 -100 0 0 {name=l2004 sig_type=std_logic lab=vss}
 T {50 uA (5 units) from the master, always on} 3840 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3800 -400 0 0 {name=Rc w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3800 -400 0 0 {name=Rc w=1e-6 l=21.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 -430 0 0 {name=l2005 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3800 -370 0 0 {name=l2006 sig_type=std_logic lab=vcm}
-T {vcm = VDD - 50 uA x Rc (~6 kOhm): ~0.3 V below VDD at every supply, since with the gates at VDD the whole NIC stack hangs from VDD: the port sits VSD(M5) below it and VGS1 above sp} 3820 -440 0 0 0.2 0.2 {}
+T {vcm = VDD - 50 uA x Rc (~6.8 kOhm): ~0.34 V below VDD at every supply (PMOS sources and M1 get +60 and +80 mV at ss_hot), since with the gates at VDD the whole NIC stack hangs from VDD: the port sits VSD(M5) below it and VGS1 above sp} 3820 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Mgp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -270 0 0 {name=l2010 sig_type=std_logic lab=vgt}
 C {lab_pin.sym} 1080 -300 0 0 {name=l2011 sig_type=std_logic lab=enb}
