@@ -24,6 +24,7 @@ setup:
 include mk/rtl.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/layout.mk
 
 # The tests: Python known-answer tests and the counter's Icarus bench.
 test: pytest rtl-check

@@ -50,10 +50,10 @@ C {sg13g2_pr/rhigh.sym} 400 -250 0 0 {name=Rb2 w=0.5e-6 l=1000e-6 model=rhigh bo
 C {lab_pin.sym} 400 -280 0 0 {name=l15 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 400 -220 0 0 {name=l16 sig_type=std_logic lab=vgt}
 T {as Rb1} 420 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 300 130 0 0 {name=l18 sig_type=std_logic lab=sn}
-T {CL ~60 fF: with the source nodes' own capacitance (M1 sources, cascode drains, Mk, ~10 fF wiring), C_neg ~ -138 fF at tt} 320 60 0 0 0.2 0.2 {}
+T {CL ~35 fF: with the source nodes' own capacitance (M1 sources, cascode drains, Mk and ~65 fF of drawn wiring each), C_neg ~ -155 fF at tt extracted (-120 fF on the schematic, which has no wiring)} 320 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mc1 l=0.2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l19 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=vbc}
