@@ -107,6 +107,14 @@ def _start(s: np.ndarray, y: np.ndarray) -> np.ndarray:
     return np.array([g0, c, r, t], dtype=float)
 
 
+def _spot_start(s: np.ndarray, y: np.ndarray) -> np.ndarray:
+    """Starting point from spot values: g0 and C from the lowest point, R from the highest."""
+    g0 = float(np.real(y[0]))
+    c = float(np.imag(y[0]) / np.imag(s[0]))
+    r = float(np.real(1.0 / (y[-1] - g0)))
+    return np.array([g0, c, r, 0.0], dtype=float)
+
+
 def _lm(s, y, x0, free, iters=200):
     """Levenberg-Marquardt on the relative complex error (Y_model - Y) / |Y|, over the free
     parameters (a boolean mask), in units scaled to the starting point."""
@@ -171,13 +179,22 @@ def fit(f, y, f_lo: float = F_LO, f_hi: float = F_HI) -> dict[str, float]:
     if not (np.all(np.isfinite(yb)) and np.all(yb != 0)):
         raise VescelError("model fit: Y is 0, nan or inf in the fitted band")
     s = 1j * TWO_PI * fb
-    x0 = _start(s, yb)
-    x, _ = _lm(s, yb, x0, np.array([True, True, True, True]))
-    if not (np.all(np.isfinite(x)) and 0.0 <= x[3] <= TGM_MAX):
-        x0[3] = 0.0                        # outside the model: refit from the start, tgm = 0
-        x, _ = _lm(s, yb, x0, np.array([True, True, True, False]))
-    if not np.all(np.isfinite(x)):
+    # Two starts, Levy's linearised fit and the spot values; each refitted with tgm = 0 when it
+    # leaves the model's range. Of the results, the NIC's own branch (cneg < 0, rneg <= 0) with
+    # the lowest cost wins: with a large parallel g0 the least squares has a second, unphysical
+    # minimum (cneg ~ -1 pF, rneg > 0, g0 < 0) that a single start can fall into.
+    found = []
+    for x0 in (_start(s, yb), _spot_start(s, yb)):
+        x, cost = _lm(s, yb, x0, np.array([True, True, True, True]))
+        if not (np.all(np.isfinite(x)) and 0.0 <= x[3] <= TGM_MAX):
+            x0 = x0.copy()
+            x0[3] = 0.0                    # outside the model: refit from the start, tgm = 0
+            x, cost = _lm(s, yb, x0, np.array([True, True, True, False]))
+        if np.all(np.isfinite(x)):
+            found.append((not (x[1] < 0.0 and x[2] <= 0.0), cost, tuple(x)))
+    if not found:
         raise VescelError("model fit: did not converge (non-finite parameters)")
+    x = np.array(min(found)[2])
     rel = np.abs(_model(x, s) / yb - 1.0)
     return {"g0": float(x[0]), "cneg": float(x[1]), "rneg": float(x[2]), "tgm": float(x[3]),
             "rms_err": float(np.sqrt(np.mean(rel**2))), "max_err": float(np.max(rel))}

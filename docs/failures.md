@@ -23,6 +23,28 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
 - Bench note: the loop's .op fails silently at ff_cold (port voltage 7.9 V) unless vc gets a
   `.nodeset` near vref; check the op's port voltage in every .ac run.
 
+### Issue 7 (servo and ctrl)
+
+- **Parked servo unbalanced after the bias was off (the record's latch N1 -> N2).** With the hold
+  capacitor referred to vdd, `vc` was parked at the floating `vref` (about vdd - Vth): entering N2
+  from N1 held MTP off, 86 uA one-sided, and the port went to -1 V. Fix: CH referred to `vref`, so
+  a parked servo is balanced whatever the bias did; `ctrl` enforces a settle (below).
+- **Servo too slow to settle.** 78 nA on 5 pF: 16 mV/us, UGF 10 to 57 kHz, ~50 us from a 20 uA
+  offset at tt. Fix: tail and loads 9x (two steps), UGF 83 to 183 kHz, PM 88 to 96 deg.
+- **Settle timer 80 times too slow.** RST drawn with `b=40`, which the kit's rhigh model reads as
+  about 80 times the resistance (2 ms). Fix: `b=0`; the timer then shortened with the faster servo
+  (RST 680 um: about 7.5 us at tt).
+- **The integrator trimmed the NIC in normal mode.** The faster amplifier, active whenever the NIC
+  is, reached `vc` through the hold switch while the park switches also held `vc` on `vref`: the
+  loop worked against the bench and the node's capacitance went to -4.5 pF near 1 MHz
+  (`cnode_positive`). Fix: the hold switch's gates are `nand(en, holdb)` and its complement, so the
+  integrator reaches `vc` only while the servo runs.
+- **An L = 2 um inverter on the timer's ramp left the operating point unsolved** in some runs
+  (ngspice "timestep too small", every node NaN). Fix: minimum L.
+- **Bench: pinseq aborted runs counted as passes.** The first cut printed `latched = 0` after the
+  transient had stopped, judging every state on stale data. Fix: each state's end is checked to
+  1 ns; on a miss the deck prints an error and no figure.
+
 ## counter (rtl/vescel_counter.sv, benches/counter.inc) and Python figures (python/vescel)
 
 - **d_cosim paths with capitals are not found, and ngspice then hangs.** ngspice lowers the case
@@ -79,6 +101,21 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   the half-period is 2 C Vh / I - 2 R Cp^2 / C: not linear in the port's Cp; estimated 21% ratio
   error at m=4 with the new Cosc, 4% at m=8. Fix: m=12 (~2.5% estimated); costs ~10 fF more
   differential C_off in normal mode.
+
+### Issue 7 (oscillator and test-mode bench)
+
+- **The counter counted nothing: its reset was held low from t = 0** and the oscillator-side half
+  never saw an edge. Fix: rst_n starts high, falls at 1 ns and rises later.
+- **Wrong-sign counts (261/265/304 at tt).** The port CM differed between N2 (CMFB) and N1/N0
+  (keepers and the oscillator's source/sink difference of ~3 uA), and the oscillator's frequency
+  moves ~0.12 %/mV with the CM. Partly fixed: the CMFB now holds the CM within 10 to 20 mV of vcm.
+- **11 % over-cancelled counts:** the comparator and Cosc sat behind the ~320 Ohm switches. Fix: the
+  comparator senses at the port through its own switches, which carry no current; Cosc on the port
+  pins with its far plates switched near vss.
+- **Three CM loops inside the oscillator failed:** an OTA on the source gate slewed from vdd for
+  0.3 us while the sink pulled the port to 0.04 V; an NMOS trim into the source mirror could not
+  reach below its tail at a high CM; a PMOS trim integrator was too slow at 0.5 uA and rang at
+  ~1 MHz at 2 to 10 uA. None is in the design.
 
 ## core (nic, cmfb), bias and the top level
 
@@ -170,6 +207,32 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   device, PSP gives gds/ID ~ 1/V near Vdsat: the cascode gains only 10 to 20. Fix for the row it
   threatened (`cnode_positive`): Rb 1000 um of rhigh (~3 MOhm), tau ~7 us, nine times the first cut;
   the low-frequency term -G_n/(w^2 tau) then stays above -100 fF at 1 MHz.
+
+- **Convergence: the operating point failed at some corners** after the gates went to VDD through
+  3 MOhm (every node NaN, "timestep too small"; the kit's rhigh model warned of voltages beyond its
+  range on Rb during the Newton iterations). Fix: ngspice's `noopiter` (straight to gmin stepping)
+  in every configuration's options, and an off NMOS on each gate whose drain junction bounds the
+  gate net from below (also the thin oxide's protection on that long net).
+- **Extraction added ~40 fF to C_neg and ~70 fF to C_off** (drawn wiring on sp/sn ~68 fF each, the
+  devices' Metal1 between drain and source fingers: inp-sp 21 fF, inp-vdd 17 fF; Cc bottom plates
+  23 fF on each gate). Fix: CL from 6 to 4.5 um: C_neg -154 to -159 fF extracted.
+
+### Issue 7 (core layout, layout/core.tcl)
+
+- **Rb drawn 200 um instead of 203 um:** Tcl integer division in the stripe length; LVS caught it.
+  Fix: floating-point division.
+- **Port and source nets too heavily loaded:** sources and drains both leaving downwards, Metal2
+  over every finger: sp 165 fF and inp 144 fF of wiring, C_neg -187 fF at tt. Fix: no Metal2 on
+  the fingers, sources down and drains up, tracks 1.2 um clear, tracks only between their vias,
+  outer diffusion strips on the quiet net: inp 89 fF, sp 69 fF.
+- **Resistor row 1.4 um off centre:** the stripe pitch was taken from the GDS cell size, which holds
+  a 0.2 um implant margin that Magic's box does not. Fix: pitch from Magic's box.
+- **Cc1/Cc2 TopMetal1 straps 1.2 um apart (TM1.b needs 1.64 um).** Fix: the inn/inp trunks at least
+  2.5 um out.
+- **A capacitor moved beside the resistor row shorted g1/g2 to pgo** (caught by LVS, not adopted):
+  two Metal5 straps of different nets at the same height.
+- **sp and trp 5 to 7 fF above sn and trn:** different neighbours. Fix: vss/vdd trunks on both
+  sides; now within 1 fF.
 
 ## flow (the counter through the stock ORFS flow: flow/, mk/flow.mk)
 
