@@ -497,10 +497,10 @@ C {lab_pin.sym} 2630 2300 0 0 {name=l1006 lab=w}
 C {lab_pin.sym} 2670 2330 0 0 {name=l1007 lab=vss}
 C {lab_pin.sym} 2670 2300 0 0 {name=l1008 lab=vss}
 T {} 2710 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=RST model=rhigh w=0.5e-6 l=680e-6 body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=RST model=rhigh w=0.5e-6 l=340e-6 body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l1009 lab=sv_en}
 C {lab_pin.sym} 0 1830 0 0 {name=l1010 lab=src}
-T {RST 6 MOhm (rhigh 0.5 x 2040 um; drawn folded, b=0 in the model: b=40 read as 40 bends multiplied R about 80 times) with CST 5 pF: RC 30 us; I16 switches near 0.47 V, 16 us after sv_en rises at tt (measured). The servo needs 4 us (tt) to 8 us (ss_hot) to bring a 50 uA mismatch difference below 10 mV at the port, from parked and with the NIC starting} 20 1840 0 0 0.15 0.15 {}
+T {RST ~1 MOhm (rhigh 0.5 x 340 um, folded, b=0 in the model: b=40 read as 40 bends multiplied R about 80 times) with CST 5 pF: I16 switches ~3.7 us after sv_en rises at tt. The servo brought a 50 uA mismatch difference below 10 mV at the port in 4 us (tt) and 8 us (ss_hot) from parked before its amplifier was made 3x faster (UGF now 83 to 183 kHz); the record make testmode-mc checks the settle with mismatch} 20 1840 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CST model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1770 0 0 {name=l1011 lab=src}
 C {lab_pin.sym} 300 1830 0 0 {name=l1012 lab=vss}
