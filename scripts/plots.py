@@ -1,8 +1,9 @@
-"""Datasheet plots (generator of docs/img/*.png): python3 scripts/plots.py RUN_FOLDER
+"""Datasheet plots (generator of docs/img/*.png): python3 scripts/plots.py RUN_FOLDER RUN_NAME
 
-RUN_FOLDER is a sign-off run's spec folder (e.g. build/signoff/vescel/spec). Reads the zin and node
-benches' data at each corner there and draws C_neg(f) and the bench node's |Z(f)|, NIC enabled and
-powered down. Each plot names the run folder and says that the figures come from the schematic.
+RUN_FOLDER is a sign-off run's spec folder (e.g. build/signoff/vescel/spec); RUN_NAME names that run
+in each plot's footnote (the command and its date). Reads the zin and node benches' data at each
+corner there and draws C_neg(f) and the bench node's |Z(f)|, NIC enabled and powered down, with
+the core extracted from its layout and the other cells from their schematics.
 """
 
 import sys
@@ -20,9 +21,9 @@ from vescel.wrdata import read_complex  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 
-def main(run: Path, out: Path) -> None:
+def main(run: Path, name: str, out: Path) -> None:
     out.mkdir(parents=True, exist_ok=True)
-    note = f"schematic netlists; run {run}"
+    note = f"{name}; core extracted from its layout, other cells schematic"
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for c in CORNERS:
         d = run / "zin" / c
@@ -69,6 +70,6 @@ def main(run: Path, out: Path) -> None:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 scripts/plots.py RUN_SPEC_FOLDER")
-    main(Path(sys.argv[1]), Path(__file__).resolve().parents[1] / "docs" / "img")
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 scripts/plots.py RUN_SPEC_FOLDER RUN_NAME")
+    main(Path(sys.argv[1]), sys.argv[2], Path(__file__).resolve().parents[1] / "docs" / "img")
