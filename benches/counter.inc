@@ -17,10 +17,14 @@
 * the case of these strings, so a path with capitals is not found; and a missing image or
 * VPI file makes ngspice hang with outputs at 0, so a bench checks that done rose.
 * Outside signoff (scratch decks), replace $ROOT by the absolute project root (lower case).
-* Window and settle are the RTL's defaults (100 + 100 ref cycles: done at about 2.05 us with
-* a 100 MHz ref_clk); for other values build a second image with -P (see mk/rtl.mk).
+* Settle and window are the RTL's defaults, SETTLE = 20 and WINDOW = 100 ref cycles: with a
+* 100 MHz ref_clk the window opens 200 ns after rst_n rises, closes 1 us later, and done rises
+* some 40 ns after that (handshake); for other values build a second image with -P (mk/rtl.mk).
 *
-* Reset: rst_n must rise with a real edge after t = 0 (a level held from t = 0 has no edge).
+* Reset: rst_n must start high, fall and then rise, all after t = 0. The cosim's inputs start at
+* 0 with no event, so a level held low from t = 0 is no edge: the asynchronous reset never fires,
+* the osc domain (whose first clk edge may come after the release) stays unknown and done never
+* rises (RV6). The fall gives both clock domains their reset edge.
 * Bridge and cosim delays are 10 ps, not the 1 ns defaults.
 
 .subckt vescel_count ref_clk osc_clk rst_n done cnt vth=0.6

@@ -1,7 +1,7 @@
 # rtl.mk: the counter's Icarus image for ngspice's d_cosim, its Icarus checks, and the Python
 # known-answer tests. Included by the project Makefile; run from the project root.
 #
-#   make rtl        build/rtl/vescel_counter (vvp image, default SETTLE = WINDOW = 100 ref cycles)
+#   make rtl        build/rtl/vescel_counter (vvp image, default SETTLE = 20 and WINDOW = 100 ref cycles)
 #                   and build/rtl/ivlng.vpi (copied from ngspice's code-model folder, which
 #                   benches/counter.inc loads by absolute path: no IVERILOG_VPI_MODULE_PATH needed)
 #   make rtl-check  self-checking bench and reset test in Icarus (prints failures, unknown_outputs)

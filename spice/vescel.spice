@@ -23,13 +23,13 @@ xcore inp inn vgt vbn vbc vcm vbp vbota trp trn nic_on vdd vss pgo pgi preb core
 * test-mode offset servo: trims the NIC's currents at the sink cascodes' sources trp/trn (issue 5,
 * case 1), held while the oscillator runs (case 2)
 xservo inp inn trp trn sv_en sv_hold vbsv vdd vss vc vci servo
-* relaxation oscillator, joined to the port by two transmission gates (m=12: ~320 ohm at tt, so that
-* the reversal of the 25 uA current through them stays small against Vh; ~14 fF of differential C_off).
-* Its comparator reads inp/inn themselves through its own current-free sense switches, and while
-* nic_on is low it holds the port CM at vcm (RV6: osc.sch)
-xosc outp outn vbosc osc_on clk vdd vss inp inn vcm nic_on osc
-xtgp outp inp osc_on osc_onb vdd vss tgate m=12
-xtgn outn inn osc_on osc_onb vdd vss tgate m=12
+* relaxation oscillator (RV6: osc.sch). Its currents reach the port through two transmission gates
+* (m=4, ~1 kOhm at tt: in series with current sources their resistance sets no timing; ~5 fF of
+* differential C_off); Cosc hangs on inp/inn themselves, switched at its far plates near vss, and
+* the comparator reads inp/inn through its own current-free switches
+xosc outp outn vbosc osc_on clk vdd vss inp inn osc
+xtgp outp inp osc_on osc_onb vdd vss tgate m=4
+xtgn outn inn osc_on osc_onb vdd vss tgate m=4
 * test capacitor: 2 x 400 fF cap_cmim (200 fF across the port), switched at the far plates near
 * vss where the gate has full drive (DR5): m=8, ~110 ohm at ss_cold (m=7 gives 123 ohm, limit 150);
 * weak pull-downs hold ta/tb when the switch is open

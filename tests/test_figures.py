@@ -254,7 +254,7 @@ def test_testmode_ctest_not_positive(tmp_path):
     ("350 210 300 4\n", "want three"),
     ("n0 n1 n2\n", "not three numbers"),
     ("0 210 300\n", "not positive"),
-    ("210 350 300\n", "must be below N0"),
+    ("300 300 250\n", "undefined: N1 = N0"),
 ])
 def test_testmode_bad_counts_file(tmp_path, text, error):
     write_testmode(tmp_path, load("testmode_exact"))
@@ -355,6 +355,15 @@ def test_post_command_testmode(tmp_path):
     assert r.returncode == 0, r.stderr
     assert [ln.split(" = ")[0] for ln in r.stdout.splitlines()] == \
         ["ratio_err_pct", "r_count", "r_ac", "ctest_ff", "count_min"]
+
+
+def test_post_command_testmode_wrong_sign_is_a_figure(tmp_path):
+    # N2 below N1 (the first cut's counts): a measurement that fails its row, not an error
+    write_testmode(tmp_path, load("testmode_wrong_sign"))
+    r = run_post("testmode", tmp_path)
+    assert r.returncode == 0, r.stderr
+    figs = dict(ln.split(" = ") for ln in r.stdout.splitlines())
+    assert float(figs["r_count"]) > 0 and float(figs["ratio_err_pct"]) > 100
 
 
 # ------------------------------------------------------------------ through ngspice itself

@@ -7,11 +7,11 @@ S {}
 E {}
 T {osc: differential comparator-based relaxation oscillator (test mode).
 Ports: outp outn vbosc en clk vdd vss senp senn. outp/outn carry the current (through the top level's joins to the port);
-senp/senn are the port pins themselves: Cosc hangs on them, and the comparator reads them through coupling capacitors CKP/CKN, its inputs biased at vbc = 0.75 VDD.  I = 25 uA flows into each of outp/outn from PMOS sources and 2I is steered out of one of them
+senp/senn are the port pins themselves: Cosc hangs on them, and the comparator reads them through its own current-free switches.  I = 25 uA flows into each of outp/outn from PMOS sources and 2I is steered out of one of them
 (net +-I) and reverses when the hysteretic comparator sees the port voltage senp - senn cross +-Vh.
 Cosc = 2 x 1.0 pF cap_cmim from the port pins (senp/senn) to far plates joined near vss while en is high: 500 fF differential.
 CM of outp/outn is held by the port (keepers, CMFB): sources 2 x I and sink 2I: CM-balanced by construction, but a few uA apart in fact,
-which with the NIC off (keepers and vcm alone) holds N1/N0 35..45 mV above the CMFB-held N2; the AC-coupled comparator makes the period insensitive to it (-0.002 %/mV).
+which with the NIC off (keepers and vcm's 26 kOhm alone) moves the port CM by ~0.1 V: the period moves ~0.13 %/mV of CM (RV6, open).
 Sized for the real port (N2: G up to 165 uS differential): I/G >= 150 mV against Vh ~30 mV, so the triangle stays linear;
 Cosc (500 fF) against C_port for the same reason (error ~ G^2 / (f^2 C)) and to hold 100-400 MHz; CML stages at 2 kOhm / 200 uA for a short delay.
 Current mirrors in units of the vbosc diode (NMOS w=2u l=1u) and of MPB (w=5u l=1u): sink 2I and sources 2 x I match by construction (port CM).
@@ -124,7 +124,7 @@ C {lab_pin.sym} 2020 570 0 0 {name=l61 lab=pa}
 C {lab_pin.sym} 1980 600 0 0 {name=l62 lab=cinp}
 C {lab_pin.sym} 2020 630 0 0 {name=l63 lab=tail}
 C {lab_pin.sym} 2020 600 0 0 {name=l64 lab=vss}
-T {preamp input, 100 uA: moderate inversion; gate cinp AC-coupled to the port pin senp, biased at vbc: tail ~0.3 V at tt} 1940 645 0 0 0.15 0.15 {}
+T {preamp input, 100 uA: moderate inversion, leaves the tail ~0.2 V; gate cinp = the port itself (Kelvin sense)} 1940 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 570 0 0 {name=l65 lab=pb}
 C {lab_pin.sym} 2480 600 0 0 {name=l66 lab=cinn}
@@ -311,44 +311,33 @@ C {lab_pin.sym} 480 2400 0 0 {name=l182 lab=clkb}
 C {lab_pin.sym} 520 2370 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 520 2400 0 0 {name=l184 lab=vdd}
 T {clk driver} 440 2445 0 0 0.15 0.15 {}
-T {AC-coupled sense: the comparator reads the port pins themselves (no resistance carries the oscillator's current in
-between: RV6) through CKP/CKN, and its inputs sit at a fixed vbc = 0.75 VDD, not at the port CM. With the inputs at
-the port CM (through switches) the period moved -0.05 %/mV of port CM (stand-alone, tt): the comparator's Vh and delay
-follow its input CM, and the CMFB-held N2 sits 35..45 mV below the keeper-held N1/N0, which read as 2 % of T2.
-AC-coupled: -0.002 %/mV (0.1 % per 50 mV).} -400 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=CKP model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2670 0 0 {name=l1001 lab=senp}
-C {lab_pin.sym} 0 2730 0 0 {name=l1002 lab=cinp}
-T {CKP ~50 fF: 6x the preamp gate (~8 fF), so 0.86 of the port swing reaches it (a common factor of the three
-states); ~7 fF in series to the port pin} -60 2745 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2700 0 0 {name=CKN model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 2670 0 0 {name=l1003 lab=senn}
-C {lab_pin.sym} 500 2730 0 0 {name=l1004 lab=cinn}
-T {CKN, matched to CKP} 440 2745 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1000 2700 0 0 {name=RKP w=0.5e-6 l=188e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 2670 0 0 {name=l1005 lab=cinp}
-C {lab_pin.sym} 1000 2730 0 0 {name=l1006 lab=vbc}
-T {RKP ~500 kOhm: with CKP + gate ~30 ns, 100 x the longest period (no droop on the triangle), settled
-within 0.15 us of en rising} 940 2745 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1500 2700 0 0 {name=RKN w=0.5e-6 l=188e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 2670 0 0 {name=l1007 lab=cinn}
-C {lab_pin.sym} 1500 2730 0 0 {name=l1008 lab=vbc}
-T {RKN, matched to RKP} 1440 2745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2700 0 0 {name=MVE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 2730 0 0 {name=l1009 lab=vbt}
-C {lab_pin.sym} 1980 2700 0 0 {name=l1010 lab=enb}
-C {lab_pin.sym} 2020 2670 0 0 {name=l1011 lab=vdd}
-C {lab_pin.sym} 2020 2700 0 0 {name=l1012 lab=vdd}
-T {divider on only while en is high} 1940 2745 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2500 2700 0 0 {name=RVT w=0.5e-6 l=22.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 2670 0 0 {name=l1013 lab=vbt}
-C {lab_pin.sym} 2500 2730 0 0 {name=l1014 lab=vbc}
-T {RVT ~60 kOhm over RVB ~180 kOhm: vbc = 0.75 VDD (0.9 V at tt, where the
-preamp ran at the port CM before), 5 uA} 2440 2745 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 3000 0 0 {name=RVB w=0.5e-6 l=67.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2970 0 0 {name=l1015 lab=vbc}
-C {lab_pin.sym} 0 3030 0 0 {name=l1016 lab=vss}
-T {RVB; en low: vbc and the preamp gates at vss} -60 3045 0 0 0.15 0.15 {}
+T {Kelvin sense (RV6): the comparator reads the port itself through current-free switches, not outp/outn behind the
+current-carrying joins (xtgp/xtgn, ~320 ohm): sensing behind them read the port capacitance in N1 4 % low against N0 1 %,
+so that r_count came out 11 % over-cancelled at tt. Behind a current-free switch the error is a common scale factor.} -400 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MKNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l1001 lab=senp}
+C {lab_pin.sym} -20 2700 0 0 {name=l1002 lab=en}
+C {lab_pin.sym} 20 2730 0 0 {name=l1003 lab=cinp}
+C {lab_pin.sym} 20 2700 0 0 {name=l1004 lab=vss}
+T {sense join, NMOS (carries only the preamp gate current)} -60 2745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2700 0 0 {name=MKPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2730 0 0 {name=l1005 lab=cinp}
+C {lab_pin.sym} 480 2700 0 0 {name=l1006 lab=enb}
+C {lab_pin.sym} 520 2670 0 0 {name=l1007 lab=senp}
+C {lab_pin.sym} 520 2700 0 0 {name=l1008 lab=vdd}
+T {sense join, PMOS: one tgate unit, ~2.4 fF off on the port pin} 440 2745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2700 0 0 {name=MKNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2670 0 0 {name=l1009 lab=senn}
+C {lab_pin.sym} 980 2700 0 0 {name=l1010 lab=en}
+C {lab_pin.sym} 1020 2730 0 0 {name=l1011 lab=cinn}
+C {lab_pin.sym} 1020 2700 0 0 {name=l1012 lab=vss}
+T {sense join, NMOS} 940 2745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2700 0 0 {name=MKPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2730 0 0 {name=l1013 lab=cinn}
+C {lab_pin.sym} 1480 2700 0 0 {name=l1014 lab=enb}
+C {lab_pin.sym} 1520 2670 0 0 {name=l1015 lab=senn}
+C {lab_pin.sym} 1520 2700 0 0 {name=l1016 lab=vdd}
+T {sense join, PMOS} 1440 2745 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MFS l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 0 {name=l1201 lab=fa}
 C {lab_pin.sym} -20 3900 0 0 {name=l1202 lab=en}

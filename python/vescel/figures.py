@@ -278,24 +278,24 @@ def node_figures(f_on, z_on, f_off, z_off) -> dict[str, float]:
 # ------------------------------------------------------------------ test mode
 
 def check_counts(n0, n1, n2) -> None:
-    """Counts must be whole and positive, N1 < N2 < N0 (C_test adds, |C_neg| < C_test)."""
+    """Counts must be whole and positive: a zero count is a dead counter or oscillator.
+
+    Their order is not checked: N2 outside (N1, N0) (a wrong-sign or over-cancelled C_neg) or
+    N1 above N0 is a measurement, and its ratio error is the (failing) figure.
+    """
     for name, n in (("N0", n0), ("N1", n1), ("N2", n2)):
         if isinstance(n, bool) or not isinstance(n, (int, np.integer)):
             if not (isinstance(n, float) and n.is_integer()):
                 raise VescelError(f"count {name} = {n!r} is not a whole number")
         if n <= 0:
             raise VescelError(f"count {name} = {n} is not positive (counter or oscillator dead)")
-    if not n1 < n0:
-        raise VescelError(f"counts not monotonic: N1 = {n1} must be below N0 = {n0} "
-                          "(C_test adds capacitance)")
-    if not n1 < n2 < n0:
-        raise VescelError(f"counts not monotonic: N2 = {n2} must lie between N1 = {n1} and "
-                          f"N0 = {n0} (a C_neg smaller than C_test)")
 
 
 def r_count(n0, n1, n2) -> float:
-    """(1/N2 - 1/N1) / (1/N1 - 1/N0)."""
+    """(1/N2 - 1/N1) / (1/N1 - 1/N0); undefined (an error) only when N1 = N0."""
     check_counts(n0, n1, n2)
+    if n1 == n0:
+        raise VescelError(f"r_count is undefined: N1 = N0 = {n0} (C_test moved no count)")
     return (1.0 / n2 - 1.0 / n1) / (1.0 / n1 - 1.0 / n0)
 
 

@@ -1,17 +1,20 @@
 """The testmode bench as a sign-off command: python3 -m vescel.testmode
 
 Icarus runs once per ngspice process, and a second analysis (or a `reset`) in that process finds
-its image spent, so the bench is two ngspice runs at the same corner and sample:
+its image spent, so the bench is four ngspice runs at the same corner and sample, three at a time:
 
   benches/testmode_ac.sp    .ac: C_neg at 100 MHz and C_test through its switches
-  benches/testmode_tran.sp  .tran with the counter: the three counts N2, N1, N0
+  benches/testmode_tran.sp  .tran with the counter, once a state (tm_st = 2, 1, 0: the decks
+                            testmode_n2.sp, _n1.sp, _n0.sp), each from a DC start in the state
+                            that it is entered from: the counts N2, N1, N0 (files count_n2, _n1, _n0)
 
 Each deck is written into $SIGNOFF_DIR behind the sign-off's header ($SIGNOFF_HEADER: models,
 corner, seed) and netlist ($SIGNOFF_NETLIST: the listed cells), with its `.include $ROOT/...`
 lines inlined. The counter's image is linked into the run folder under a lower-case relative
-name (ngspice lowers the case of d_cosim paths). Both runs go in parallel, one thread each. The
-command fails (exit 1, no figure) when either run fails: a non-zero exit, an `Error` line, a
-deck's own `error:` line, or a missing output file. Then it prints the decks' own figures and the
+name (ngspice lowers the case of d_cosim paths). The runs go three at a time (VESCEL_PARALLEL overrides), one thread each. The
+command fails (exit 1, no figure) when any run fails: a non-zero exit, an `Error` line, a
+deck's own `error:` line, or a missing output file. Then it writes counts.dat (N0 N1 N2), prints
+the decks' own figures, swing_mv (the largest of the three states' swings) and the
 specification's (vescel.post testmode).
 """
 
@@ -21,13 +24,19 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from .errors import VescelError
 from .post import compute
 
 ROOT = Path.cwd()
-DECKS = ("testmode_ac", "testmode_tran")
+# (deck written in the run folder, bench file, state): the tran bench runs once a state
+DECKS = (("testmode_n2", "testmode_tran", 2), ("testmode_n1", "testmode_tran", 1),
+         ("testmode_n0", "testmode_tran", 0), ("testmode_ac", "testmode_ac", None))
+STATES = (0, 1, 2)
+# three runs at once (one thread each): the whole bench at one corner takes about one .tran of wall time
+PARALLEL = int(os.environ.get("VESCEL_PARALLEL", "3"))
 IMAGE = "build/rtl/vescel_counter"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
@@ -47,8 +56,15 @@ def inline(path: Path, seen: tuple[Path, ...] = ()) -> str:
     return "\n".join(out)
 
 
-def write_deck(name: str, run: Path, header: Path, netlist: Path) -> Path:
-    body = inline(ROOT / "benches" / f"{name}.sp").splitlines()
+def write_deck(name: str, bench: str, state, run: Path, header: Path, netlist: Path) -> Path:
+    body = inline(ROOT / "benches" / f"{bench}.sp").splitlines()
+    if state is not None:
+        # the state: the deck's `.param tm_st=2` and `set st = 2` lines, each exactly once
+        for pat, new in ((r"^\.param tm_st=2$", f".param tm_st={state}"), (r"^set st = 2$", f"set st = {state}")):
+            hits = [i for i, ln in enumerate(body) if re.match(pat, ln.strip())]
+            if len(hits) != 1:
+                raise VescelError(f"benches/{bench}.sp: want one line matching {pat!r}, found {len(hits)}")
+            body[hits[0]] = new
     title, rest = body[0], body[1:]
     deck = run / f"{name}.sp"
     deck.write_text("\n".join([title, f".include {header}", f".include {netlist}", *rest]) + "\n")
@@ -80,33 +96,64 @@ def main() -> int:
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(image)
-        decks = [write_deck(n, run, header, netlist) for n in DECKS]
+        decks = [write_deck(n, b, st, run, header, netlist) for n, b, st in DECKS]
     except (VescelError, OSError) as exc:
         print(f"vescel.testmode: error: {exc}", file=sys.stderr)
         return 1
-    procs = []
-    for deck in decks:
-        log = open(run / f"{deck.stem}.log", "w")
-        procs.append((deck.stem, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=run,
-                                                       stdout=log, stderr=subprocess.STDOUT)))
-    bad: list[str] = []
-    printed: list[str] = []
-    for name, log, proc in procs:
+    # at most PARALLEL ngspice processes at a time, one thread each
+    waiting = list(decks)
+    running: list[tuple[str, object, subprocess.Popen]] = []
+    done: list[tuple[str, int]] = []
+    while waiting or running:
+        while waiting and len(running) < PARALLEL:
+            deck = waiting.pop(0)
+            log = open(run / f"{deck.stem}.log", "w")
+            running.append((deck.stem, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=run,
+                                                             stdout=log, stderr=subprocess.STDOUT)))
+        name, log, proc = running[0]
+        for item in running:
+            if item[2].poll() is not None:
+                name, log, proc = item
+                break
+        else:
+            time.sleep(0.5)
+            continue
         rc = proc.wait()
         log.close()
+        running.remove((name, log, proc))
+        done.append((name, rc))
+    bad: list[str] = []
+    printed: list[str] = []
+    swings: list[float] = []
+    for name, rc in sorted(done, key=lambda d: [n for n, _, _ in DECKS].index(d[0])):
         text = (run / f"{name}.log").read_text(errors="replace")
         bad += failures(name, rc, text)
-        printed += [f"{m.group(1)} = {m.group(2)}" for m in map(FIGURE.match, text.splitlines()) if m]
+        for m in map(FIGURE.match, text.splitlines()):
+            # the decks' own figures end in the state (_n2, _n1, _n0); meas lines are not figures
+            if m and re.search(r"_n[012]$", m.group(1)):
+                printed.append(f"{m.group(1)} = {m.group(2)}")
+                if m.group(1).startswith("swing_mv_n"):
+                    swings.append(float(m.group(2)))
     if bad:
         print("vescel.testmode: error: " + "; ".join(bad[:6]), file=sys.stderr)
         return 1
     try:
+        counts = []
+        for st in STATES:
+            path = run / f"count_n{st}"
+            if not path.is_file():
+                raise VescelError(f"{path.name} is missing: the N{st} run wrote no count")
+            counts.append(path.read_text().strip())
+        (run / "counts.dat").write_text(" ".join(counts) + "\n")
+        if len(swings) != len(STATES):
+            raise VescelError(f"{len(swings)} swing figures printed, want {len(STATES)}")
         figures = compute("testmode", run)
-    except VescelError as exc:
+    except (VescelError, OSError) as exc:
         print(f"vescel.testmode: error: {exc}", file=sys.stderr)
         return 1
     for line in printed:
         print(line)
+    print(f"swing_mv = {max(swings):.6g}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

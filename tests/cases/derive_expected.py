@@ -197,26 +197,33 @@ CASES = {
     "testmode_exact": testmode_case((350, 210, 300), "counts of an ideal oscillator: "
                                     "N0 = 350, N1 = 210, N2 = 300 give r_count = -0.75"),
     "testmode_one_off": testmode_case((350, 210, 301), "N2 one count high"),
+    # a wrong-sign triple (N2 below N1, the first cut's 304 / 265 / 261) and an over-cancelled
+    # one (N2 above N0) are measurements: their ratio error is the figure, not an error
+    "testmode_wrong_sign": testmode_case((304, 265, 261), "N2 below N1: r_count > 0"),
+    "testmode_over_cancelled": testmode_case((350, 210, 400), "N2 above N0: r_count < -1"),
 }
 
 COUNT_TRIPLES = {
-    "about": "count triples with known r_count = (1/N2 - 1/N1) / (1/N1 - 1/N0)",
+    "about": "count triples with known r_count = (1/N2 - 1/N1) / (1/N1 - 1/N0); any order of "
+             "positive counts is a measurement, only a non-positive count or N1 = N0 is an error",
     "good": [
         {"counts": [300, 200, 240], "r": -0.5},
         {"counts": [400, 250, 300], "r": -4 / 9},
         {"counts": [350, 210, 300], "r": -0.75},
         {"counts": [1000, 500, 999], "r": (1 / 999 - 1 / 500) / (1 / 500 - 1 / 1000)},
+        {"counts": [300, 200, 190], "r": (1 / 190 - 1 / 200) / (1 / 200 - 1 / 300)},
+        {"counts": [300, 200, 200], "r": 0.0},
+        {"counts": [300, 200, 300], "r": -1.0},
+        {"counts": [300, 200, 310], "r": (1 / 310 - 1 / 200) / (1 / 200 - 1 / 300)},
+        {"counts": [200, 300, 250], "r": (1 / 250 - 1 / 300) / (1 / 300 - 1 / 200)},
     ],
     "bad": [
         {"counts": [0, 200, 240], "error": "not positive"},
         {"counts": [300, -200, 240], "error": "not positive"},
         {"counts": [300, 200, 0], "error": "not positive"},
-        {"counts": [200, 300, 250], "error": "N1 = 300 must be below N0"},
-        {"counts": [300, 300, 300], "error": "N1 = 300 must be below N0"},
-        {"counts": [300, 200, 190], "error": "N2 = 190 must lie between"},
-        {"counts": [300, 200, 200], "error": "N2 = 200 must lie between"},
-        {"counts": [300, 200, 310], "error": "N2 = 310 must lie between"},
-        {"counts": [300, 200, 300], "error": "N2 = 300 must lie between"},
+        {"counts": [300, 200, 240.5], "error": "not a whole number"},
+        {"counts": [300, 300, 300], "error": "undefined: N1 = N0 = 300"},
+        {"counts": [300, 300, 250], "error": "undefined: N1 = N0 = 300"},
     ],
 }
 
