@@ -1,16 +1,18 @@
 # Vescel datasheet
 
 Floating negative-capacitance cell for the differential input node of a 10 Gb/s-class optical
-receiver, IHP SG13G2, 1.08 to 1.32 V, -20 to 85 C. Every figure below comes from the schematic
-netlists (xschem cells, estimated wire loads, kit junction areas): no block is drawn yet. The
-per-corner table is generated from a named `signoff run` (docs/datasheet_table.md, by
-scripts/datasheet_table.py); the plots from the same run's data (docs/img, by scripts/plots.py).
+receiver, IHP SG13G2, 1.08 to 1.32 V, -20 to 85 C. The core (NIC, sinks, CMFB, load capacitor) is
+drawn (`layout/core.tcl`) and every figure of the sign-off simulates it extracted from that layout
+(capacitance only); the other cells (bias, servo, oscillator, switches, control) are simulated
+from their schematics. The per-corner table is generated from a named `signoff run`
+(docs/datasheet_table.md, by scripts/datasheet_table.py); the plots from the same run's data
+(docs/img, by scripts/plots.py). What is not met is listed in `signoff/pending`.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | analog | the port: the receiver's differential input node (common mode held at 0.62 VDD) |
+| inp, inn | analog | the port: the receiver's differential input node; common mode held at VDD - 0.34 V |
 | iref | in | 50 uA reference current, sourced into the pin |
 | nic_en, osc_en, test_sel | in, static CMOS | mode pins (README, Modes) |
 | clk | out, CMOS | the test oscillator's clock, to the counter (`rtl/vescel_counter.sv`) |
@@ -18,33 +20,53 @@ scripts/datasheet_table.py); the plots from the same run's data (docs/img, by sc
 
 ## How it works
 
-M1 and M2 (`sg13_lv_nmos` 64u/0.13u, 2.5 mA each) are cross-coupled through 1.35 pF MIM coupling
-capacitors, their gates biased through 600 kOhm from a replica-derived `vg`, with a 96 fF MIM load
-CL between their sources and a cascoded NMOS sink under each source. Above the Rb-Cc corner
-(0.2 MHz) the pair presents about -alpha (CL + the sources' parasitic capacitance) at the port, in
-series with -2/gm. Cascoded PMOS sources, two thirds fixed and one third trimmed by a 5-transistor
-OTA, hold the port's common mode (CMFB); 30 kOhm keepers hold it with the NIC off. In the test
-states a slow offset servo steers a trim current difference into the NIC's sources; it settles in
-(1,0,1) and holds while the oscillator runs. The relaxation oscillator (comparator with
-hysteresis, steered current, Cosc) joins the port through two transmission gates; the test
-capacitor is 2 x 400 fF MIM switched at its far plates.
+M1 and M2 (`sg13_lv_nmos` 144u/0.13u, 2.7 mA each at tt) are cross-coupled through 3.5 pF MIM
+coupling capacitors. Their gates sit at VDD through 3 MOhm of rhigh (from `vgt`, a CMOS driver that
+is VDD with the NIC on and vss with it off), so each source settles at VDD - VGS1 with no bias node
+that has to reach the supply. A 4.5 um MIM load CL joins the sources; each source has a cascoded
+NMOS sink (2.7 mA, output resistance 4 to 9 kOhm) and a threshold-tracking MOS capacitor on it,
+whose capacitance rises where the MIM's and the junctions' fall, so that C_neg holds within 5 fF
+over the corners (-154 to -159 fF extracted). PMOS sources (no cascode: the stack is four devices
+at 1.08 V), most of the current fixed and the rest set by a 5-transistor OTA, hold the port's
+common mode at VDD - 0.34 V (CMFB); 28 kOhm keepers hold it with the NIC off. When the NIC turns
+on, a one-shot in the bias closes PMOS switches from VDD to the gates for about 1 us, so the gates
+start at their bias and the 10 us Rb-Cc time constant costs no settling.
+
+In the test states a slow offset servo steers a trim current difference into the sink cascodes'
+sources; `ctrl` lets it settle (about 4 us at tt) before the oscillator starts whenever N2 is
+entered from anything but a settled (1,0,1), and holds it while the oscillator runs. The relaxation
+oscillator (comparator with hysteresis reading the port pins, steered current, Cosc on the port
+pins) joins the port through transmission gates; the test capacitor is 2 x 400 fF MIM switched at
+its far plates.
+
+## Operating conditions and timing
+
+| item | value |
+|---|---|
+| supply | 1.08 to 1.32 V, -20 to 85 C |
+| supply power, NIC on, tt | see `power` in the table (7.1 mW at tt) |
+| power-up to NIC ready | gates precharged for ~1 us after `nic_en` rises; the rise-time ratio is measured 2 us after the supply ramp |
+| N2 (1,1,1) entered from N0, N1 or normal mode | the oscillator starts ~4 us later (ctrl's settle) |
+| N1, N0 | allow 1 us for the port CM to settle before counting |
+| count window | 20 settle + 100 counted cycles of a 100 MHz reference |
 
 ## Use notes
 
 - With `nic_en` high in normal mode the receiver's node must be on the port: nothing in the IP can
   see it, and without a load the port's capacitance is C_off + C_neg.
-- Enter N2 (1,1,1) only from (1,0,1), held long enough for the servo to settle (tens of us): entered
-  from N1 the servo holds a parked, unsettled trim and the port swings rail to rail (pin-sequence
-  record, docs/records.md).
-- The counter settles 20 and counts 100 reference cycles (100 MHz): C_neg / C_test =
-  (1/N2 - 1/N1) / (1/N1 - 1/N0); `python3 -m vescel.post testmode` does it from the counts and
-  the .ac files.
+- The port's conductance with the NIC on is +0.4 to +0.7 mS (the PMOS sources' output conductance;
+  `zin.re_ynic_100m_us`): about a tenth of the bench node's 5 mS.
+- C_neg / C_test = (1/N2 - 1/N1) / (1/N1 - 1/N0) from the three counts; `python3 -m vescel.post
+  testmode` does it from the counts and the .ac files.
 
 ## Figures
 
 See docs/datasheet_table.md for every row at every corner, with the printed design-review
-figures (headroom, Re Y_nic, C_off, loop details, oscillator frequencies). Plots:
+figures (C_off, Re Y_nic, R_neg, loop details, oscillator frequencies) and the schematic's headroom
+table. Plots:
 
 ![C_neg versus frequency](img/cneg.png)
 
 ![Bench node transimpedance](img/node.png)
+
+![Core layout](img/core_layout.png)

@@ -33,6 +33,23 @@ Second review, case by case (issue 5), in the project's words:
    comparator's offset by adding a mismatch current, which changes the N2 period. The servo now
    settles in (1,0,1) with the oscillator off and holds its output while `osc_en` is high.
 
+## Review of the first cut (RV1 to RV8)
+
+Values below: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone (RUNDATE), core
+extracted from its layout, other cells schematic, unless the row names another run; the worst
+corner is named.
+
+| finding | handled by | shown by | value at the worst corner |
+|---|---|---|---|
+| RV1 stack does not fit at 1.08 V; vg outside its replica's compliance | PMOS source cascode removed (four devices); no vg replica: the gates sit at VDD through Rb; vcm = VDD - 0.34 V | `headroom.headroom_*_mv` (records/records.toml, schematic, printed by .ci/run at every corner); table below | HR_WORST; M1 and the PMOS sources >= +47 mV at every corner. Budget of +50 mV missed by the sinks (signoff/pending, `headroom`) |
+| RV2 sinks' conductance through Rb-Cc: negative node capacitance | Rb 1000 um of rhigh (~3 MOhm; Rb (Cc + Cgg) ~10 us, twelve times the first cut), gates precharged; the servo's trim moved behind the sink cascodes | `node.cnode_min_ff` (spec `cnode_positive`); `headroom.rsink_kohm`; `zin.re_ynic_100m_us` | CNODE_WORST; the sinks are 3.9 to 9.4 kOhm (RV2 asks 50: not met, the time constant carries the row); Re Y_nic RE_RANGE, above the +-40 uS plan: harmless for the bandwidth and offset rows (met), not for the test-mode ratio (signoff/pending) |
+| RV3 C_neg's droop set by R_neg C_neg | 2.7 mA in a 144u pair (gm ~30 mS), trim devices off the source nodes (they alone cost 5 % of droop); gates powered down through Rb only (no pull-down term) | `zin.cneg_dev_pct` (spec `cneg_flat`), `zin.rneg_3g_ohm` | FLAT_WORST; R_neg RNEG_RANGE Ohm (budget -30 to -150) |
+| RV4 C_neg window full before extraction | the core drawn and extracted; threshold-tracking MOS capacitors on the source nodes (nearly off at ss_cold, inverted at ff_cold) cancel the MIM's +-10 % and the junctions' spread; CL re-sized on the extracted core | `zin.cneg_100m_ff` (spec `cneg_100m`, extracted), `vescel_core` row `core_cneg_100m`, `zin.coff_100m_ff`, `node.bw_ratio` | CNEG_RANGE (design target -130 to -170: met); C_off COFF_RANGE against 100 fF budgeted: missed (M1's overlap 0.9 fF/um of W, PMOS drains, drawn wiring +70 fF); bw_ext BW_RANGE (target 1.6) |
+| RV5 power-up benches measure before the gates settle | a one-shot in the bias closes PMOS switches from VDD to the gates for ~1 us after nic_on rises; the system, offset and power benches print `gate_settle_mv` and fail above 5 mV | `system.gate_settle_mv`, `power.gate_settle_mv`, `offset.gate_settle_mv` | GS_WORST |
+| RV6 no counts; wrong-sign counts | reset edge after t = 0; one state a run with its window after the state settles; comparator sensing at the port; Cosc on the port pins; any count triple is a measurement (tests/cases testmode_wrong_sign, testmode_over_cancelled) | `testmode.ratio_err_pct`, `testmode.swing_mv`, `testmode.count_min` | TM_SUMMARY |
+| RV7 a mode change latches; kick cannot see it | parked servo balanced (hold capacitor referred to vref), ctrl runs the servo for its settle before the oscillator starts when N2 is entered from anything but a settled (1,0,1); pin-sequence bench in the sign-off at every corner | `pinseq.latched` (row `pin_sequence`), `pinseq.osc_off`, `testg.g_min_101_us` (row `test_port_g`) | PIN_SUMMARY |
+| RV8 the model-moving fault caught only by a 5 fF margin | `cc_decimal`: Cc entered as 4.8 um squares instead of 48 um in schematic and layout alike | the fault check of `signoff run` (fails spec:cneg_100m) | C_neg +55 to +84 fF, extracted, at every corner (scratch run of the patched copy, 23 Dec): caught |
+
 ## Headroom budget at 1.08 V (RV1)
 
 Operating points from `op` on the schematic netlists (scratch decks with the zin bench's harness,
