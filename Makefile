@@ -42,15 +42,16 @@ tt: all
 
 # Long records that CI does not run; their results are written down in docs/records.md.
 #  testmode-mc: the testmode bench over 30 fixed-seed mismatch samples at tt (DR3, issue 5)
-#  pinseq:      the pin sequence N2 -> N1 -> N0 and back at tt (DR9)
-.PHONY: records testmode-mc pinseq
-records: testmode-mc pinseq
+#  headroom:    the design review's operating-point figures on the schematic at every corner (RV1,
+#               RV2; .ci/run prints them too)
+.PHONY: records testmode-mc headroom
+records: testmode-mc headroom
 testmode-mc: all
 	@mkdir -p build/records
 	signoff sim signoff/vescel.toml testmode --corner tt --samples 30 --out build/records/testmode_mc 2>&1 | tee build/records/testmode_mc.log
-pinseq: all
+headroom: all
 	@mkdir -p build/records
-	signoff sim records/records.toml pinseq --corner tt --out build/records/pinseq 2>&1 | tee build/records/pinseq.log
+	signoff sim records/records.toml headroom --corner tt,ss_cold,ss_hot,ff_cold --out build/records/headroom 2>&1 | tee build/records/headroom.log
 
 netlist: $(NETLISTS)
 

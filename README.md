@@ -6,34 +6,39 @@ its gates coupled to the opposite drains through MIM capacitors and a MIM load b
 cancels about 150 fF of pad and ESD capacitance, so that the node's -3 dB bandwidth grows by 1.5 times
 or more. A test mode measures the cell's own C_neg on chip: a relaxation oscillator runs on the port
 in three states (test capacitor off, on, on with the NIC), a SystemVerilog counter counts each, and
-the three counts give C_neg as a ratio to an on-chip 200 fF test capacitor.
+the three counts give C_neg as a ratio to an on-chip 200 fF test capacitor. The core (NIC, sinks,
+CMFB, load capacitor) is drawn by `layout/core.tcl` and signed off extracted.
 
 ## Block diagram
 
 ```
            VDD ──────────┬────────────────────────┬──────────────────────────────┐
                     ┌────┴─────┐            ┌─────┴────────────────────────┐     │
-iref (50 uA) ──────►│  bias    │ vbn vbc ──►│ core (the drawn unit)        │     │
-                    │ mirrors, │ vg  ──────►│ nic:  M1, M2 cross-coupled   │     │
-nic_en ──┐          │ replica, │ vcm vbp ──►│       through Cc, gates on Rb│     │
-osc_en ──┼─►[ctrl]─►│ vcm      │ vbota ────►│       CL between sources,    │     │
-test_sel─┘ decode,  └────┬─────┘            │       cascoded sinks         │     │
-           ordering      │ vbosc vbsv       │ cmfb: M5/M6 PMOS sources,    │     │
-              │          │                  │       keepers, CM sense, OTA │     │
-              │          │   servo ────────►│ sp sn (trim currents)        │     │
+iref (50 uA) ──────►│  bias    │ vbn vbc ──►│ core (drawn: layout/core.tcl)│     │
+                    │ mirrors, │ vgt ──────►│ nic:  M1, M2 cross-coupled   │     │
+nic_en ──┐          │ vcm,     │ preb ─────►│       through Cc, gates at   │     │
+osc_en ──┼─►[ctrl]─►│ one-shot │ vcm vbp ──►│       VDD via Rb, CL and MOS │     │
+test_sel─┘ decode,  └────┬─────┘ vbota ────►│       caps on the sources,   │     │
+           ordering,     │ vbosc vbsv       │       cascoded sinks         │     │
+           settle timer  │                  │ cmfb: M5/M6 PMOS sources,    │     │
+              │          │   servo ────────►│       keepers, CM sense, OTA │     │
               │          │  (test states)   └──┬──────────┬────────────────┘     │
-              │          ▼                    inp        inn ◄──► port ◄──► receiver node
-              │     ┌─────────┐   tgate x2      │          │                 (bench: 200 ohm || 250 fF)
-              └────►│  osc    ├─────────────────┤          ├── C_test: 2 x 400 fF cap_cmim,
-                    │ Cosc,   │                            │   switched at the far plates (tgate)
+              │          │   trp trn            inp        inn ◄──► port ◄──► receiver node
+              │          ▼                      │          │                 (bench: 200 ohm || 250 fF)
+              │     ┌─────────┐   tgate x2      │          ├── C_test: 2 x 400 fF cap_cmim,
+              └────►│  osc    ├─────────────────┤          │   switched at the far plates (tgate)
+                    │ Cosc,   │◄── senses inp/inn          │
                     │ comp.   ├─► clk ─► rtl/vescel_counter.sv ◄─ ref_clk ─► count, done
                     └─────────┘
 ```
 
 One block a file: `xschem/nic.sch`, `cmfb.sch`, `core.sch` (nic + cmfb), `bias.sch`,
 `servo.sch`, `osc.sch`, `tgate.sch`, `ctrl.sch`, netlisted by `make netlist`; `spice/vescel.spice`
-is the level above them (ports `inp inn iref nic_en osc_en test_sel clk vdd vss`). The counter
-is `rtl/vescel_counter.sv`; the figures are computed by the Python package in `python/vescel/`.
+is the level above them (ports `inp inn iref nic_en osc_en test_sel clk vdd vss`). The core's
+layout is `layout/core.tcl` (Magic; `make layout` writes build/layout/core.gds and
+docs/img/core_layout.png); its own sign-off configuration is `signoff/vescel_core.toml` (DRC, LVS,
+C_neg extracted). The counter is `rtl/vescel_counter.sv`; the figures are computed by the Python
+package in `python/vescel/`.
 
 ## Results
 
@@ -90,7 +95,7 @@ failed is listed, with its reason, in `signoff/pending`, which CI prints.
 | 1 | 0 | 1 | NIC on with C_test, oscillator off; the servo settles | none |
 | 0 | 1 | 0 | count N0 | none |
 | 0 | 1 | 1 | count N1 | none |
-| 1 | 1 | 1 | count N2: enter it from (1,0,1) only, so that the servo has settled and holds | none |
+| 1 | 1 | 1 | count N2; entered from anything but a settled (1,0,1), ctrl runs the servo ~4 us first and then starts the oscillator | none |
 | 1 | 1 | 0 | not allowed: the NIC stays off | |
 
 The IP cannot see whether the receiver's node is there: `nic_en` with `osc_en` and `test_sel` low
