@@ -199,10 +199,15 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   (Cd 28u x 28u): gate_settle_mv 0.72 to 0.89 over the corners.
 - **Cascodes in triode at the slow corners spread C_neg and its roll-off.** With the sink cascode
   near triode, the large capacitance behind it (sink drain, trim devices) reached sp: C_neg spread
-  -114..-175 fF, flatness 29 % at ss_hot. Lower x (Rx 10u) and a 0.2u cascode at 12.5 uA/um
-  left headroom +10 mV (cascode) and -3 mV (sink) at ss_hot: spread -123..-176 fF. Open: the sink
-  has no more room at ss_hot, where sp = VDD - VGS1 = 0.41 V and PSP's Vdsat is at least ~0.15 V
-  a device even in weak inversion.
+  -114..-175 fF, flatness 29 % at ss_hot. Lower x (Rx), a 0.2u cascode at 17 uA/um and 18u sink
+  fingers left the cascode +29 mV and the sink +3 mV at ss_hot: the room is not there (sp = VDD -
+  VGS1 = 0.44 V, and PSP's Vdsat is about 0.15 V a device even in weak inversion; pending,
+  `headroom`).
+- **C_neg spread -124 to -176 fF over the corners with the cascodes saturated.** cap_cmim is +-10 %
+  (wcs at ss, bcs at ff) and the junctions on the source nodes move the same way, so the window
+  (a ratio of 1.5) was full. Fix: a threshold-tracking MOS capacitor on each source node (gate on
+  sp, 96u/0.2u): V(sp) = VDD - VGS1 sits near its threshold, so it is nearly off at ss_cold and
+  inverted at ff_cold, against the MIM: -135 to -141 fF on the schematic, -154 to -159 fF extracted.
 - **The sinks' output resistance stays near 4.5 to 12 kOhm (RV2 asks >= 50 kOhm).** At 0.2 V a
   device, PSP gives gds/ID ~ 1/V near Vdsat: the cascode gains only 10 to 20. Fix for the row it
   threatened (`cnode_positive`): Rb 1000 um of rhigh (~3 MOhm), tau ~7 us, nine times the first cut;
