@@ -1,31 +1,27 @@
 # Long records
 
 Records too long for CI (specification section 8), run by `make records` and written down here,
-failures too. Figures come from the schematic netlists.
+failures too.
 
-## Pin sequence N2 -> N1 -> N0 and back (DR9), `make pinseq`
+## Pin sequence (DR9, RV7)
 
-Run: `signoff sim records/records.toml pinseq --corner tt` (benches/pinseq.sp), 22 Dec 2026,
-schematic netlists. From a DC start in (1,0,1), 1 us a state; the differential port voltage over
-each state (mean of its last 200 ns; largest and smallest over the state) and the port CM:
+In this revision the pin sequence is a bench of the sign-off (`signoff/vescel.toml`, bench
+`pinseq`, rows `pin_sequence` and `pin_sequence_osc`) at every corner, so its figures are in the
+datasheet's table. The first cut's record (22 Dec 2026, schematic, tt) latched the port at -1 V when
+N2 was entered straight from N1: the parked servo held an unbalanced trim (its hold capacitor was
+referred to vdd while the bias floated). Fixed: the hold capacitor is referred to vref, and ctrl runs
+the servo for its settle before the oscillator starts when N2 is entered from anything but a settled
+(1,0,1). A scratch run of the longer sequence (13 states, `signoff sim records/records.toml pinseq
+--corner tt`, 23 Dec 2026, schematic) latched nothing (latched = 0) and left 3 N2 states without an
+oscillation at their end (osc_off = 3); see signoff/pending.
 
-| state | pins | mean (mV) | max (mV) | min (mV) | CM (V) | reading |
-|---|---|---|---|---|---|---|
-| N2 | 1,1,1 | -0.06 | 21.7 | -21.9 | 0.70 | oscillating, 44 mV p-p |
-| N1 | 0,1,1 | 0.17 | 182.8 | -105.1 | 0.82 | a 180 mV excursion as the NIC turns off, then oscillating |
-| N0 | 0,1,0 | 0.08 | 21.0 | -20.7 | 0.82 | oscillating |
-| N1 | 0,1,1 | 0.07 | 19.3 | -19.1 | 0.82 | oscillating |
-| N2 | 1,1,1 | -1007.8 | 20.5 | -1024.1 | 0.69 | **latched**: the port sits at -1 V |
+## Headroom (RV1, RV2), `make headroom`
 
-Failure: entering N2 straight from N1 latches the port. The servo was parked in N1 and goes
-straight to hold in N2 (issue 5, case 2), so it never nulls the mismatch and the NIC's offset
-current rails the port. Going down (N2 -> N1 -> N0) no state latched. The datasheet rule is that
-N2 is entered from (1,0,1) only, after the servo has settled; the IP does not enforce it. A
-version of `ctrl` that forces a settle in (1,0,1) (or lets the servo run for a fixed time on entry
-to N2) would remove the rule; not built.
+`signoff sim records/records.toml headroom` on the schematic (device probes), printed by `.ci/run`
+at every corner. Run named in docs/review.md (headroom table) and docs/datasheet_table.md.
 
 ## Testmode over 30 fixed-seed mismatch samples (DR3, issue 5), `make testmode-mc`
 
-Not run in this revision: the testmode bench does not yet give counts in the whole circuit (see
-`signoff/pending`, testmode rows), so a mismatch record of it would record nothing. The normal-mode
-offset over 30 fixed-seed samples is a sign-off row (`offset`), met at tt (datasheet).
+Not run in this revision: the test-mode ratio row is still open (signoff/pending), and a mismatch
+record of a ratio that misses at the typical corner would record the same miss. The normal-mode
+offset over 30 fixed-seed samples is a sign-off row (`offset`), met (datasheet).
