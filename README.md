@@ -42,33 +42,43 @@ package in `python/vescel/`.
 
 ## Results
 
-From `spec/table.md` of `signoff run signoff/vescel.toml` as `.ci/run` ran it on a clean clone (22 Dec 2026, 20:08 UTC; verdict SIGNOFF OPEN). Every figure comes from the schematic netlists: no block is drawn yet, so the rows marked "extracted" are met on the schematic only. Per-corner values and the design-review figures are in docs/datasheet_table.md; what is not met is in `signoff/pending`.
+From `spec/table.md` of `signoff run signoff/vescel.toml` as `.ci/run` ran it on a clean clone
+(23 Dec 2026, started 01:15 UTC). The core is simulated extracted from its layout and every other
+cell from its schematic (the tool's status column says "on the schematic" for that reason). That
+run ended SIGNOFF FAIL only because the testmode and pin-sequence benches outlasted the 30-minute
+run limit on the extracted core; both run as records since (`make testmode`, `make pinseq`), and
+their rows, with everything else not met, are in `signoff/pending`. The core's own configuration,
+`signoff/vescel_core.toml` (DRC, LVS, C_neg extracted at every corner), ended SIGNOFF PASS in the
+same run. Per-corner values and the design-review figures are in docs/datasheet_table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| C_neg at 100 MHz, on extracted transistors | at least -180, at most -120 | -122.07 | fF | ff_cold | -177.29 | -122.07 | met on the schematic |
-| largest deviation of \|C_neg\| from its 100 MHz value, 100 MHz to 3 GHz, on extracted transistors | at most 20 | 33.029 | % | ss_hot | 22.81 | 33.029 | missed on the schematic |
-| bench node -3 dB bandwidth, NIC enabled over powered down, core extracted | at least 1.5 | 1.5473 |  | ff_cold | 1.5473 | 1.8004 | met on the schematic |
-| bench node response peaking with the NIC enabled, core extracted | at most 1 | 0.017842 | dB | ss_cold | 0 | 0.017842 | met on the schematic |
-| smallest total node capacitance, 1 MHz to 10 GHz, NIC enabled, on transistors | at least 0 | -4264.7 | fF | ss_hot | -4264.7 | -2280.7 | missed on the schematic |
-| 10 mV differential kick: largest deviation of the port voltage from its value before the kick, 15 to 20 ns later, as a share of the kick; normal and (1,0,1) states | at most 10 | 0.68771 | % | ss_hot | 0.14139 | 0.68771 | met on the schematic |
-| common-mode feedback loop phase margin, on transistors | at least 55 | 86.003 | deg | ff_cold | 86.003 | 113.76 | met on the schematic |
-| test-mode offset servo loop phase margin, on transistors | at least 55 | 95.379 | deg | ff_cold | 95.379 | 98.917 | met on the schematic |
+| C_neg at 100 MHz, on extracted transistors | at least -180, at most -120 | -158.93 | fF | ss_cold | -158.93 | -153.96 | met on the schematic |
+| largest deviation of \|C_neg\| from its 100 MHz value, 100 MHz to 3 GHz, on extracted transistors | at most 20 | 16.841 | % | ss_hot | 11.745 | 16.841 | met on the schematic |
+| bench node -3 dB bandwidth, NIC enabled over powered down, core extracted | at least 1.5 | 1.6054 |  | ss_cold | 1.6054 | 1.6789 | met on the schematic |
+| bench node response peaking with the NIC enabled, core extracted | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| smallest total node capacitance, 1 MHz to 10 GHz, NIC enabled, on transistors | at least 0 | 422.73 | fF | ff_cold | 422.73 | 427.39 | met on the schematic |
+| 10 mV differential kick: largest deviation of the port voltage from its value before the kick, 15 to 20 ns later, as a share of the kick; normal and (1,0,1) states | at most 10 | 0.0055671 | % | ss_cold | 0.0017887 | 0.0055671 | met on the schematic |
+| common-mode feedback loop phase margin, on transistors | at least 55 | 106.86 | deg | ff_cold | 106.86 | 110.26 | met on the schematic |
+| test-mode offset servo loop phase margin, on transistors | at least 55 | 87.545 | deg | ss_cold | 87.545 | 94.273 | met on the schematic |
 | test-mode ratio C_neg/C_test from three counts against the .ac ratio, on transistors | at most 15 |  | % |  |  |  | not measured |
 | oscillator's peak-to-peak differential port swing in test mode | at most 100 |  | mV |  |  |  | not measured |
 | fewest oscillator cycles gated in one window, over the three counts | at least 100 |  |  |  |  |  | not measured |
-| differential DC offset at the port, NIC enabled, fixed-seed mismatch | at least -15, at most 15 | 9.2803 | mV | tt, 3sigma of 30 samples | -9.2501 | 9.2803 | met on the schematic |
-| supply power, NIC enabled, test mode off | at most 11 | 6.9098 | mW | tt | 6.9098 | 6.9098 | met on the schematic |
-| stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.5473 |  | ff_cold | 1.5473 | 1.8004 | missed on the schematic (stretch) |
-| stretch: differential short-circuit port noise current at 1 GHz, from .noise | at most 20 | 20.503 | pA/rtHz | tt | 18.811 | 20.503 | missed on the schematic (stretch) |
-| whole circuit from power-up: port step 10-90% rise time, powered down over enabled | at least 1.5 | 1.7778 |  | tt | 1.7778 | 1.7778 | met on the schematic |
-| the same, at every corner | at least 1.5 | 1.6415 |  | ff_cold | 1.6415 | 1.8061 | met on the schematic |
-| model's C_neg at 1 GHz against the transistors' at the same corner | at most 10 | 1.2315 | % | ff_cold | 0.63331 | 1.2315 | met on the schematic |
+| differential DC offset at the port, NIC enabled, fixed-seed mismatch | at least -15, at most 15 | -4.3639 | mV | tt, 3sigma of 30 samples | -4.3639 | 3.9901 | met on the schematic |
+| supply power, NIC enabled, test mode off | at most 11 | 7.1204 | mW | tt | 7.1204 | 7.1204 | met on the schematic |
+| stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.6054 |  | ss_cold | 1.6054 | 1.6789 | missed on the schematic (stretch) |
+| stretch: differential short-circuit port noise current at 1 GHz, from .noise | at most 20 | 19.939 | pA/rtHz | ss_hot | 18.348 | 19.939 | met on the schematic (stretch) |
+| whole circuit from power-up: port step 10-90% rise time, powered down over enabled | at least 1.5 | 1.6974 |  | tt | 1.6974 | 1.6974 | met on the schematic |
+| the same, at every corner | at least 1.5 | 1.6392 |  | ss_cold | 1.6392 | 1.7248 | met on the schematic |
+| model's C_neg at 1 GHz against the transistors' at the same corner | at most 10 | 0.023141 | % | ss_hot | 0.009922 | 0.023141 | met on the schematic |
 | failed checks of the self-checking counter bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow corner | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
 | worst setup or hold slack at the fast corner | at least 0 | 0.111 | ns | tt | 0.111 | 0.111 | met |
+| smallest real part of the port's differential admittance in (1,0,1), servo held, 1 kHz to 10 GHz; project row | at least 0 | -433.08 | uS | ff_cold | -433.08 | 233.82 | missed on the schematic |
+| states of the pin sequence (power-up, N0, N1, N2 from N1 and from N0, (1,0,1), normal mode and back) that end latched or at a rail; project row | at most 0 |  |  |  |  |  | not measured |
+| states of the pin sequence with osc_en high and no oscillation at their end; project row | at most 0 |  |  |  |  |  | not measured |
 
 ## Use
 
@@ -79,8 +89,9 @@ and run, the first the main job, the second the tests:
     make setup test    # the Python known-answer tests and the counter's Icarus bench
 
 `make signoff` runs the whole sign-off as CI does (`.ci/run` installs, builds from source, runs
-`make test`, then `signoff run` on each configuration in `signoff/`). `make records` runs the long
-records that CI does not (docs/records.md).
+`make test`, prints the schematic's headroom figures, then `signoff run` on each configuration in
+`signoff/`). `make records` runs the long records that CI does not: testmode, pinseq, headroom,
+testmode-mc (docs/records.md).
 
 The project needs `signoff`, the sign-off tool on the chip machine (`signoff help`). Its last line
 is the verdict, and only **SIGNOFF PASS** is signed off: SIGNOFF OPEN means that everything that
