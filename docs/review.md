@@ -47,7 +47,7 @@ corner is named.
 | RV4 C_neg window full before extraction | the core drawn and extracted; threshold-tracking MOS capacitors on the source nodes (nearly off at ss_cold, inverted at ff_cold) cancel the MIM's +-10 % and the junctions' spread; CL re-sized on the extracted core | `zin.cneg_100m_ff` (spec `cneg_100m`, extracted), `vescel_core` row `core_cneg_100m`, `zin.coff_100m_ff`, `node.bw_ratio` | -154.0 to -158.9 fF extracted (design target -130 to -170: met); C_off 333 to 341 fF against 100 fF budgeted: missed (M1's overlap 0.9 fF/um of W, PMOS drains, drawn wiring +70 fF); bw_ext 1.605 (ss_cold) to 1.679 (target 1.6) |
 | RV5 power-up benches measure before the gates settle | a one-shot in the bias closes PMOS switches from VDD to the gates for ~1 us after nic_on rises; the system, offset and power benches print `gate_settle_mv` and fail above 5 mV | `system.gate_settle_mv`, `power.gate_settle_mv`, `offset.gate_settle_mv` | 0.59 mV at ff_cold (0.47 to 0.59 mV, limit 5 mV) |
 | RV6 no counts; wrong-sign counts | reset edge after t = 0; one state a run with its window after the state settles; comparator sensing at the port; Cosc on the port pins; any count triple is a measurement (tests/cases testmode_wrong_sign, testmode_over_cancelled) | `testmode.ratio_err_pct`, `testmode.swing_mv`, `testmode.count_min` | counts right-signed (tt 312/288/336), swing 48.5 mV, 288 counts, ratio 25.1 % at tt (scratch runs, schematic); the bench is a record now and the ratio row open (signoff/pending) |
-| RV7 a mode change latches; kick cannot see it | parked servo balanced (hold capacitor referred to vref), ctrl runs the servo for its settle before the oscillator starts when N2 is entered from anything but a settled (1,0,1); pin-sequence bench in the sign-off at every corner | `pinseq.latched` (row `pin_sequence`), `pinseq.osc_off`, `testg.g_min_101_us` (row `test_port_g`) | pin sequence at tt (13 states, schematic): latched 0, osc_off 3 (a record now, signoff/pending); test_port_g +46 uS (ss_hot) to +234 uS, -433 uS at ff_cold above 5.5 GHz (pending) |
+| RV7 a mode change latches; kick cannot see it | parked servo balanced (hold capacitor referred to vref), ctrl runs the servo for its settle before the oscillator starts when N2 is entered from anything but a settled (1,0,1); pin-sequence bench at every corner as a record (`make pinseq`: on the extracted core it outlasted CI's run limit) | `pinseq.latched` (row `pin_sequence`, records/records.toml), `pinseq.osc_off`, `testg.g_min_101_us` (row `test_port_g`, in the sign-off) | pin sequence at tt (13 states, schematic): latched 0, osc_off 3 (a record now, signoff/pending); test_port_g +46 uS (ss_hot) to +234 uS, -433 uS at ff_cold above 5.5 GHz (pending) |
 | RV8 the model-moving fault caught only by a 5 fF margin | `cc_decimal`: Cc entered as 4.8 um squares instead of 48 um in schematic and layout alike | the fault check of `signoff run` (fails spec:cneg_100m) | C_neg +55 to +84 fF, extracted, at every corner (scratch run of the patched copy, 23 Dec): caught |
 
 ## Headroom budget at 1.08 V (RV1)
@@ -77,5 +77,5 @@ devices, 2.7 mA a side at tt):
 
 At ss_hot the four Vdsat alone take 0.91 V: PSP's Vdsat there is about 0.15 V even in weak
 inversion, and the roll-off row (`cneg_flat`) needs the current. The sink and its cascode keep
-+3 and +28 mV (zin bench, ss_hot); the budget of +50 mV is met by the PMOS sources and M1 at
++3 and +29 mV (zin bench, ss_hot); the budget of +50 mV is met by the PMOS sources and M1 at
 every corner and by the sinks at none but ff_cold. This stays open (signoff/pending, `headroom`).
