@@ -43,13 +43,13 @@ package in `python/vescel/`.
 ## Results
 
 From `spec/table.md` of `signoff run signoff/vescel.toml` as `.ci/run` ran it on a clean clone
-(23 Dec 2026, started 01:15 UTC). The core is simulated extracted from its layout and every other
-cell from its schematic (the tool's status column says "on the schematic" for that reason). That
-run ended SIGNOFF FAIL only because the testmode and pin-sequence benches outlasted the 30-minute
-run limit on the extracted core; both run as records since (`make testmode`, `make pinseq`), and
-their rows, with everything else not met, are in `signoff/pending`. The core's own configuration,
-`signoff/vescel_core.toml` (DRC, LVS, C_neg extracted at every corner), ended SIGNOFF PASS in the
-same run. Per-corner values and the design-review figures are in docs/datasheet_table.md.
+with an empty HOME (23 Dec 2026, 02:16 UTC; verdict SIGNOFF OPEN, and SIGNOFF PASS for
+`signoff/vescel_core.toml`: DRC, LVS and C_neg of the drawn core at every corner). The core is
+simulated extracted from its layout and every other cell from its schematic (the tool's status
+column says "on the schematic" for that reason). The testmode and pin-sequence benches run as
+records (`make testmode`, `make pinseq`): in an earlier clean-clone run they outlasted the
+sign-off's 30-minute run limit on the extracted core. What is not met is in `signoff/pending`;
+per-corner values and the design-review figures are in docs/datasheet_table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,8 +77,6 @@ same run. Per-corner values and the design-review figures are in docs/datasheet_
 | worst setup or hold slack at the slow corner | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
 | worst setup or hold slack at the fast corner | at least 0 | 0.111 | ns | tt | 0.111 | 0.111 | met |
 | smallest real part of the port's differential admittance in (1,0,1), servo held, 1 kHz to 10 GHz; project row | at least 0 | -433.08 | uS | ff_cold | -433.08 | 233.82 | missed on the schematic |
-| states of the pin sequence (power-up, N0, N1, N2 from N1 and from N0, (1,0,1), normal mode and back) that end latched or at a rail; project row | at most 0 |  |  |  |  |  | not measured |
-| states of the pin sequence with osc_en high and no oscillation at their end; project row | at most 0 |  |  |  |  |  | not measured |
 
 ## Use
 

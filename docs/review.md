@@ -35,7 +35,7 @@ Second review, case by case (issue 5), in the project's words:
 
 ## Review of the first cut (RV1 to RV8)
 
-Values below: `signoff run signoff/vescel.toml` in the clean-clone `.ci/run` of 23 Dec 2026 started 01:15 UTC (it ended SIGNOFF FAIL only because the testmode and pinseq benches outlasted the 30-minute run limit on the extracted core; both are records since: signoff/pending), core
+Values below: `signoff run signoff/vescel.toml` in the clean-clone `.ci/run` of 23 Dec 2026, 02:16 UTC (SIGNOFF OPEN; the testmode and pinseq benches are records: an earlier clean-clone run at 01:15 UTC found them outlasting the 30-minute run limit on the extracted core), core
 extracted from its layout, other cells schematic, unless the row names another run; the worst
 corner is named.
 
