@@ -96,7 +96,7 @@ C {lab_pin.sym} 1620 -130 0 0 {name=l73 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1580 -100 0 0 {name=l74 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1620 -70 0 0 {name=l75 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1620 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {vbc = VGS of a cascode-like diode (2u/0.2u at 50 uA: twice Mc1's density, ~40 mV more VGS) + 50 uA x Rx: the sink's VDS ~0.25 V (Vdsat ~0.15-0.2 V + 50 mV)} 1640 -140 0 0 0.2 0.2 {}
+T {vbc = VGS of a cascode-like diode (2u/0.2u at 50 uA: 25 uA/um against Mc1's 17, a little more VGS) + 50 uA x Rx: the sink's VDS ~0.2 V (trp 0.20 to 0.22 V over the corners)} 1640 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=Mdc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l77 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1780 -100 0 0 {name=l78 sig_type=std_logic lab=enb}
