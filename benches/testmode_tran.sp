@@ -4,17 +4,16 @@
 * N2 (1,1,1) is entered from (1,0,1), the order the datasheet allows: DC start there, where the
 * servo has settled, and osc_en rises at 10 ns (the servo then holds; the CMFB holds the CM).
 * N1 (0,1,1) and N0 (0,1,0) start from DC in the state itself, oscillator on: with the NIC off the
-* port CM is set by the keepers, vcm and the oscillator's CM current, which take about 0.6 us to
-* settle from an oscillator start (RV6); the DC start is that settled state, and the oscillation
-* starts from the comparator's balance point in a few ns.
+* port CM is set by the keepers and the oscillator's own CM loop to vcm (RV6); the DC start is that
+* settled state, and the oscillation starts from the comparator's balance point in a few ns.
 * Reset: rst_n starts high, falls at 1 ns and rises at 60 ns (both clock domains see the edge;
 * kit-notes); the window (after the RTL's settle of 20 ref cycles: 100 cycles of a 100 MHz
 * ref_clk with 50 ps edges through 50 ohm) runs from 0.26 to 1.26 us, after the oscillator and
 * the port have settled (N2's period settles within 0.1 % by 0.25 us after osc_en rises; N1 and
 * N0 start settled). tmax 100 ps: the period comes out about 2.7 % short of a 5 ps / reltol 1e-5
 * run, but as a common delay: r_count moves 0.75 % between tmax 100 ps and 20 ps (stand-alone).
-* The comparator's inputs sit at the port CM, and the period moves -0.05 %/mV of it (stand-alone,
-* tt): the CMFB-held N2 sits ~40 mV below the keeper-held N1/N0, about 2 % of T2 (open).
+* The comparator's inputs sit at the port CM, and the period moves about -0.06 %/mV of it (tt):
+* the oscillator's CM loop holds N1/N0 within 9 to 16 mV of the CMFB-held N2 (35 mV before it).
 * Prints the state's count, the swing over the window, the oscillator frequency (DR8), the port
 * CM over the window and its drift (RV6: the CM differs between the CMFB-held N2 and N1/N0);
 * writes the count to the file count_n<state>.

@@ -26,8 +26,9 @@ xservo inp inn trp trn sv_en sv_hold vbsv vdd vss vc vci servo
 * relaxation oscillator (RV6: osc.sch). Its currents reach the port through two transmission gates
 * (m=4, ~1 kOhm at tt: in series with current sources their resistance sets no timing; ~5 fF of
 * differential C_off); Cosc hangs on inp/inn themselves, switched at its far plates near vss, and
-* the comparator reads inp/inn through its own current-free switches
-xosc outp outn vbosc osc_on clk vdd vss inp inn osc
+* the comparator reads inp/inn through its own current-free switches; its CM loop holds the port
+* CM at vcm while it runs (a gate on vcm)
+xosc outp outn vbosc osc_on clk vdd vss inp inn vcm osc
 xtgp outp inp osc_on osc_onb vdd vss tgate m=4
 xtgn outn inn osc_on osc_onb vdd vss tgate m=4
 * test capacitor: 2 x 400 fF cap_cmim (200 fF across the port), switched at the far plates near

@@ -6,15 +6,17 @@ V {}
 S {}
 E {}
 T {osc: differential comparator-based relaxation oscillator (test mode).
-Ports: outp outn vbosc en clk vdd vss senp senn. outp/outn carry the current (through the top level's joins to the port);
+Ports: outp outn vbosc en clk vdd vss senp senn vcm. outp/outn carry the current (through the top level's joins to the port);
 senp/senn are the port pins themselves: Cosc hangs on them, and the comparator reads them through its own current-free switches.  I = 25 uA flows into each of outp/outn from PMOS sources and 2I is steered out of one of them
 (net +-I) and reverses when the hysteretic comparator sees the port voltage senp - senn cross +-Vh.
 Cosc = 2 x 1.0 pF cap_cmim from the port pins (senp/senn) to far plates joined near vss while en is high: 500 fF differential.
-CM of outp/outn is held by the port (keepers, CMFB): sources 2 x I and sink 2I: CM-balanced by construction, but a few uA apart in fact,
-which with the NIC off (keepers and vcm's 26 kOhm alone) moves the port CM by ~0.1 V: the period moves ~0.13 %/mV of CM (RV6, open).
+CM of outp/outn: sources 2 x I and sink 2I balance by construction but are a few uA apart in fact, which with the NIC off (keepers alone,
+14 kOhm to vcm) moved the port CM of N0 and N1 35 mV above N2's (held at vcm by the CMFB); the period moves ~0.06 %/mV of CM and r_count
+~0.7 %/mV (RV6). A CM loop (MCA/MCB/MCT, sense RCA/RCB, reference vcm: a gate only) steers part of MPB's current so that the PMOS sources bring the
+port CM to vcm in every state: N0/N1 within 12 to 16 mV of N2 (loop gain ~4); in N2 it works beside the CMFB and moves a few uA.
 Sized for the real port (N2: G up to 165 uS differential): I/G >= 150 mV against Vh ~30 mV, so the triangle stays linear;
 Cosc (500 fF) against C_port for the same reason (error ~ G^2 / (f^2 C)) and to hold 100-400 MHz; CML stages at 2 kOhm / 200 uA for a short delay.
-Current mirrors in units of the vbosc diode (NMOS w=2u l=1u) and of MPB (w=5u l=1u): sink 2I and sources 2 x I match by construction (port CM).
+Current mirrors in units of the vbosc diode (NMOS w=2u l=1u) and of MPB (w=5u l=1u).
 en low: mirror gate vbg grounded, PMOS gate vbp at vdd, comparator and output nodes parked: no current, clk low.} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=outn}
@@ -25,6 +27,7 @@ C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
 C {ipin.sym} -400 -60 0 0 {name=p8 lab=senp}
 C {ipin.sym} -400 -40 0 0 {name=p9 lab=senn}
+C {ipin.sym} -400 -20 0 0 {name=p10 lab=vcm}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
@@ -73,18 +76,18 @@ C {lab_pin.sym} 480 300 0 0 {name=l30 lab=vbg}
 C {lab_pin.sym} 520 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 520 300 0 0 {name=l32 lab=vss}
 T {10 uA into the PMOS diode MPB} 440 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MPB l=1u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MPB l=1u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 330 0 0 {name=l33 lab=vbp}
 C {lab_pin.sym} 980 300 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 1020 270 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1020 300 0 0 {name=l36 lab=vdd}
-T {PMOS diode, 10 uA in 2 units of 5 uA: Vsg about 0.5 V, Vdsat ~0.12 V} 940 345 0 0 0.15 0.15 {}
+T {PMOS diode, 25 uA in 5 units (10 uA from MNB, ~15 uA from MCA): Vsg about 0.5 V, Vdsat ~0.12 V} 940 345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MPSP l=1u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 330 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 1480 300 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 1520 270 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1520 300 0 0 {name=l40 lab=vdd}
-T {fixed source I = 25 uA into outp: 5 units of MPB; 0.3 V room at ss_cold} 1440 345 0 0 0.15 0.15 {}
+T {source I = 25 uA into outp: 5 units, mirrored 1:1 from MPB; 0.3 V room at ss_cold} 1440 345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPSN l=1u w=5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} 1980 300 0 0 {name=l42 lab=vbp}
@@ -352,3 +355,36 @@ C {sg13g2_pr/rhigh.sym} 1000 3900 0 0 {name=RFB w=0.5e-6 l=67.6e-6 model=rhigh b
 C {lab_pin.sym} 1000 3870 0 0 {name=l1207 lab=fb}
 C {lab_pin.sym} 1000 3930 0 0 {name=l1208 lab=vss}
 T {far plate pull-down} 940 3945 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 4200 0 0 {name=RCA w=0.5e-6 l=18.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4170 0 0 {name=l1301 lab=senp}
+C {lab_pin.sym} 0 4230 0 0 {name=l1302 lab=cmo}
+T {port CM sense, ~50 kOhm a side: 10 uS differential across the port in every test state alike} -60 4245 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 500 4200 0 0 {name=RCB w=0.5e-6 l=18.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 4170 0 0 {name=l1303 lab=senn}
+C {lab_pin.sym} 500 4230 0 0 {name=l1304 lab=cmo}
+T {CM sense, second half} 440 4245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4200 0 0 {name=MCA l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 4170 0 0 {name=l1305 lab=vbp}
+C {lab_pin.sym} 980 4200 0 0 {name=l1306 lab=vcm}
+C {lab_pin.sym} 1020 4230 0 0 {name=l1307 lab=tcm}
+C {lab_pin.sym} 1020 4200 0 0 {name=l1308 lab=vss}
+T {CM loop (RV6): draws ~15 uA from the MPB diode at balance, less when the port CM rises above vcm,
+so the PMOS sources follow: the port CM sits at vcm in N0 and N1 as the CMFB holds it in N2. Loop gain gm x 14 kOhm ~ 4} 940 4245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4200 0 0 {name=MCB l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 4170 0 0 {name=l1309 lab=cmd}
+C {lab_pin.sym} 1480 4200 0 0 {name=l1310 lab=cmo}
+C {lab_pin.sym} 1520 4230 0 0 {name=l1311 lab=tcm}
+C {lab_pin.sym} 1520 4200 0 0 {name=l1312 lab=vss}
+T {CM loop, sense side: L = 0.5 um for matching (its offset is the N0/N1 CM error); drain on MCD so that its Vds is MCA's (DIBL: 20 mV of offset with the drain at vdd)} 1440 4245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4200 0 0 {name=MCT l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4170 0 0 {name=l1313 lab=tcm}
+C {lab_pin.sym} 1980 4200 0 0 {name=l1314 lab=vbg}
+C {lab_pin.sym} 2020 4230 0 0 {name=l1315 lab=vss}
+C {lab_pin.sym} 2020 4200 0 0 {name=l1316 lab=vss}
+T {CM loop tail 30 uA: 3 units of the vbosc diode; off with en (vbg grounded)} 1940 4245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 4200 0 0 {name=MCD l=1u w=5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 4230 0 0 {name=l1317 lab=cmd}
+C {lab_pin.sym} 2480 4200 0 0 {name=l1318 lab=cmd}
+C {lab_pin.sym} 2520 4170 0 0 {name=l1319 lab=vdd}
+C {lab_pin.sym} 2520 4200 0 0 {name=l1320 lab=vdd}
+T {MCB's load: a PMOS diode at MPB's density (15 uA in 3 units), so MCB's drain sits at vbp as MCA's does} 2440 4245 0 0 0.15 0.15 {}
