@@ -36,14 +36,17 @@ vtim tnow 0 pwl(0 0 1 1)
 .control
 set num_threads=1
 save inp inn vdd tnow bsw xdut.xtop.osc_on xdut.xtop.nic_on xdut.xtop.xctrl.rdy_b
-* the state table (s0 .. s12): pins, bench node, and how a state ends (0: a fixed time dur;
-* 1: osc_on high, then 250 ns; 2: ctrl's settle done (rdy_b low), then 1 us)
+* the state table (s0 .. s8): pins, bench node, and how a state ends (0: a fixed time dur;
+* 1: osc_on high, then 250 ns; 2: ctrl's settle done (rdy_b low), then 1 us). Fixed times: power-up
+* 0.5 us from the supply step; s6 .. s8 0.3 us each, three judging windows: in (1,0,1) a trim held
+* 0.1 V off balance moves the port past 50 mV within 2 ns of the step and settles there within
+* 100 ns (tt), so a state that latches shows it well within 0.3 us
 compose snic values 0 0 0 1 0 1 1 1 0
 compose sosc values 0 1 1 1 1 1 0 0 0
 compose stsl values 0 0 1 1 0 1 1 0 0
 compose sbch values 1 0 0 0 0 0 0 1 1
 compose send values 0 1 1 1 1 1 0 0 0
-compose sdur values 2e-6 0 0 0 0 0 1e-6 1e-6 1e-6
+compose sdur values 0.5e-6 0 0 0 0 0 0.3e-6 0.3e-6 0.3e-6
 let tosc = 250e-9
 let nst = 9
 let nlatch = 0
@@ -54,7 +57,10 @@ set pwo = ( 0 0 )
 set pwt = ( 0 0 )
 set pwb = ( 0 1 )
 * s0: power-up with every pin low and the node on
-stop when v(tnow) > 2.01u
+stop when v(tnow) > 0.51u
+* reltol 1e-3 (the sign-off's 1e-4 doubles the time points of the oscillating states): latched,
+* osc_off and every state's mean agree with 1e-4 at tt
+option reltol=1e-3
 tran 10p 400u 0 100p
 let k = 0
 let te = 10n

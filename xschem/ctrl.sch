@@ -497,14 +497,14 @@ C {lab_pin.sym} 2630 2300 0 0 {name=l1006 lab=w}
 C {lab_pin.sym} 2670 2330 0 0 {name=l1007 lab=vss}
 C {lab_pin.sym} 2670 2300 0 0 {name=l1008 lab=vss}
 T {} 2710 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=RST model=rhigh w=0.5e-6 l=340e-6 body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=RST model=rhigh w=0.5e-6 l=184e-6 body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l1009 lab=sv_en}
 C {lab_pin.sym} 0 1830 0 0 {name=l1010 lab=src}
-T {RST ~1 MOhm (rhigh 0.5 x 340 um, folded, b=0 in the model: b=40 read as 40 bends multiplied R about 80 times) with CST 5 pF: I16 switches ~3.7 us after sv_en rises at tt. The servo brought a 50 uA mismatch difference below 10 mV at the port in 4 us (tt) and 8 us (ss_hot) from parked before its amplifier was made 3x faster (UGF now 83 to 183 kHz); the record make testmode-mc checks the settle with mismatch} 20 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CST model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+T {RST ~0.54 MOhm (rhigh 0.5 x 184 um, folded, b=0 in the model: b=40 read as 40 bends multiplied R about 80 times) with CST 2.5 pF: rdy_b falls 1.02 us after sv_en rises at tt (0.75 ff_cold, 1.23 ss_hot, 1.59 ss_cold). The servo (UGF 0.59 to 1.43 MHz) brings a 50 uA mismatch difference below 10 mV at the port, NIC start included, in 0.33 us (tt), 0.20 (ff_cold), 0.59 (ss_hot), 0.51 (ss_cold) from parked: at least 2.1x margin (ss_hot); the record make testmode-mc checks the settle with mismatch} 20 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CST model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1770 0 0 {name=l1011 lab=src}
 C {lab_pin.sym} 300 1830 0 0 {name=l1012 lab=vss}
-T {CST 5 pF (58x58 um)} 320 1840 0 0 0.15 0.15 {}
+T {CST 2.5 pF (41x41 um)} 320 1840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MRS w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l1013 lab=src}
 C {lab_pin.sym} 580 1800 0 0 {name=l1014 lab=sven_b}
@@ -594,8 +594,8 @@ Ordering (DR9): each of test_sel and osc_en is split into a fast copy (tf, of) a
 and falls at once, so nic_on falls before tsw opens and rises after it closes. sv_hold = of | od rises at once and falls late; osc_on =
 of & od rises late and falls at once: the servo holds before the oscillator starts and runs again only after it stops; the !osc_en term
 of nic_on uses of | od, so in (1,0,0) <-> (1,1,0) nic_on falls before osc_on rises and rises after it falls.
-Settle (RV7): the servo must null the port before it is held. A timer (RST 6 MOhm, CST 5 pF, emptied by MRS while sv_en is low)
-makes rdy_b fall about 16 us (tt) after sv_en rises. G0/G8 gate the osc_en pin: of = osc_en & !(ne & tf & rdy_b), so while the pins
+Settle (RV7): the servo must null the port before it is held. A timer (RST 0.54 MOhm, CST 2.5 pF, emptied by MRS while sv_en is low)
+makes rdy_b fall about 1 us (tt; 0.75 to 1.6 us over the corners) after sv_en rises. G0/G8 gate the osc_en pin: of = osc_en & !(ne & tf & rdy_b), so while the pins
 ask for the NIC with C_test and the servo has not run a whole settle (N2 entered from N1, N0, normal mode, or a short (1,0,1)),
 the oscillator stays off and sv_hold low; when rdy_b falls, sv_hold rises at once and osc_on ~40 ns later. N2 entered from a
 settled (1,0,1) starts at once, as before. Leaving, tf and ne fall before sv_en (and so rdy_b) moves: no glitch on of.

@@ -30,36 +30,36 @@ C {sg13g2_pr/rhigh.sym} 300 -150 0 0 {name=RBN model=rhigh w=0.5e-6 l=222e-6 bod
 C {lab_pin.sym} 300 -180 0 0 {name=l7 lab=xn}
 C {lab_pin.sym} 300 -120 0 0 {name=l8 lab=vss}
 T {RBN = RBP} 320 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=da}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=xp}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-T {M1A/B: ~340 nA a side (tt), gm ~7 uS sets the UGF with CH (105 to 580 kHz over the corners, 1 to 2 us settling); w 4u keeps them near weak inversion; L 8u for r_o} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1B w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1A/B: 4.7 uA a side (tt), gm 50 uS (33 to 65 uS over the corners) sets the UGF with CH: 0.59 (ss_hot) to 1.43 MHz (ff_cold), PM >= 79 deg, a 50 uA mismatch nulled to 10 mV in <= 0.6 us from sv_en; W/L 1 keeps them in moderate inversion; L 4u: 104 to 120 fF of gate puts the sense pole (RTP||RBP, ~230k) near 6 MHz (4u/8u: only 0.38 MHz at ss_hot with 4x the former current, PM 65 at ff_cold with 8x; 8u/4u: PM 59 at ss_cold); r_o (gds 1.2 to 1.8 uS) sets the OTA gain, loop DC gain 18 to 22 dB} 60 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1B w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=vo}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=xn}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
 T {M1B = M1A (xn: inverting input)} 360 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M2A w=4.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M2A w=4.5u l=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 180 0 0 {name=l17 lab=da}
 C {lab_pin.sym} -20 150 0 0 {name=l18 lab=da}
 C {lab_pin.sym} 20 120 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 150 0 0 {name=l20 lab=vdd}
-T {M2A/B: W/L 0.15, near the current density of MPD (2.3 against 2.8 uA/sq at tt), so da tracks vref (0.64 against 0.59 V) and the 5T OTA has little systematic offset at balance} 60 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M2B w=4.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M2A/B: W/L 1.8, at the current density of MPD (2.6 against 2.5 uA/sq at tt), so da tracks vref (0.61 against 0.59 V) and the 5T OTA has little systematic offset at balance (port -0.7 mV tt, -2.1 mV ss_hot); L 2.5u: 85 to 95 fF a gate puts the mirror pole above 10 MHz (18u/10u at this current: 9 deg less PM at 1 MHz, ff_cold); gds 0.1 to 0.35 uS, below M1 gds} 60 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M2B w=4.5u l=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 180 0 0 {name=l21 lab=vo}
 C {lab_pin.sym} 280 150 0 0 {name=l22 lab=da}
 C {lab_pin.sym} 320 120 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 320 150 0 0 {name=l24 lab=vdd}
 T {M2B = M2A} 360 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MT w=4.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MT w=3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l26 lab=vbsv}
 C {lab_pin.sym} 620 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
-T {MT tail: W/L 1/27 of the vbsv diode -> 680 nA tt: slew 135 mV/us on CH, so the trim for 50 uA of mismatch (~80 mV on vc) slews in < 1 us} 660 40 0 0 0.15 0.15 {}
+T {MT tail: 3u/2u from the 10 uA vbsv diode (2u/1u) -> 9.4 uA tt (6.5 uA ss_hot, 10.8 uA ff_cold): slew 3.7 V/us on CH, the trim for 50 uA of mismatch (~80 mV on vc) slews in ~20 ns; L 2u keeps its gate on vbsv at 50 fF. V_DS 175 mV at tt (V_DSsat 200 mV), 80 to 105 mV at ss, where the divided CM is 0.48 V (ss_cold): there it works as a resistor and still sets 6.5 to 6.8 uA (the former 4.5u/20u tail had 120 mV at ss_cold)} 660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSHN w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=vo}
 C {lab_pin.sym} 880 0 0 0 {name=l30 lab=trk}
@@ -84,10 +84,10 @@ C {lab_pin.sym} 1180 150 0 0 {name=l42 lab=en}
 C {lab_pin.sym} 1220 120 0 0 {name=l43 lab=vc}
 C {lab_pin.sym} 1220 150 0 0 {name=l44 lab=vdd}
 T {SP pmos: conducts where vref is high (ff_cold)} 1260 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CH model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CH model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l45 lab=vref}
 C {lab_pin.sym} 1500 30 0 0 {name=l46 lab=vc}
-T {CH 5 pF (58x58 um): integrator and hold capacitor, referred to vref: V(vc) - V(vref) is the stored trim, so the parked servo (vc = vref, CH shorted) is balanced whatever the bias did while it was off, and a held trim follows vref with the supply; held 5 us: trim drift <= 0.21 uA} 1520 40 0 0 0.15 0.15 {}
+T {CH 2.5 pF (41x41 um): integrator and hold capacitor, referred to vref: V(vc) - V(vref) is the stored trim, so the parked servo (vc = vref, CH shorted) is balanced whatever the bias did while it was off, and a held trim follows vref with the supply; held 5 us: trim drift <= 0.42 uA (the switches leakage: 0.21 uA on the former 5 pF); halved with the OTA current 4x for a UGF of 0.6 MHz at ss_hot} 1520 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MNB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 0 {name=l47 lab=vref}
 C {lab_pin.sym} -20 350 0 0 {name=l48 lab=vbsv}
@@ -159,7 +159,7 @@ T {bias wire from the bias block, estimate} 1220 790 0 0 0.15 0.15 {}
 T {servo: test-mode offset servo (Vescel). Ports: inp inn sp sn en hold vbsv vdd vss vc vci. sp/sn join the NIC sinks' cascode sources (trp/trn) at the level above: a current into them is taken from M1/M2.
 Senses the DC differential port voltage through a 350k/650k rhigh divider per side (port CM 0.7 V ->
 0.455 V at the OTA, port load 1/(2*350k) = 1.4 uS differential at HF, 0.5 uS at DC; the divider and the OTA gates
-low-pass it); a 5T NMOS OTA near weak inversion (~340 nA a side, gm ~7 uS) integrates it on CH (vc, referred to vref, the gate of the fixed sn trim, so that the held trim is the gate difference of MTP and MTN and moves with neither the supply nor the bias). vc drives the sp trim
+low-pass it); a 5T NMOS OTA in moderate inversion (4.7 uA a side at tt, gm 50 uS) integrates it on CH (2.5 pF, loop UGF 0.59 to 1.43 MHz: the loop is held while the oscillator runs; vc, referred to vref, the gate of the fixed sn trim, so that the held trim is the gate difference of MTP and MTN and moves with neither the supply nor the bias). vc drives the sp trim
 source MTP; the sn trim source MTN sits at vref, the gate of the 10 uA reference diode MPD, so each side
 sources 80 uA (86 uA tt) when vc = vref (balanced). The NIC's drain currents are its sinks' less these. Trim range: I_sp from ~0 to > 140 uA against I_sn = 80 uA,
 i.e. beyond +-60 uA differential. Sign: inp high -> vc rises -> less current into sp -> the NIC's M1
