@@ -44,10 +44,11 @@ tt: all
 #  testmode-mc: the testmode bench over 30 fixed-seed mismatch samples at tt (DR3, issue 5)
 #  headroom:    the design review's operating-point figures on the schematic at every corner (RV1,
 #               RV2; .ci/run prints them too)
-#  pinseq:      the pin sequence through every allowed mode change at every corner (DR9, RV7)
-#  testmode:    the three counts and the ratio at every corner (schematic)
+#  pinseq:      the pin sequence alone at every corner (DR9, RV7; CI runs it within the sign-off)
+#  testmode:    the three counts and the ratio at every corner on the schematic (the sign-off runs
+#               them on the extracted core)
 .PHONY: records testmode-mc headroom pinseq testmode
-records: testmode headroom pinseq testmode-mc
+records: testmode headroom testmode-mc
 testmode: all
 	@mkdir -p build/records
 	signoff sim records/records.toml testmode --corner tt,ss_cold,ss_hot,ff_cold --out build/records/testmode 2>&1 | tee build/records/testmode.log
@@ -56,7 +57,7 @@ testmode-mc: all
 	signoff sim records/records.toml testmode --corner tt --samples 30 --out build/records/testmode_mc 2>&1 | tee build/records/testmode_mc.log
 pinseq: all
 	@mkdir -p build/records
-	signoff sim records/records.toml pinseq --corner tt,ss_cold,ss_hot,ff_cold --out build/records/pinseq 2>&1 | tee build/records/pinseq.log
+	signoff sim signoff/vescel.toml pinseq --corner tt,ss_cold,ss_hot,ff_cold --out build/records/pinseq 2>&1 | tee build/records/pinseq.log
 headroom: all
 	@mkdir -p build/records
 	signoff sim records/records.toml headroom --corner tt,ss_cold,ss_hot,ff_cold --out build/records/headroom 2>&1 | tee build/records/headroom.log

@@ -35,6 +35,12 @@ set num_threads=1
 set st = 2
 save inp inn cnt done
 * window: 0.26 to 1.26 us (rst_n rises at 0.06 us, settle 20 ref cycles); done about 40 ns later
+* Integration: trapezoidal at reltol 1e-3. The port's ~0.9 V CM sets the truncation tolerance of a
+* 40 mV differential ramp, and r_count takes differences of nearly equal periods: at tt (schematic)
+* gear gave r_count -0.491 at reltol 1e-3, -0.560 at 1e-4 and -0.538 at 1e-5; trapezoidal at 1e-3
+* gives -0.528 (counts within 1 % of gear at 1e-5, all three alike) with 2.5 times fewer time points
+* than gear at 1e-4, which on the extracted core decides whether the bench fits CI.
+option method=trap reltol=1e-3
 tran 10p 1.36u 0 100p
 let vd = v(inp)-v(inn)
 let vc = (v(inp)+v(inn))/2

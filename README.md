@@ -88,8 +88,8 @@ and run, the first the main job, the second the tests:
 
 `make signoff` runs the whole sign-off as CI does (`.ci/run` installs, builds from source, runs
 `make test`, prints the schematic's headroom figures, then `signoff run` on each configuration in
-`signoff/`). `make records` runs the long records that CI does not: testmode, pinseq, headroom,
-testmode-mc (docs/records.md).
+`signoff/`). `make records` runs the records that CI does not: the testmode bench on the schematic,
+headroom, testmode-mc (docs/records.md).
 
 The project needs `signoff`, the sign-off tool on the chip machine (`signoff help`). Its last line
 is the verdict, and only **SIGNOFF PASS** is signed off: SIGNOFF OPEN means that everything that
@@ -104,7 +104,7 @@ failed is listed, with its reason, in `signoff/pending`, which CI prints.
 | 1 | 0 | 1 | NIC on with C_test, oscillator off; the servo settles | none |
 | 0 | 1 | 0 | count N0 | none |
 | 0 | 1 | 1 | count N1 | none |
-| 1 | 1 | 1 | count N2; entered from anything but a settled (1,0,1), ctrl runs the servo ~4 us first and then starts the oscillator | none |
+| 1 | 1 | 1 | count N2; entered from anything but a settled (1,0,1), ctrl runs the servo ~1 us first (0.75 to 1.6 us over the corners) and then starts the oscillator | none |
 | 1 | 1 | 0 | not allowed: the NIC stays off | |
 
 The IP cannot see whether the receiver's node is there: `nic_en` with `osc_en` and `test_sel` low

@@ -33,7 +33,7 @@ on, a one-shot in the bias closes PMOS switches from VDD to the gates for about 
 start at their bias and the 10 us Rb-Cc time constant costs no settling.
 
 In the test states a slow offset servo steers a trim current difference into the sink cascodes'
-sources; `ctrl` lets it settle (about 4 us at tt) before the oscillator starts whenever N2 is
+sources; `ctrl` lets it settle (about 1 us at tt, 0.75 to 1.6 us over the corners) before the oscillator starts whenever N2 is
 entered from anything but a settled (1,0,1), and holds it while the oscillator runs. The relaxation
 oscillator (comparator with hysteresis reading the port pins, steered current, Cosc on the port
 pins) joins the port through transmission gates; the test capacitor is 2 x 400 fF MIM switched at
@@ -46,7 +46,7 @@ its far plates.
 | supply | 1.08 to 1.32 V, -20 to 85 C |
 | supply power, NIC on, tt | see `power` in the table (7.1 mW at tt) |
 | power-up to NIC ready | gates precharged for ~1 us after `nic_en` rises; the rise-time ratio is measured 2 us after the supply ramp |
-| N2 (1,1,1) entered from N0, N1 or normal mode | the oscillator starts ~4 us later (ctrl's settle) |
+| N2 (1,1,1) entered from N0, N1 or normal mode | the oscillator starts ~1 us later (ctrl's settle; 0.75 to 1.6 us over the corners) |
 | N1, N0 | allow 1 us for the port CM to settle before counting |
 | count window | 20 settle + 100 counted cycles of a 100 MHz reference |
 

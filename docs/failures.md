@@ -44,6 +44,22 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
 - **Bench: pinseq aborted runs counted as passes.** The first cut printed `latched = 0` after the
   transient had stopped, judging every state on stale data. Fix: each state's end is checked to
   1 ns; on a miss the deck prints an error and no figure.
+- **Servo and settle timer too slow for the pin sequence in CI.** UGF 100 to 225 kHz (2.3 uA tail,
+  M1 4u/8u, CH 5 pF): ctrl waited 3.8 us at each N2 entry and the pin sequence needed ~14 us of
+  transient (7.6 min at tt on the schematic, over 30 min on the extracted core in CI). Fix: tail 4x
+  (MT 3u/2u), CH 2.5 pF, M1 4u/4u, M2 4.5u/2.5u: UGF 0.59 to 1.43 MHz, PM 79 to 93 deg; timer RST
+  184 um with CST 2.5 pF (1.0 us at tt, 0.75 to 1.59 us over the corners, 2.1x the servo's settle
+  at ss_hot); shorter fixed states and reltol 1e-3 in the bench: ~5.2 us of transient, 7.8 min
+  on the extracted core at tt (scratch configuration, schematic for the other cells).
+- **More tail current with M1 at 4u/8u bought little:** the pair went into strong inversion (0.38
+  to 0.46 MHz at ss_hot), its gates put the sense pole near 3 MHz, and PM was 65 deg at ff_cold at
+  8x the current. Fix: M1 4u/4u. A wider pair (8u/4u) pulled more tail current and PM fell to 59
+  deg at ss_cold: kept at 4u/4u.
+- **The mirror pole with M2 at L = 10 um:** 18u/10u at the new current gave PM 62 deg at ff_cold.
+  Fix: L = 2.5 um at the same density (about 9 deg more).
+- **Size comments drifted from the devices:** servo.sch still gave the first cut's 680 nA and 7 uS
+  after the tail steps, and ctrl.sch's header said "RST 6 MOhm, 16 us" against a 340 um resistor
+  with a 3.7 us timer. Fix: rewritten from the operating point.
 
 ## counter (rtl/vescel_counter.sv, benches/counter.inc) and Python figures (python/vescel)
 
@@ -116,6 +132,22 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   0.3 us while the sink pulled the port to 0.04 V; an NMOS trim into the source mirror could not
   reach below its tail at a high CM; a PMOS trim integrator was too slow at 0.5 uA and rang at
   ~1 MHz at 2 to 10 uA. None is in the design.
+- **The test-mode ratio read 11 % low at tt and 23 % low at ff_cold (schematic, `signoff sim
+  records/records.toml testmode`, 23 Dec):** N0 and N1 sat 35 mV (tt) and 18 mV (ff_cold) above
+  N2's CM, from the oscillator's source/sink difference through the 14 kOhm keepers; pulling N0/N1
+  down 44 mV with ideal sinks moved N0 and N1 by -2.7 and -2.5 % (scratch decks). In r_count, whose
+  terms are differences of nearly equal periods (T2/(T2 - T1) ~ 11 at tt), that is ~0.7 %/mV. An
+  ideal -0.5 mS across the port in N2 moved N2's count by one (within the count's quantisation), so
+  the NIC's conductance was not the cause. Fix: a CM loop in the oscillator (MCA/MCB on vcm and the
+  port's CM, steering part of the PMOS mirror's reference current; gain ~4, no slewing node): N0/N1
+  within 9 to 16 mV of N2. Its first cut had MCB's drain at vdd and read 20 mV low from DIBL (N0/N1
+  13.6 mV below N2, tt over-read by 22 %); MCB now works into a diode at MPB's density (MCD). With
+  it (schematic): tt 0.9 %, ss_hot 4.2 %, ff_cold 24.2 %, ss_cold 44.0 %: the cold corners still
+  read N2 slow, cause not found yet (signoff/pending).
+- **The counts depend on the simulator's tolerance at the 1 % level:** at tt (schematic) reltol
+  1e-3, 1e-4 and 1e-5 gave N0/N1/N2 = 342/291/314, 332/284/309 and 329/283/306, r_count -0.491,
+  -0.560 and -0.538. The port's CM (~0.9 V) sets the truncation tolerance of a 40 mV differential
+  ramp. The bench keeps the sign-off's reltol 1e-4 (within ~4 % of 1e-5, about one count).
 
 ## core (nic, cmfb), bias and the top level
 
