@@ -211,3 +211,15 @@ C {lab_pin.sym} 2280 500 0 0 {name=l2131 lab=trkb}
 C {lab_pin.sym} 2320 530 0 0 {name=l2132 lab=vss}
 C {lab_pin.sym} 2320 500 0 0 {name=l2133 lab=vss}
 T {inverter} 2340 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MOA w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 0 {name=l901 lab=da}
+C {lab_pin.sym} -20 1000 0 0 {name=l902 lab=en}
+C {lab_pin.sym} 20 970 0 0 {name=l903 lab=vdd}
+C {lab_pin.sym} 20 1000 0 0 {name=l904 lab=vdd}
+T {en low: the mirror node da to vdd, so that no node of the amplifier floats while it is off (with the tail off, da and vo left the operating point of (0,0,1) unsolved at ss_cold, extracted core); off while the servo runs: ~1 fF on da} -60 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MOB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1030 0 0 {name=l905 lab=vo}
+C {lab_pin.sym} 280 1000 0 0 {name=l906 lab=en}
+C {lab_pin.sym} 320 970 0 0 {name=l907 lab=vdd}
+C {lab_pin.sym} 320 1000 0 0 {name=l908 lab=vdd}
+T {en low: the output vo to vdd (the track switch is open then, trk = en and not hold)} 240 1045 0 0 0.15 0.15 {}

@@ -60,6 +60,12 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
 - **Size comments drifted from the devices:** servo.sch still gave the first cut's 680 nA and 7 uS
   after the tail steps, and ctrl.sch's header said "RST 6 MOhm, 16 us" against a 340 um resistor
   with a 3.7 us timer. Fix: rewritten from the operating point.
+- **The faster servo left the operating point of (0,0,1) unsolved at ss_cold (extracted core;
+  clean-clone `.ci/run`, 23 Dec, 04:24 UTC):** the testmode bench's .ac part and the cc_own_drain
+  fault's zin run at ss_cold stopped on "Transient op failed, timestep too small", so the three
+  testmode rows had no value and the fault was not judged. With the servo off its mirror node and
+  output floated (tail off); the re-sized devices tipped the solver. Fix: PMOS pull-ups MOA/MOB on
+  da and vo while en is low; both runs then solve (fault: C_neg +162.9 fF, caught).
 
 ## counter (rtl/vescel_counter.sv, benches/counter.inc) and Python figures (python/vescel)
 
