@@ -57,7 +57,13 @@ its far plates.
 - The port's conductance with the NIC on is +0.4 to +0.7 mS (the PMOS sources' output conductance;
   `zin.re_ynic_100m_us`): about a tenth of the bench node's 5 mS.
 - C_neg / C_test = (1/N2 - 1/N1) / (1/N1 - 1/N0) from the three counts; `python3 -m vescel.post
-  testmode` does it from the counts and the .ac files.
+  testmode` does it from the counts and the .ac files. Its error budget: the numerator is the
+  difference of two nearly equal periods (T2 / (T2 - T1) ~ 11 at tt, the oscillator's 0.5 pF Cosc
+  and the port's C_off against C_neg), so one count in ~250 is ~4 % of the ratio and 1 % of N2's
+  period ~11 %; the port CM of the three states is held within 9 to 16 mV (0.7 %/mV of the ratio).
+  Against the .ac ratio the counts read 2.8 % (tt) and 6.3 % (ss_hot) off, and 22 % (ff_cold) and
+  37 % (ss_cold) low at the cold corners (extracted core, clean-clone `.ci/run`, 23 Dec 2026,
+  05:04 UTC): the row is open (signoff/pending).
 
 ## Figures
 

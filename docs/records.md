@@ -5,15 +5,16 @@ failures too.
 
 ## Pin sequence (DR9, RV7)
 
-In this revision the pin sequence is a bench of the sign-off (`signoff/vescel.toml`, bench
-`pinseq`, rows `pin_sequence` and `pin_sequence_osc`) at every corner, so its figures are in the
-datasheet's table. The first cut's record (22 Dec 2026, schematic, tt) latched the port at -1 V when
-N2 was entered straight from N1: the parked servo held an unbalanced trim (its hold capacitor was
-referred to vdd while the bias floated). Fixed: the hold capacitor is referred to vref, and ctrl runs
-the servo for its settle before the oscillator starts when N2 is entered from anything but a settled
-(1,0,1). A scratch run of the longer sequence (13 states, `signoff sim records/records.toml pinseq
---corner tt`, 23 Dec 2026, schematic) latched nothing (latched = 0) and left 3 N2 states without an
-oscillation at their end (osc_off = 3); see signoff/pending.
+The pin sequence is a bench of the sign-off (`signoff/vescel.toml`, bench `pinseq`, rows
+`pin_sequence` and `pin_sequence_osc`) at every corner on the extracted core, so its figures are in
+the datasheet's table; `make pinseq` runs it alone. The first cut's record (22 Dec 2026, schematic,
+tt) latched the port at -1 V when N2 was entered straight from N1: the parked servo held an
+unbalanced trim (its hold capacitor was referred to vdd while the bias floated). Fixed: the hold
+capacitor is referred to vref, and ctrl runs the servo for its settle before the oscillator starts
+when N2 is entered from anything but a settled (1,0,1). A 13-state scratch run (23 Dec 2026,
+schematic, tt) latched nothing and left 3 N2 states without an oscillation at their end; the
+9-state bench with the faster servo (settle ~1 us) latches nothing and oscillates in every osc_en
+state at every corner, extracted (clean-clone `.ci/run`, 23 Dec 2026, 05:04 UTC).
 
 ## Headroom (RV1, RV2), `make headroom`
 
