@@ -153,7 +153,19 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
 - **The counts depend on the simulator's tolerance at the 1 % level:** at tt (schematic) reltol
   1e-3, 1e-4 and 1e-5 gave N0/N1/N2 = 342/291/314, 332/284/309 and 329/283/306, r_count -0.491,
   -0.560 and -0.538. The port's CM (~0.9 V) sets the truncation tolerance of a 40 mV differential
-  ramp. The bench keeps the sign-off's reltol 1e-4 (within ~4 % of 1e-5, about one count).
+  ramp. Fix: trapezoidal integration at reltol 1e-3 in the bench: counts within 1 % of gear at
+  1e-5, all three states alike (r_count -0.528 against -0.538), and 2.5 times fewer time points
+  than gear at 1e-4 (6.5 minutes a corner on the extracted core against 17).
+- **A CM loop of higher gain did not reach the cold corners (scratch copy, schematic, 23 Dec):**
+  with all of the PMOS mirror's reference current through the loop (MCA/MCB 40u/0.5u, 50 uA tail,
+  gain ~7), N0/N1 still sat 11.3 mV above N2 at ss_cold and the ratio read 38.7 % (38.7 against
+  44.0 %): the residual is the CMFB's own offset (it holds N2's CM 8.6 mV below vcm at ss_cold),
+  not the loop's gain, and the CM accounts for under a third of the cold corners' error. Not taken.
+  The same variant stopped N2's run at ff_cold on "time reversal ... in Icarus Shim VPI": the
+  counter's co-simulation cannot step back, so a time step that ngspice rejects after an event has
+  reached Icarus ends the run (a failure, never a figure). The design as signed off ran all twelve
+  counts of each clean-clone run without it; a change to the oscillator or to the integration can
+  bring it back.
 
 ## core (nic, cmfb), bias and the top level
 
