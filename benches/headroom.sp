@@ -3,7 +3,8 @@
 * records/records.toml with every cell from its schematic). Prints each stacked device's
 * Vds - Vdsat (PMOS sources M5a/M5b, M1, sink cascode Mc1, sink Ms1; budget +50 mV), the sink's
 * small-signal output resistance ro(Ms1) (1 + gm ro(Mc1)) (RV2 asks >= 50 kOhm), M1's current, and
-* how far the NIC gates sit from VDD (their bias: no replica to leave its compliance).
+* how far the NIC gates sit from VDD (their bias: no replica to leave its compliance), and each
+* stacked device's Vds and Vdsat for the headroom table.
 .include $ROOT/benches/harness.inc
 xdut inp inn iref nic_en osc_en test_sel clk vdd 0 vescel
 .control
@@ -34,6 +35,24 @@ let gdc = @n.xdut.xtop.xcore.xnic.xmc1.nsg13_lv_nmos[gds]
 let gds = @n.xdut.xtop.xcore.xnic.xms1.nsg13_lv_nmos[gds]
 let rs_k = (1 + gmc/gdc)/gds/1000
 echo "rsink_kohm = $&rs_k"
+* each stacked device's Vds and PSP's Vdsat (vdss) in mV, for the headroom table (docs/review.md)
+let vds_m5a = (v(vdd) - v(inp))*1000
+let vdsat_m5a = @n.xdut.xtop.xcore.xcmfb.xm5a.nsg13_lv_pmos[vdss]*1000
+let vds_m1 = (v(inp) - v_sp)*1000
+let vdsat_m1 = @n.xdut.xtop.xcore.xnic.xm1.nsg13_lv_nmos[vdss]*1000
+let vds_mc1 = (v_sp - v_trp)*1000
+let vdsat_mc1 = @n.xdut.xtop.xcore.xnic.xmc1.nsg13_lv_nmos[vdss]*1000
+let vds_ms1 = v_trp*1000
+let vdsat_ms1 = @n.xdut.xtop.xcore.xnic.xms1.nsg13_lv_nmos[vdss]*1000
+echo "vds_m5a_mv = $&vds_m5a"
+echo "vdsat_m5a_mv = $&vdsat_m5a"
+echo "vds_m1_mv = $&vds_m1"
+echo "vdsat_m1_mv = $&vdsat_m1"
+echo "vds_mc1_mv = $&vds_mc1"
+echo "vdsat_mc1_mv = $&vdsat_mc1"
+echo "vds_ms1_mv = $&vds_ms1"
+echo "vdsat_ms1_mv = $&vdsat_ms1"
+
 let id1 = @n.xdut.xtop.xcore.xnic.xm1.nsg13_lv_nmos[ids]*1000
 echo "id_m1_ma = $&id1"
 let dgv = (v(vdd) - v(xdut.xtop.xcore.g1))*1000

@@ -29,8 +29,8 @@
 # Each transistor: total width W (um), length L, fingers NF. Common-centroid devices are drawn in
 # two units of floor(NF/2) and NF - floor(NF/2) fingers.
 set M1_W   144 ; set M1_L  0.13 ; set M1_NF  18   ;# NIC pair M1, M2
-set MC_W   160 ; set MC_L  0.2  ; set MC_NF  20   ;# sink cascodes Mc1, Mc2
-set MS_W   360 ; set MS_L  0.5  ; set MS_NF  20   ;# sinks Ms1, Ms2
+set MC_W   240 ; set MC_L  0.13 ; set MC_NF  32   ;# sink cascodes Mc1, Mc2
+set MS_W   720 ; set MS_L  0.3  ; set MS_NF  40   ;# sinks Ms1, Ms2
 set MK_W   96  ; set MK_L  0.2  ; set MK_NF  12   ;# MOS capacitors Mk1, Mk2 (gate on sp, sn)
 set M5A_W  180 ; set M5A_L 0.3  ; set M5A_NF 45   ;# PMOS sources M5a, M6a
 set M5B_W  48  ; set M5B_L 0.3  ; set M5B_NF 12   ;# CMFB-driven PMOS sources M5b, M6b
@@ -43,7 +43,7 @@ set MQ_W   0.5 ; set MQ_L  0.13                   ;# gate clamps Mq1, Mq2 (off N
 # Capacitors (cap_cmim, w x l um); resistors (w, l um) folded into NSEG series stripes (NSEG even,
 # so that both ends sit on the track channel below the stripes).
 set CC_W   48  ; set CC_L  48                     ;# coupling capacitors Cc1, Cc2
-set CL_W   4.5 ; set CL_L  4.5                     ;# load capacitor CL between sp and sn
+set CL_W   2.4 ; set CL_L  2.4                     ;# load capacitor CL between sp and sn
 set CCM_W  45  ; set CCM_L 45                     ;# CMFB compensation capacitor
 set RB_W   0.5 ; set RB_L  1000 ; set RB_NSEG 20  ;# gate bias resistors Rb1, Rb2 (rhigh)
 set RS_W   0.5 ; set RS_L  10.2 ; set RS_NSEG 2   ;# CMFB sense resistors Rs1, Rs2 (rhigh)
@@ -417,6 +417,9 @@ proc capstrap {x y w l T B yt yb} {
     lappend CAPY($B) $yb
     # top plate: TopMetal1 strap out over the plate edge to the trunk, TopVia1, Metal5, via4
     set xe [expr {$TX($T) > $x ? $x + $w / 2.0 - 1.0 : $x - $w / 2.0 + 1.0}]
+    # a small plate (CL): the strap starts at the plate's far edge (its TopMetal1 sits 0.2 inside
+    # the MIM), else strap and plate leave a notch narrower than TopMetal1's 1.64 um width rule
+    if {$w < 4.0} { set xe [expr {$TX($T) > $x ? $x - $w / 2.0 + 0.2 : $x + $w / 2.0 - 0.2}] }
     hw metal6 $yt $xe $TX($T) 1.8
     tvia $TX($T) $yt
     via 4 $TX($T) $yt

@@ -1,10 +1,12 @@
-"""Generator of docs/datasheet_table.md: python3 scripts/datasheet_table.py SPEC_FOLDER RUN_NAME [HEADROOM]
+"""Generator of docs/datasheet_table.md: python3 scripts/datasheet_table.py SPEC_FOLDER RUN_NAME [RECORDS]
 
 SPEC_FOLDER is a sign-off run's spec folder (it holds values.csv and, per bench and corner, the
 run folders); RUN_NAME names that run in the output. Writes one table: every figure of the
 specification's rows per corner, plus the printed design-review figures (headroom, Re Y_nic, C_off,
 oscillator frequencies, loop details), with where they come from: the core (nic + cmfb) extracted from its layout, every other cell
-from its schematic.
+from its schematic. RECORDS (build/records of the same CI run) adds the schematic's headroom table,
+the supply power by block, and the extracted rows of the zin and node benches on the schematic
+beside their extracted values (`signoff sim ... --schematic`).
 """
 
 import csv
@@ -43,7 +45,7 @@ def printed(folder: Path) -> dict:
     return vals
 
 
-def main(spec: Path, run: str, headroom: Path | None = None) -> str:
+def main(spec: Path, run: str, records: Path | None = None) -> str:
     rows = defaultdict(list)
     with open(spec / "values.csv") as fh:
         for r in csv.DictReader(fh):
@@ -67,22 +69,44 @@ def main(spec: Path, run: str, headroom: Path | None = None) -> str:
             cells = [f"{per[c][n]:.4g}" if n in per[c] else "" for c in CORNERS]
             if any(cells):
                 out.append(f"| {bench}.{n} | " + " | ".join(cells) + " |")
-    if headroom is not None:
-        out += ["", "Headroom (Vds - Vdsat, budget +50 mV) and sink resistance, schematic "
-                "(bench headroom of records/records.toml, same run):", "",
-                "| headroom.figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-        per = {c: printed(headroom / "headroom" / c) for c in CORNERS}
-        names = []
-        for c in CORNERS:
-            names += [n for n in per[c] if n not in names]
-        for n in names:
-            out.append(f"| headroom.{n} | " + " | ".join(
-                f"{per[c][n]:.4g}" if n in per[c] else "" for c in CORNERS) + " |")
+    if records is not None:
+        ext = {}
+        for r in rows:
+            for w, v in rows[r]:
+                ext[(r[0], w)] = v
+        out += ["", "Extracted against schematic, the rows judged on the extracted core (schematic: "
+                "`signoff sim signoff/vescel.toml BENCH --schematic`, same run), extracted / schematic:", "",
+                "| row | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+        for bench in ("zin", "node"):
+            sch = defaultdict(dict)
+            with open(records / f"{bench}_schematic" / "spec" / "values.csv") as fh:
+                for r in csv.DictReader(fh):
+                    sch[(r["row"], r["unit"])][r["where"]] = float(r["value"])
+            for (row, unit), per in sch.items():
+                out.append(f"| {row} | {unit} | " + " | ".join(
+                    f"{ext[(row, c)]:.4g} / {per[c]:.4g}" if (row, c) in ext and c in per else ""
+                    for c in CORNERS) + " |")
+        for bench, title in (("power_blocks", "Supply power by block, NIC on, normal mode, operating "
+                              "point on the schematic (bench power_blocks of records/records.toml, same run)"),
+                             ("headroom", "Headroom (Vds - Vdsat, budget +50 mV), Vds and Vdsat of each "
+                              "stacked device and sink resistance, schematic (bench headroom of "
+                              "records/records.toml, same run)")):
+            out += ["", title + ":", "",
+                    f"| {bench}.figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+            per = {c: printed(records / bench / "spec" / bench / c) for c in CORNERS}
+            names = []
+            for c in CORNERS:
+                names += [n for n in per[c] if n not in names]
+            if not names:
+                raise SystemExit(f"datasheet_table: no figures of {bench} under {records}")
+            for n in names:
+                out.append(f"| {bench}.{n} | " + " | ".join(
+                    f"{per[c][n]:.4g}" if n in per[c] else "" for c in CORNERS) + " |")
     return "\n".join(out) + "\n"
 
 
 if __name__ == "__main__":
     if len(sys.argv) not in (3, 4):
-        sys.exit("usage: python3 scripts/datasheet_table.py SPEC_FOLDER RUN_NAME [HEADROOM_SPEC]")
+        sys.exit("usage: python3 scripts/datasheet_table.py SPEC_FOLDER RUN_NAME [RECORDS]")
     text = main(Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3]) if len(sys.argv) == 4 else None)
     (Path(__file__).resolve().parents[1] / "docs" / "datasheet_table.md").write_text(text)

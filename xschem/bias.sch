@@ -61,18 +61,18 @@ C {lab_pin.sym} 580 -300 0 0 {name=l26 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 620 -330 0 0 {name=l27 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 620 -300 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {switch: off with en low; wide, so that it drops ~10 mV at 100 uA} 640 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=Mcr2 l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=Mcr2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 580 -100 0 0 {name=l30 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 620 -70 0 0 {name=l31 sig_type=std_logic lab=xr2}
 C {lab_pin.sym} 620 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {sink reference cascode: one 8u/0.2u finger of Mc1 (20 fingers), at 130 uA: the same current density} 640 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Msr2 l=0.5u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink reference cascode: 12u/0.13u at 130 uA, the cascode's own current density (Mc1: 240u at 2.6 mA)} 640 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Msr2 l=0.3u w=36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l33 sig_type=std_logic lab=xr2}
 C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 130 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {sink reference: one 18u/0.5u finger of Ms1 (20 fingers): 130 uA x 20 = 2.6 mA a side; low-voltage cascode mirror gives vbn} 640 60 0 0 0.2 0.2 {}
+T {sink reference: two 18u/0.3u fingers of Ms1 (40 fingers): 130 uA x 20 = 2.6 mA a side; low-voltage cascode mirror gives vbn} 640 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=Mda l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 780 100 0 0 {name=l38 sig_type=std_logic lab=enb}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1620 -130 0 0 {name=l73 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1580 -100 0 0 {name=l74 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1620 -70 0 0 {name=l75 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1620 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {vbc = VGS of a cascode-like diode (2u/0.2u at 50 uA: 25 uA/um against Mc1's 17, a little more VGS) + 50 uA x Rx: the sink's VDS ~0.2 V (trp 0.20 to 0.22 V over the corners)} 1640 -140 0 0 0.2 0.2 {}
+T {vbc = VGS of a cascode-like diode (2u/0.2u at 50 uA) + 50 uA x Rx: the sink's VDS ~0.21 V, its Vdsat + 52 mV at ss_hot} 1640 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=Mdc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l77 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1780 -100 0 0 {name=l78 sig_type=std_logic lab=enb}
@@ -199,20 +199,20 @@ C {lab_pin.sym} 3680 -100 0 0 {name=l915 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3720 -70 0 0 {name=l916 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 -100 0 0 {name=l917 sig_type=std_logic lab=vss}
 T {pulls vbsv to vss with en low} 3740 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=13.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 70 0 0 {name=l920 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1600 130 0 0 {name=l921 sig_type=std_logic lab=vss}
-T {Rx ~3.5 kOhm: ~0.17 V at 50 uA, splitting the room at ss_hot between sink and cascode} 1620 60 0 0 0.2 0.2 {}
+T {Rx ~4 kOhm: ~0.2 V at 50 uA, splitting the room at ss_hot evenly between sink and cascode (+52 and +53 mV over Vdsat)} 1620 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -100 0 0 {name=Mcm l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 -130 0 0 {name=l2001 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3780 -100 0 0 {name=l2002 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 3820 -70 0 0 {name=l2003 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 -100 0 0 {name=l2004 sig_type=std_logic lab=vss}
 T {50 uA (5 units) from the master, always on} 3840 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3800 -400 0 0 {name=Rc w=1e-6 l=21.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3800 -400 0 0 {name=Rc w=1e-6 l=22.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 -430 0 0 {name=l2005 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3800 -370 0 0 {name=l2006 sig_type=std_logic lab=vcm}
-T {vcm = VDD - 50 uA x Rc (~6.8 kOhm): ~0.34 V below VDD at every supply (PMOS sources and M1 get +60 and +80 mV at ss_hot), since with the gates at VDD the whole NIC stack hangs from VDD: the port sits VSD(M5) below it and VGS1 above sp} 3820 -440 0 0 0.2 0.2 {}
+T {vcm = VDD - 50 uA x Rc (~7.1 kOhm): ~0.36 V below VDD at every supply (PMOS sources and M1 get +59 and +82 mV at ss_hot), since with the gates at VDD the whole NIC stack hangs from VDD: the port sits VSD(M5) below it and VGS1 above sp} 3820 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Mgp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -270 0 0 {name=l2010 sig_type=std_logic lab=vgt}
 C {lab_pin.sym} 1080 -300 0 0 {name=l2011 sig_type=std_logic lab=enb}

@@ -50,29 +50,29 @@ C {sg13g2_pr/rhigh.sym} 400 -250 0 0 {name=Rb2 w=0.5e-6 l=1000e-6 model=rhigh bo
 C {lab_pin.sym} 400 -280 0 0 {name=l15 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 400 -220 0 0 {name=l16 sig_type=std_logic lab=vgt}
 T {as Rb1} 420 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 300 130 0 0 {name=l18 sig_type=std_logic lab=sn}
-T {CL ~35 fF: with the source nodes' own capacitance (M1 sources, cascode drains, Mk and ~65 fF of drawn wiring each), C_neg ~ -155 fF at tt extracted (-120 fF on the schematic, which has no wiring)} 320 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mc1 l=0.2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CL ~9 fF (2.4u square: the smallest whose TopMetal1 plate meets the 1.64 um width rule): the source nodes' own capacitance (M1 sources, the cascodes' 240u of drain, Mk and the drawn wiring) carries most of C_neg; CL trims it to ~ -155 fF at tt extracted (-121 fF on the schematic, which has no wiring)} 320 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mc1 l=0.13u w=240u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l19 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 20 280 0 0 {name=l21 sig_type=std_logic lab=trp}
 C {lab_pin.sym} 20 250 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {sink cascode, 2.7 mA at 17 uA/um (20 fingers of 8u), L 0.2u: Vdsat low enough at ss_hot, where sp = VDD - VGS1 is lowest; it hides the sink and the servo's trim devices from the source node, where they spread C_neg over the corners when it leaves saturation} 40 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Ms1 l=0.5u w=360u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink cascode, 2.6 mA at 11 uA/um (32 fingers of 7.5u), L 0.13u: Vdsat 0.16 V at ss_hot, where sp = VDD - VGS1 is lowest (0.44 V), so sink and cascode both keep +50 mV; it hides the sink and the servo's trim devices from the source node (their capacitance there costs C_neg flatness)} 40 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Ms1 l=0.3u w=720u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l23 sig_type=std_logic lab=trp}
 C {lab_pin.sym} -20 450 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 480 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 450 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {sink 2.7 mA, 20 x the bias replica (one 18u/0.5u finger at 130 uA); L 0.5u for its output resistance, wide for Vdsat ~0.15 V} 40 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mc2 l=0.2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink 2.6 mA, 20 x the bias replica (two 18u/0.3u fingers at 130 uA); 720u/0.3u for Vdsat 0.155 V at ss_hot (360u/0.5u had 0.20 V); no wider: its drain capacitance on trp lowers the cascode's impedance at GHz and costs C_neg flatness (1080u: +2 % at ss_hot)} 40 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mc2 l=0.13u w=240u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l27 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 250 0 0 {name=l28 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 620 280 0 0 {name=l29 sig_type=std_logic lab=trn}
 C {lab_pin.sym} 620 250 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {as Mc1} 640 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=Ms2 l=0.5u w=360u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=Ms2 l=0.3u w=720u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=l31 sig_type=std_logic lab=trn}
 C {lab_pin.sym} 580 450 0 0 {name=l32 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 480 0 0 {name=l33 sig_type=std_logic lab=vss}

@@ -12,7 +12,7 @@ from their schematics. The per-corner table is generated from a named `signoff r
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | analog | the port: the receiver's differential input node; common mode held at VDD - 0.34 V |
+| inp, inn | analog | the port: the receiver's differential input node; common mode held at VDD - 0.36 V |
 | iref | in | 50 uA reference current, sourced into the pin |
 | nic_en, osc_en, test_sel | in, static CMOS | mode pins (README, Modes) |
 | clk | out, CMOS | the test oscillator's clock, to the counter (`rtl/vescel_counter.sv`) |
@@ -23,12 +23,13 @@ from their schematics. The per-corner table is generated from a named `signoff r
 M1 and M2 (`sg13_lv_nmos` 144u/0.13u, 2.7 mA each at tt) are cross-coupled through 3.5 pF MIM
 coupling capacitors. Their gates sit at VDD through 3 MOhm of rhigh (from `vgt`, a CMOS driver that
 is VDD with the NIC on and vss with it off), so each source settles at VDD - VGS1 with no bias node
-that has to reach the supply. A 4.5 um MIM load CL joins the sources; each source has a cascoded
-NMOS sink (2.7 mA, output resistance 4 to 9 kOhm) and a threshold-tracking MOS capacitor on it,
-whose capacitance rises where the MIM's and the junctions' fall, so that C_neg holds within 5 fF
-over the corners (-154 to -159 fF extracted). PMOS sources (no cascode: the stack is four devices
-at 1.08 V), most of the current fixed and the rest set by a 5-transistor OTA, hold the port's
-common mode at VDD - 0.34 V (CMFB); 28 kOhm keepers hold it with the NIC off. When the NIC turns
+that has to reach the supply. A 2.4 um MIM load CL joins the sources; each source has a cascoded
+NMOS sink (2.6 mA; sink 720u/0.3u and cascode 240u/0.13u, sized for Vdsat so that each of the
+four stacked devices keeps 50 mV over it at 1.08 V and 85 C; output resistance 3.7 to 5.5 kOhm) and
+a threshold-tracking MOS capacitor on it, whose capacitance rises where the MIM's and the
+junctions' fall, so that C_neg holds within 3 fF over the corners (-162.8 to -165.3 fF extracted).
+PMOS sources (no cascode), most of the current fixed and the rest set by a 5-transistor OTA, hold
+the port's common mode at VDD - 0.36 V (CMFB); 28 kOhm keepers hold it with the NIC off. When the NIC turns
 on, a one-shot in the bias closes PMOS switches from VDD to the gates for about 1 us, so the gates
 start at their bias and the 10 us Rb-Cc time constant costs no settling.
 

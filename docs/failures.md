@@ -263,6 +263,26 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   threatened (`cnode_positive`): Rb 1000 um of rhigh (~3 MOhm), tau ~7 us, nine times the first cut;
   the low-frequency term -G_n/(w^2 tau) then stays above -100 fF at 1 MHz.
 
+- **Headroom at ss_hot (RV1), issue 7, second pass (schematic, `signoff sim records/records.toml
+  headroom` and the zin bench in scratch copies, 23 Dec 2026).** Three attempts:
+  (1) the sink cascode taken out (three devices: sink +220 to +515 mV): the sink's own 0.75 kOhm
+  on the source node, turned by Rb-Cc into negative node capacitance, took `cnode_min` to -225 fF
+  (ss_hot) and -769 fF (ff_cold): not taken, the cascode stays for RV2.
+  (2) Wider sink and cascode at the same current (PSP's Vdsat at 2.5 mA, ss_hot: 360u/0.5u 0.196 V,
+  720u/0.3u 0.155 V, 1080u/0.3u 0.147 V; cascode 160u/0.2u 0.186 V, 240u/0.13u 0.161 V): with a
+  1080u/0.3u sink every device kept +52 mV, but the sink's drain capacitance on trp lowers the
+  cascode's impedance at GHz and the flatness at ss_hot went from 17.2 % to 19.8 % (schematic):
+  not taken. (3) Taken: sink 720u/0.3u (40 fingers), cascode 240u/0.13u (32 fingers), the bias
+  replicas re-scaled to the same densities, Rx 13.2 um (vbc splits ss_hot's room evenly) and vcm
+  16 mV lower (Rc 22.5 um) for the PMOS sources: every stacked device >= +50 mV at every corner
+  (ss_hot: sink +50.2, cascode +54.3, PMOS +58.6, M1 +82.6), flatness 17.8 % at ss_hot on the
+  schematic. The cascodes' extra drain capacitance on sp/sn is taken from CL (4.5u -> 2.4u
+  square). With Mk cut to 84u as well (C_neg -153.9 to -157.2 fF extracted) the bandwidth ratio fell
+  to 1.579 at ss_cold (target 1.6; the larger cascode alone costs ~2 % of bw_on, the 16 mV lower
+  port CM ~0.5 %): Mk back at 96u, C_neg -162.8 to -165.3 fF extracted.
+- **CL at 2 um square broke TopMetal1's width rule (TM1.a, 1.64 um):** the top-plate strap started
+  1 um inside the plate's near edge, leaving a 0.8 um notch against a small plate. Fix: for a plate
+  under 4 um the strap starts at its far edge; CL 2.4 um square.
 - **Convergence: the operating point failed at some corners** after the gates went to VDD through
   3 MOhm (every node NaN, "timestep too small"; the kit's rhigh model warned of voltages beyond its
   range on Rb during the Newton iterations). Fix: ngspice's `noopiter` (straight to gmin stepping)

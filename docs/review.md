@@ -75,7 +75,23 @@ devices, 2.7 mA a side at tt):
 | ss_cold | 0.337 / 0.252 | 0.340 / 0.164 | 0.206 / 0.165 | 0.196 / 0.153 | 0.93 V < 1.08 V | 1.0799 V (VDD) |
 | ss_hot | 0.376 / 0.308 | 0.267 / 0.193 | 0.230 / 0.202 | 0.206 / 0.203 | 1.11 V > 1.08 V | 1.0799 V (VDD) |
 
-At ss_hot the four Vdsat alone take 0.91 V: PSP's Vdsat there is about 0.15 V even in weak
-inversion, and the roll-off row (`cneg_flat`) needs the current. The sink and its cascode keep
-+3 and +29 mV (zin bench, ss_hot); the budget of +50 mV is met by the PMOS sources and M1 at
-every corner and by the sinks at none but ff_cold. This stays open (signoff/pending, `headroom`).
+At ss_hot the four Vdsat alone took 0.91 V: PSP's Vdsat there is about 0.15 V even in weak
+inversion, and the roll-off row (`cneg_flat`) needs the current. The sink and its cascode kept
++3 and +29 mV (ss_hot).
+
+Second pass (issue 7): the sink and its cascode re-sized for Vdsat at the same current, the sink's
+drain kept small enough for the flatness (the design failures, "Headroom at ss_hot": three attempts),
+vbc re-split and vcm 16 mV lower. Sink 720u/0.3u (40 fingers), cascode 240u/0.13u (32 fingers),
+Rx 13.2 um, Rc 22.5 um. `signoff sim records/records.toml headroom --corner tt,ss_hot,ss_cold,ff_cold`
+(schematic, 23 Dec 2026), Vds / Vdsat in V:
+
+| corner | M5a Vds / Vdsat | M1 | Mc1 | Ms1 | sum of Vdsat + 4 x 50 mV | smallest Vds - Vdsat |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.357 / 0.252 | 0.320 / 0.165 | 0.212 / 0.147 | 0.190 / 0.120 | 0.88 V < 1.08 V | +65 mV (Mc1) |
+| ss_hot | 0.367 / 0.308 | 0.275 / 0.193 | 0.229 / 0.175 | 0.209 / 0.158 | 1.03 V < 1.08 V | +50.2 mV (Ms1) |
+| tt | 0.349 / 0.285 | 0.285 / 0.188 | 0.349 / 0.165 | 0.217 / 0.141 | 0.98 V < 1.20 V | +64 mV (M5a) |
+| ff_cold | 0.332 / 0.267 | 0.289 / 0.184 | 0.483 / 0.155 | 0.216 / 0.127 | 0.93 V < 1.32 V | +65 mV (M5a) |
+
+Every stacked device keeps >= +50 mV at every corner (ss_hot: sink +50.2, cascode +54.3, PMOS
+source +58.6, M1 +82.6 mV); the gates sit at VDD (0.1 to 0.5 mV below it), so no bias node has a
+replica to leave. The cost: the cascodes' drain capacitance on sp/sn (taken from Mk and CL).
