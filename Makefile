@@ -47,8 +47,10 @@ tt: all
 #  pinseq:      the pin sequence alone at every corner (DR9, RV7; CI runs it within the sign-off)
 #  testmode:    the three counts and the ratio at every corner on the schematic (the sign-off runs
 #               them on the extracted core)
-.PHONY: records testmode-mc headroom pinseq testmode
-records: testmode headroom testmode-mc
+#  power-blocks: the supply power by block at every corner (schematic operating point; .ci/run
+#               prints it too, for the datasheet)
+.PHONY: records testmode-mc headroom pinseq testmode power-blocks
+records: testmode headroom testmode-mc power-blocks
 testmode: all
 	@mkdir -p build/records
 	signoff sim records/records.toml testmode --corner tt,ss_cold,ss_hot,ff_cold --out build/records/testmode 2>&1 | tee build/records/testmode.log
@@ -58,6 +60,9 @@ testmode-mc: all
 pinseq: all
 	@mkdir -p build/records
 	signoff sim signoff/vescel.toml pinseq --corner tt,ss_cold,ss_hot,ff_cold --out build/records/pinseq 2>&1 | tee build/records/pinseq.log
+power-blocks: all
+	@mkdir -p build/records
+	signoff sim records/records.toml power_blocks --corner tt,ss_cold,ss_hot,ff_cold --out build/records/power_blocks 2>&1 | tee build/records/power_blocks.log
 headroom: all
 	@mkdir -p build/records
 	signoff sim records/records.toml headroom --corner tt,ss_cold,ss_hot,ff_cold --out build/records/headroom 2>&1 | tee build/records/headroom.log
