@@ -12,6 +12,7 @@ beside their extracted values (`signoff sim ... --schematic`).
 import csv
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -31,6 +32,17 @@ EXTRA = {
                  "swing_mv_n2", "r_count", "r_ac", "ctest_ff"],
 }
 LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
+
+
+def limits() -> dict:
+    """row name -> (min, max, stretch) from the locked limits and the configuration's own rows."""
+    out = {}
+    root = Path(__file__).resolve().parents[1]
+    for f in ("signoff/vescel.limits.toml", "signoff/vescel.toml"):
+        with open(root / f, "rb") as fh:
+            for r in tomllib.load(fh).get("spec", []):
+                out[r["name"]] = (r.get("min"), r.get("max"), bool(r.get("stretch", False)))
+    return out
 
 
 def printed(folder: Path) -> dict:
@@ -54,13 +66,25 @@ def main(spec: Path, run: str, records: Path | None = None) -> str:
            f"Run: {run}. The core (nic + cmfb) is simulated extracted from its layout (capacitance only), "
            "every other cell from its schematic; the design-review headroom figures, which need "
            "device probes, come from the schematic (records/records.toml, bench headroom).", "",
-           "| row | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+           "Margin: the worst value's distance from the limit, positive when the row is met "
+           "(a stretch row says so).", "",
+           "| row | unit | limit | " + " | ".join(CORNERS) + " | margin |",
+           "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lims = limits()
     for (row, unit), where in rows.items():
         cells = []
         for c in CORNERS:
             vs = [v for w, v in where if w == c or w.startswith(c + ",")]
             cells.append(" / ".join(f"{v:.4g}" for v in vs) if vs else "")
-        out.append(f"| {row} | {unit} | " + " | ".join(cells) + " |")
+        lo, hi, stretch = lims.get(row, (None, None, False))
+        lim = (f"{lo:g} to {hi:g}" if lo is not None and hi is not None else
+               f">= {lo:g}" if lo is not None else f"<= {hi:g}" if hi is not None else "")
+        vals = [v for _, v in where]
+        gaps = ([v - lo for v in vals] if lo is not None else []) + \
+               ([hi - v for v in vals] if hi is not None else [])
+        marg = min(gaps, default=None)
+        mtxt = "" if marg is None else f"{marg:+.4g}" + (" (stretch)" if stretch else "")
+        out.append(f"| {row} | {unit} | {lim} | " + " | ".join(cells) + f" | {mtxt} |")
     out += ["", "Printed, not locked (design-review figures):", "",
             "| bench.figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for bench, names in EXTRA.items():

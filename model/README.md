@@ -15,12 +15,12 @@ leave a parallel `g0`:
     C(f)     = Im(Y_nic) / (2 pi f)                      parallel form, specification section 9
              = cneg (1 - w^2 cneg rneg tgm) / ((1 - w^2 cneg rneg tgm)^2 + (w cneg rneg)^2)
 
-| parameter | unit | meaning | tt fit (schematic) |
+| parameter | unit | meaning | tt fit (core extracted) |
 |---|---|---|---|
-| `cneg` | F | negative capacitance (low-frequency limit of C(f)) | -133.3 fF |
-| `rneg` | ohm | series negative resistance, -2/gm_eff | -227 ohm |
-| `tgm` | s | gm roll-off time constant, 1/(2 pi f_gm) | 4.08 ps (f_gm 39 GHz) |
-| `g0` | S | parallel conductance | 73.3 uS |
+| `cneg` | F | negative capacitance (low-frequency limit of C(f)) | -165.2 fF |
+| `rneg` | ohm | series negative resistance, -2/gm_eff | -145 ohm |
+| `tgm` | s | gm roll-off time constant, 1/(2 pi f_gm) | 4.72 ps (f_gm 34 GHz) |
+| `g0` | S | parallel conductance | 517 uS |
 
 Valid as a small-signal model around the operating point from 100 MHz to a few GHz. It has no
 Rb-Cc corner (below about 30 MHz the transistors' C_neg grows as the gate bias network turns the
@@ -35,22 +35,22 @@ the relative complex error, from Levy's linearised fit; numpy only), simulates t
 model in ngspice on the same .ac sweep, checks it against its own equation (ngspice only warns of a
 misnamed `.model` parameter and runs on), and prints `cneg_1g_err_pct` with the fitted parameters.
 
-Measured (schematic, `signoff sim` with the bench added in a scratch configuration, CL
-8.2u x 8.2u):
+Measured: the model bench of `RUNNAME`, the core extracted from its layout (the bench's cell
+list makes `$SIGNOFF_NETLIST` hold the drawn core), the other cells from their schematics; the
+model is refitted at each corner:
 
-| corner | cneg_1g_err_pct | C_neg(1 GHz) transistors / model, fF | fit cneg, rneg, tgm, g0 | fit rms err |
+| corner | cneg_1g_err_pct | C_neg(1 GHz) transistors / model, fF | fit cneg, rneg, tgm, g0 | fit rms / max err |
 |---|---|---|---|---|
-| tt | 0.83 | -128.14 / -129.21 | -133.3 fF, -227 ohm, 4.08 ps, 73.3 uS | 1.09% |
-| ss_cold | 0.63 | -165.13 / -166.17 | -172.9 fF, -198 ohm, 4.29 ps, 33.8 uS | 0.82% |
-| ss_hot | 0.64 | -149.46 / -150.42 | -157.7 fF, -237 ohm, 4.80 ps, 17.0 uS | 0.84% |
-| ff_cold | 1.23 | -110.92 / -112.28 | -115.2 fF, -236 ohm, 3.16 ps, 70.9 uS | 1.57% |
+| tt | 0.017 | -162.17 / -162.20 | -165.2 fF, -145 ohm, 4.72 ps, 517 uS | 0.049 / 0.20 % |
+| ss_cold | 0.014 | -161.51 / -161.54 | -164.1 fF, -134 ohm, 3.56 ps, 387 uS | 0.039 / 0.16 % |
+| ss_hot | 0.029 | -159.01 / -159.06 | -162.7 fF, -161 ohm, 4.20 ps, 422 uS | 0.068 / 0.27 % |
+| ff_cold | 0.014 | -161.57 / -161.60 | -164.1 fF, -137 ohm, 5.28 ps, 625 uS | 0.043 / 0.18 % |
 
-The model errs in one direction: C(f) of the transistors falls a little faster from 100 MHz to
-1 GHz than the model's (the Rb-Cc corner's tail), so the model lands 0.6 to 1.3% high in
-magnitude at 1 GHz.
+Below 100 MHz the transistors' C(f) grows as the Rb-Cc corner's tail enters (the gate bias network
+turns the sinks' conductance into susceptance); the model has no such term, so it holds from
+100 MHz to a few GHz, the band of the rows (plot: docs/img/model.png).
 
-Planted fault `tests/faults/cl_short.patch` (CL's w one micrometre short, 8.2u -> 7.2u), same
-tree: `fit_cneg_ff` moves from -133.3 to -124.9 fF at tt (+8.4 fF, 6.3%), -172.9 to -163.0 at
-ss_cold, -157.7 to -148.8 at ss_hot, -115.2 to -107.8 at ff_cold; `cneg_1g_ff` from -128.1 to
--120.2 fF at tt. `cneg_1g_err_pct` hardly moves (0.83 -> 0.87 at tt): the model is refitted to
-whatever circuit it is given, so the row model_cneg cannot catch a circuit fault.
+Planted faults: the model is refitted to whatever circuit it is given, so `model_cneg` cannot catch
+a circuit fault; the fault that moves the model's C_neg is `tests/faults/cc_decimal.patch` (Cc
+entered as 4.8 um squares instead of 48 um in the schematic and the layout script alike): the
+fitted C_neg turns positive at every corner and `spec:cneg_100m` fails (the sign-off's fault check).
