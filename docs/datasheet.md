@@ -1,12 +1,31 @@
 # Vescel datasheet
 
 Floating negative-capacitance cell for the differential input node of a 10 Gb/s-class optical
-receiver, IHP SG13G2, 1.08 to 1.32 V, -20 to 85 C. The core (NIC, sinks, CMFB, load capacitor) is
-drawn (`layout/core.tcl`) and every figure of the sign-off simulates it extracted from that layout
-(capacitance only); the other cells (bias, servo, oscillator, switches, control) are simulated
-from their schematics. The per-corner table is generated from a named `signoff run`
+receiver, IHP SG13G2, 1.08 to 1.32 V, -20 to 85 C: it cancels about 160 fF of the node's
+capacitance (pads, ESD, the receiver's input), so that the node's bandwidth grows 1.6 to 1.7 times,
+and it measures its own C_neg on chip in a test mode (an oscillator on the port and a counter).
+
+Every figure here comes from one run: RUNNAME, unless a line names another. The core (NIC, sinks,
+CMFB, load capacitor) is drawn (`layout/core.tcl`) and simulated extracted from that layout
+(capacitance only); the other cells (bias, servo, oscillator, switches, control) from their
+schematics. The per-corner table with limits and margins, the extracted rows beside their
+schematic values, the power by block and the headroom table are generated from that run
 (docs/datasheet_table.md, by scripts/datasheet_table.py); the plots from the same run's data
 (docs/img, by scripts/plots.py). What is not met is listed in `signoff/pending`.
+
+## Summary (worst corner, extracted core)
+
+| figure | value | limit |
+|---|---|---|
+| C_neg at 100 MHz | -162.8 to -165.3 fF | -180 to -120 fF |
+| C_neg flatness, 100 MHz to 3 GHz | 17.6 % (ss_hot) | <= 20 % |
+| bench-node bandwidth, NIC on / powered down | 1.61 (ss_cold) to 1.70 | >= 1.5 (stretch 1.8: missed) |
+| rise-time ratio from power-up, whole circuit | 1.65 (ss_cold) to 1.75 | >= 1.5 |
+| port offset, 30 fixed-seed mismatch samples, 3 sigma | -4.9 / +5.4 mV | +-15 mV |
+| supply power, NIC on, tt | 7.12 mW | <= 11 mW |
+| port noise current at 1 GHz | 19.7 to 21.5 pA/rtHz | stretch <= 20: missed at three corners |
+| test-mode ratio against .ac | 3.6 % (tt), 4.0 % (ss_hot), 14.0 % (ff_cold), 20.4 % (ss_cold) | <= 15 %: missed at ss_cold |
+| drawn core area | 32,224 um2 (`signoff run signoff/vescel_core.toml`, figure core.area_um2) | |
 
 ## Pins
 
@@ -14,9 +33,33 @@ from their schematics. The per-corner table is generated from a named `signoff r
 |---|---|---|
 | inp, inn | analog | the port: the receiver's differential input node; common mode held at VDD - 0.36 V |
 | iref | in | 50 uA reference current, sourced into the pin |
-| nic_en, osc_en, test_sel | in, static CMOS | mode pins (README, Modes) |
+| nic_en, osc_en, test_sel | in, static CMOS | mode pins (Modes, below) |
 | clk | out, CMOS | the test oscillator's clock, to the counter (`rtl/vescel_counter.sv`) |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+## Modes and transitions
+
+| nic_en | osc_en | test_sel | state | port load |
+|---|---|---|---|---|
+| 0 | 0 | x | powered down | receiver node |
+| 1 | 0 | 0 | normal: NIC on | receiver node (required) |
+| 1 | 0 | 1 | NIC on with C_test, oscillator off; the servo settles | none |
+| 0 | 1 | 0 | count N0 | none |
+| 0 | 1 | 1 | count N1 | none |
+| 1 | 1 | 1 | count N2 | none |
+| 1 | 1 | 0 | not allowed: the NIC stays off | |
+
+Any allowed state may follow any other: the pin-sequence bench (rows `pin_sequence` and
+`pin_sequence_osc`) runs power-up, N0, N1, N2 entered from N1 and from N0, (1,0,1), normal mode and
+back at every corner, and no state latches or fails to oscillate. Timing:
+
+| transition | settle |
+|---|---|
+| power-up or `nic_en` rising | the gates are precharged for ~1 us; the node is ready 2 us after (the rise-time ratio is measured there; `gate_settle_mv` 0.44 to 0.53 mV from the gates' bias) |
+| into N2 from anything but a settled (1,0,1) | `ctrl` runs the offset servo for its settle (~1 us at tt, 0.75 to 1.6 us over the corners), then starts the oscillator |
+| into N2 from a settled (1,0,1) | the oscillator starts at once; the servo holds |
+| into N0 or N1 | allow 1 us for the port CM before the count window opens |
+| count window | the counter's reset release, 20 settle cycles, then 100 counted cycles of a 100 MHz reference (1 us) |
 
 ## How it works
 
@@ -40,40 +83,63 @@ oscillator (comparator with hysteresis reading the port pins, steered current, C
 pins) joins the port through transmission gates; the test capacitor is 2 x 400 fF MIM switched at
 its far plates.
 
-## Operating conditions and timing
+## Operating conditions
 
 | item | value |
 |---|---|
-| supply | 1.08 to 1.32 V, -20 to 85 C |
-| supply power, NIC on, tt | see `power` in the table (7.1 mW at tt) |
-| power-up to NIC ready | gates precharged for ~1 us after `nic_en` rises; the rise-time ratio is measured 2 us after the supply ramp |
-| N2 (1,1,1) entered from N0, N1 or normal mode | the oscillator starts ~1 us later (ctrl's settle; 0.75 to 1.6 us over the corners) |
-| N1, N0 | allow 1 us for the port CM to settle before counting |
-| count window | 20 settle + 100 counted cycles of a 100 MHz reference |
+| supply | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| reference | 50 uA into `iref` |
+| port common mode | VDD - 0.36 V (the CMFB holds it 7 to 12 mV below vcm) |
+| port load in normal mode | the receiver's node (the bench: 200 ohm in parallel with 250 fF) |
+| supply power, NIC on | 7.12 mW at tt; 5.7 (ss_cold) to 8.5 mW (ff_cold) |
+
+Power by block (operating point, NIC on, normal mode; `signoff sim records/records.toml
+power_blocks` in the same CI run, schematic), at tt: core (NIC, sinks, CMFB) 6.41 mW, bias 0.41 mW,
+servo 0.24 mW, reference current 0.06 mW, oscillator, switches and ctrl under 1 uW (all corners:
+docs/datasheet_table.md).
+
+## Mismatch
+
+The port's differential offset over 30 fixed-seed mismatch samples at tt (row `offset`, NIC on,
+normal mode): 3 sigma -4.9 / +5.4 mV against +-15 mV. The test mode over 30 fixed-seed samples at
+tt (schematic): TESTMODE_MC.
 
 ## Use notes
 
 - With `nic_en` high in normal mode the receiver's node must be on the port: nothing in the IP can
   see it, and without a load the port's capacitance is C_off + C_neg.
-- The port's conductance with the NIC on is +0.4 to +0.7 mS (the PMOS sources' output conductance;
-  `zin.re_ynic_100m_us`): about a tenth of the bench node's 5 mS.
-- C_neg / C_test = (1/N2 - 1/N1) / (1/N1 - 1/N0) from the three counts; `python3 -m vescel.post
-  testmode` does it from the counts and the .ac files. Its error budget: the numerator is the
-  difference of two nearly equal periods (T2 / (T2 - T1) ~ 11 at tt, the oscillator's 0.5 pF Cosc
-  and the port's C_off against C_neg), so one count in ~250 is ~4 % of the ratio and 1 % of N2's
-  period ~11 %; the port CM of the three states is held within 9 to 16 mV (0.7 %/mV of the ratio).
-  Against the .ac ratio the counts read 2.8 % (tt) and 6.3 % (ss_hot) off, and 22 % (ff_cold) and
-  37 % (ss_cold) low at the cold corners (extracted core, clean-clone `.ci/run`, 23 Dec 2026,
-  05:04 UTC): the row is open (signoff/pending).
+- The port's conductance with the NIC on is +0.39 to +0.62 mS at 100 MHz (the PMOS sources' output
+  conductance; `zin.re_ynic_100m_us`): about a tenth of the bench node's 5 mS. In (1,0,1) with the
+  servo held the port's real admittance is positive from 1 kHz to a few GHz and turns negative at
+  the top of the band where the port is strongly capacitive (signoff/pending, `test_port_g`).
+- Measuring C_neg on a chip: run N0 (0,1,0), N1 (0,1,1) and N2 (1,1,1), each with a reset edge on
+  the counter and its window opened after the state has settled, read the three counts and take
+
+      C_neg / C_test = (1/N2 - 1/N1) / (1/N1 - 1/N0)
+
+  with C_test the on-chip 2 x 400 fF MIM in series (200 fF nominal, +-10 % over the process;
+  `python3 -m vescel.post testmode` does it from the counts and the .ac files). Error budget: the
+  numerator is the difference of two nearly equal periods (|T2 / (T2 - T1)| ~ 7 at tt: the
+  oscillator's Cosc and the port's C_off against C_neg), so one count in ~300 is ~2.4 % of the ratio
+  and 1 % of N2's period ~7 %; the port CM of the three states is held within 8 to 13 mV (~0.7 %/mV
+  of the ratio); C_test's own spread enters C_neg directly. Against the .ac ratio the counts read
+  3.6 % (tt), 4.0 % (ss_hot), 14.0 % (ff_cold) and 20.4 % (ss_cold) off: met at three corners, missed
+  at ss_cold (signoff/pending).
 
 ## Figures
 
-See docs/datasheet_table.md for every row at every corner, with the printed design-review
-figures (C_off, Re Y_nic, R_neg, loop details, oscillator frequencies) and the schematic's headroom
-table. Plots:
+docs/datasheet_table.md holds every row at every corner with its limit and margin, the extracted
+rows beside their schematic values, the printed design-review figures (C_off, Re Y_nic, R_neg,
+loop details, oscillator frequencies), the power by block and the schematic's headroom table.
+Plots (each footnoted with its run):
 
-![C_neg versus frequency](img/cneg.png)
+![C_neg versus frequency per corner, extracted](img/cneg.png)
 
-![Bench node transimpedance](img/node.png)
+![Bench node transimpedance, NIC on and powered down](img/node.png)
+
+![Port model against the transistors](img/model.png)
+
+![Test-mode counts per corner](img/testmode.png)
 
 ![Core layout](img/core_layout.png)
