@@ -35,20 +35,20 @@ Second review, case by case (issue 5), in the project's words:
 
 ## Review of the first cut (RV1 to RV8)
 
-Values below: `signoff run signoff/vescel.toml` in the clean-clone `.ci/run` of 23 Dec 2026, 05:04 UTC (SIGNOFF OPEN), core
+Values below: RUNNAME, core
 extracted from its layout, other cells schematic, unless the row names another run; the worst
 corner is named.
 
 | finding | handled by | shown by | value at the worst corner |
 |---|---|---|---|
-| RV1 stack does not fit at 1.08 V; vg outside its replica's compliance | PMOS source cascode removed (four devices); no vg replica: the gates sit at VDD through Rb; vcm = VDD - 0.34 V | `headroom.headroom_*_mv` (records/records.toml, schematic, printed by .ci/run at every corner); table below | sink +3 mV at ss_hot (cascode +29), sink +38 mV at tt, cascode +41 mV at ss_cold, +53 mV at ff_cold; M1 and the PMOS sources >= +47 mV at every corner. Budget of +50 mV missed by the sinks (signoff/pending, `headroom`) |
-| RV2 sinks' conductance through Rb-Cc: negative node capacitance | Rb 1000 um of rhigh (~3 MOhm; Rb (Cc + Cgg) ~10 us, twelve times the first cut), gates precharged; the servo's trim moved behind the sink cascodes | `node.cnode_min_ff` (spec `cnode_positive`); `headroom.rsink_kohm`; `zin.re_ynic_100m_us` | cnode_min +423 fF (ff_cold; +423 to +428 over the corners, extracted); the sinks are 3.9 to 9.4 kOhm (RV2 asks 50: not met, the time constant carries the row); Re Y_nic +438 to +709 uS, above the +-40 uS plan: harmless for the bandwidth and offset rows (met); the test-mode ratio's miss at the cold corners is not from it (an ideal -0.5 mS across the port in N2 moved N2's count by one, scratch deck, tt) |
-| RV3 C_neg's droop set by R_neg C_neg | 2.7 mA in a 144u pair (gm ~30 mS), trim devices off the source nodes (they alone cost 5 % of droop); gates powered down through Rb only (no pull-down term) | `zin.cneg_dev_pct` (spec `cneg_flat`), `zin.rneg_3g_ohm` | 16.9 % at ss_hot (11.8 to 16.9 %, extracted); R_neg -57 to -115 Ohm (budget -30 to -150) |
-| RV4 C_neg window full before extraction | the core drawn and extracted; threshold-tracking MOS capacitors on the source nodes (nearly off at ss_cold, inverted at ff_cold) cancel the MIM's +-10 % and the junctions' spread; CL re-sized on the extracted core | `zin.cneg_100m_ff` (spec `cneg_100m`, extracted), `vescel_core` row `core_cneg_100m`, `zin.coff_100m_ff`, `node.bw_ratio` | -154.0 to -159.0 fF extracted (design target -130 to -170: met); C_off 328 to 336 fF against 100 fF budgeted: missed (M1's overlap 0.9 fF/um of W, PMOS drains, drawn wiring +70 fF); bw_ext 1.605 (ss_cold) to 1.678 (target 1.6) |
-| RV5 power-up benches measure before the gates settle | a one-shot in the bias closes PMOS switches from VDD to the gates for ~1 us after nic_on rises; the system, offset and power benches print `gate_settle_mv` and fail above 5 mV | `system.gate_settle_mv`, `power.gate_settle_mv`, `offset.gate_settle_mv` | 0.52 mV at ff_cold (0.44 to 0.52 mV, limit 5 mV) |
-| RV6 no counts; wrong-sign counts | reset edge after t = 0; one state a run with its window after the state settles; comparator sensing at the port; Cosc on the port pins; the oscillator's CM loop holds N0/N1 at N2's CM (35 mV apart before); trapezoidal integration at reltol 1e-3 (counts within 1 % of gear at 1e-5); any count triple is a measurement (tests/cases testmode_wrong_sign, testmode_over_cancelled) | `testmode.ratio_err_pct` (row `testmode_ratio`), `testmode.swing_mv`, `testmode.count_min`, in the sign-off on the extracted core | counts right-signed at every corner; swing 52.2 mV (ff_cold, limit 100), 218 counts (ss_cold, limit 100): met; ratio 2.8 % (tt), 6.3 % (ss_hot), 22.4 % (ff_cold), 37.0 % (ss_cold): missed at the cold corners (signoff/pending, four attempts) |
-| RV7 a mode change latches; kick cannot see it | parked servo balanced (hold capacitor referred to vref); ctrl runs the servo for its settle (~1 us; the servo 4x faster, UGF 0.59 to 1.43 MHz) before the oscillator starts when N2 is entered from anything but a settled (1,0,1); the pin-sequence bench in the sign-off at every corner | `pinseq.latched` (row `pin_sequence`), `pinseq.osc_off` (row `pin_sequence_osc`), `testg.g_min_101_us` (row `test_port_g`) | latched 0 and osc_off 0 at every corner (extracted); test_port_g +54 uS (ss_hot) to +240 uS, -423 uS at ff_cold above ~5.5 GHz (pending) |
-| RV8 the model-moving fault caught only by a 5 fF margin | `cc_decimal`: Cc entered as 4.8 um squares instead of 48 um in schematic and layout alike | the fault check of `signoff run` (fails spec:cneg_100m) | C_neg +55 to +84 fF, extracted, at every corner (scratch run of the patched copy, 23 Dec): caught |
+| RV1 stack does not fit at 1.08 V; vg outside its replica's compliance | PMOS source cascode removed (four devices); no vg replica: the gates sit at VDD through Rb; sink 720u/0.3u and cascode 240u/0.13u sized for Vdsat, vbc splitting ss_hot's room between them; vcm = VDD - 0.36 V | `headroom.headroom_*_mv` (records/records.toml, schematic, printed by .ci/run at every corner); table below | every stacked device >= +50 mV at every corner: ss_hot sink +50.2, cascode +54.3, PMOS source +58.6, M1 +82.6 mV (schematic); the cost is port noise (stretch row `noise` 21.5 pA/rtHz at ss_hot against 20: the sink's gm at lower Vdsat) |
+| RV2 sinks' conductance through Rb-Cc: negative node capacitance | Rb 1000 um of rhigh (~3 MOhm; Rb (Cc + Cgg) ~10 us, twelve times the first cut), gates precharged; the servo's trim behind the sink cascodes | `node.cnode_min_ff` (spec `cnode_positive`); `headroom.rsink_kohm`; `zin.re_ynic_100m_us` | cnode_min +413 fF (ff_cold; +413 to +423 over the corners, extracted); the sinks are 3.7 to 5.5 kOhm (RV2 asks 50: not met, the time constant carries the row; without the cascode cnode_min fell to -769 fF); Re Y_nic +385 to +623 uS, above the +-40 uS plan: harmless for the bandwidth and offset rows (met); the test-mode ratio's miss at ss_cold is not from it (an ideal -0.5 mS across the port in N2 moved N2's count by one, scratch deck, tt) |
+| RV3 C_neg's droop set by R_neg C_neg | 2.6 mA in a 144u pair (gm ~30 mS), trim devices off the source nodes (they alone cost 5 % of droop), the sink's drain kept small (a 1080u sink cost 2 %); gates powered down through Rb only (no pull-down term) | `zin.cneg_dev_pct` (spec `cneg_flat`), `zin.rneg_3g_ohm` | 17.6 % at ss_hot (12.6 to 17.6 %, extracted); R_neg -74 to -122 Ohm (budget -30 to -150: met) |
+| RV4 C_neg window full before extraction | the core drawn and extracted; threshold-tracking MOS capacitors on the source nodes (nearly off at ss_cold, inverted at ff_cold) cancel the MIM's +-10 % and the junctions' spread; CL re-sized on the extracted core | `zin.cneg_100m_ff` (spec `cneg_100m`, extracted), `vescel_core` row `core_cneg_100m`, `zin.coff_100m_ff`, `node.bw_ratio` | -162.8 to -165.3 fF extracted (design target -130 to -170: met); C_off 328 to 336 fF against 100 fF budgeted: missed (M1's overlap 0.9 fF/um of W, PMOS drains, drawn wiring +70 fF); bw_ext 1.613 (ss_cold) to 1.704 (target 1.6: met) |
+| RV5 power-up benches measure before the gates settle | a one-shot in the bias closes PMOS switches from VDD to the gates for ~1 us after nic_on rises; the system, offset and power benches print `gate_settle_mv` and fail above 5 mV | `system.gate_settle_mv`, `power.gate_settle_mv`, `offset.gate_settle_mv` | 0.53 mV at ff_cold (0.44 to 0.53 mV, limit 5 mV) |
+| RV6 no counts; wrong-sign counts | reset edge after t = 0; one state a run with its window after the state settles; comparator sensing at the port; Cosc on the port pins; the oscillator's CM loop holds N0/N1 at N2's CM (35 mV apart before); trapezoidal integration at reltol 1e-3 (counts within 1 % of gear at 1e-5); the sink cascode's margin at ss_cold (+41 -> +65 mV); any count triple is a measurement (tests/cases testmode_wrong_sign, testmode_over_cancelled) | `testmode.ratio_err_pct` (row `testmode_ratio`), `testmode.swing_mv`, `testmode.count_min`, in the sign-off on the extracted core | counts right-signed at every corner; swing 52.5 mV (ff_cold, limit 100), 201 counts (ss_cold, limit 100): met; ratio 3.6 % (tt), 4.0 % (ss_hot), 14.0 % (ff_cold): met; 20.4 % (ss_cold): missed (signoff/pending, six attempts) |
+| RV7 a mode change latches; kick cannot see it | parked servo balanced (hold capacitor referred to vref); ctrl runs the servo for its settle (~1 us; the servo 4x faster, UGF 0.59 to 1.43 MHz) before the oscillator starts when N2 is entered from anything but a settled (1,0,1); the pin-sequence bench in the sign-off at every corner | `pinseq.latched` (row `pin_sequence`), `pinseq.osc_off` (row `pin_sequence_osc`), `testg.g_min_101_us` (row `test_port_g`) | latched 0 and osc_off 0 at every corner (extracted); test_port_g: G positive from 1 kHz to a few GHz at every corner (+489 to +731 uS at 1 kHz), negative at the top of the band: -57 (tt) and -102 uS (ss_hot) at 10 GHz, -781 uS at ff_cold above 4.5 GHz (pending) |
+| RV8 the model-moving fault caught only by a 5 fF margin | `cc_decimal`: Cc entered as 4.8 um squares instead of 48 um in schematic and layout alike | the fault check of `signoff run` (fails spec:cneg_100m) | caught: spec:cneg_100m fails on the patched copy (the fault check of the run named above); C_neg +55 to +84 fF, extracted, at every corner with the sinks of the first revision (scratch run of the patched copy, 23 Dec 2026, 05:00 UTC) |
 
 ## Headroom budget at 1.08 V (RV1)
 
