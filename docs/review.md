@@ -48,7 +48,7 @@ corner is named.
 | RV5 power-up benches measure before the gates settle | a one-shot in the bias closes PMOS switches from VDD to the gates for ~1 us after nic_on rises; the system, offset and power benches print `gate_settle_mv` and fail above 5 mV | `system.gate_settle_mv`, `power.gate_settle_mv`, `offset.gate_settle_mv` | 0.53 mV at ff_cold (0.44 to 0.53 mV, limit 5 mV) |
 | RV6 no counts; wrong-sign counts | reset edge after t = 0; one state a run with its window after the state settles; comparator sensing at the port; Cosc on the port pins; the oscillator's CM loop holds N0/N1 at N2's CM (35 mV apart before); trapezoidal integration at reltol 1e-3 (counts within 1 % of gear at 1e-5); the sink cascode's margin at ss_cold (+41 -> +65 mV); any count triple is a measurement (tests/cases testmode_wrong_sign, testmode_over_cancelled) | `testmode.ratio_err_pct` (row `testmode_ratio`), `testmode.swing_mv`, `testmode.count_min`, in the sign-off on the extracted core | counts right-signed at every corner; swing 52.5 mV (ff_cold, limit 100), 201 counts (ss_cold, limit 100): met; ratio 3.6 % (tt), 4.0 % (ss_hot), 14.0 % (ff_cold): met; 20.4 % (ss_cold): missed (signoff/pending, six attempts) |
 | RV7 a mode change latches; kick cannot see it | parked servo balanced (hold capacitor referred to vref); ctrl runs the servo for its settle (~1 us; the servo 4x faster, UGF 0.59 to 1.43 MHz) before the oscillator starts when N2 is entered from anything but a settled (1,0,1); the pin-sequence bench in the sign-off at every corner | `pinseq.latched` (row `pin_sequence`), `pinseq.osc_off` (row `pin_sequence_osc`), `testg.g_min_101_us` (row `test_port_g`) | latched 0 and osc_off 0 at every corner (extracted); test_port_g: G positive from 1 kHz to a few GHz at every corner (+489 to +731 uS at 1 kHz), negative at the top of the band: -57 (tt) and -102 uS (ss_hot) at 10 GHz, -781 uS at ff_cold above 4.5 GHz (pending) |
-| RV8 the model-moving fault caught only by a 5 fF margin | `cc_decimal`: Cc entered as 4.8 um squares instead of 48 um in schematic and layout alike | the fault check of `signoff run` (fails spec:cneg_100m) | caught: spec:cneg_100m fails on the patched copy (the fault check of the run named above); C_neg +55 to +84 fF, extracted, at every corner with the sinks of the first revision (scratch run of the patched copy, 23 Dec 2026, 05:00 UTC) |
+| RV8 the model-moving fault caught only by a 5 fF margin | `cc_decimal`: Cc entered as 4.8 um squares instead of 48 um in schematic and layout alike | the fault check of `signoff run` (fails spec:cneg_100m) | caught: spec:cneg_100m fails on the patched copy (the fault check of the run named above); C_neg +55 to +84 fF, extracted, at every corner with the sinks of the first revision (scratch run of the patched copy, 23 Dec 2026) |
 
 ## Headroom budget at 1.08 V (RV1)
 
