@@ -88,9 +88,10 @@ and run, the first the main job, the second the tests:
     make setup test    # the Python known-answer tests and the counter's Icarus bench
 
 `make signoff` runs the whole sign-off as CI does (`.ci/run` installs, builds from source, runs
-`make test`, prints the schematic's headroom figures, then `signoff run` on each configuration in
+`make test`, prints the schematic's headroom figures, the power by block and the extracted rows'
+benches on the schematic for the datasheet, then `signoff run` on each configuration in
 `signoff/`). `make records` runs the records that CI does not: the testmode bench on the schematic,
-headroom, testmode-mc (docs/records.md).
+headroom, power by block, testmode-mc (docs/records.md).
 
 The project needs `signoff`, the sign-off tool on the chip machine (`signoff help`). Its last line
 is the verdict, and only **SIGNOFF PASS** is signed off: SIGNOFF OPEN means that everything that
