@@ -23,6 +23,25 @@ at every corner. Run named in docs/review.md (headroom table) and docs/datasheet
 
 ## Testmode over 30 fixed-seed mismatch samples (DR3, issue 5), `make testmode-mc`
 
-Not run in this revision: the test-mode ratio row is still open (signoff/pending), and a mismatch
-record of a ratio that misses at the typical corner would record the same miss. The normal-mode
-offset over 30 fixed-seed samples is a sign-off row (`offset`), met (datasheet).
+`signoff sim records/records.toml testmode --corner tt --samples 30` (every cell from its
+schematic, the design of this revision, 23 Dec 2026, 07:27 to 08:14 UTC). 28 of the 30 samples gave
+their three counts; two (samples 18 and 21) and the unperturbed tt run stopped on ngspice's
+"time reversal ... in Icarus Shim VPI" (the counter's co-simulation cannot step back after ngspice
+rejects a time step that an event has already reached: a failure, never a figure; the sign-off's
+testmode bench on the extracted core ran all twelve counts at every corner). Over the 28:
+
+| figure | mean | sigma | min | max |
+|---|---|---|---|---|
+| ratio_err_pct (row `testmode_ratio`, limit 15 %) | 21.0 | 25.6 | 0.24 | 92.3 |
+| r_count (C_neg/C_test from the counts) | -0.524 | 0.174 | -0.728 | -0.050 |
+| r_ac (the .ac ratio) | -0.651 | 0.006 | -0.663 | -0.635 |
+| swing_mv (limit 100 mV) | 50.7 | 1.4 | 46.9 | 53.0 |
+| count_min (limit 100) | 278.5 | 5.1 | 271 | 290 |
+| N0 / N1 / N2 counts | 325 / 279 / 302 | 5.7 / 5.1 / 9.2 | | |
+
+Failure: 11 of the 28 samples read the ratio more than 15 % off (17.6 to 92.3 %), while r_ac moves
+by +-2 %: in the worst (samples 3 and 17) N2 counts within 3 of N1, so the oscillator sees almost no
+C_neg in N2, and their N2 common mode sits 10 to 35 mV below N0's. The swing and the window rows
+hold in every sample. The cause is not found yet (candidates: the held servo trim against the
+mismatch when the oscillator's swing moves the source nodes, the CM difference between the states
+under mismatch); open in signoff/pending (`testmode_mc`).
