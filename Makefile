@@ -25,6 +25,7 @@ include mk/rtl.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/layout.mk
+include mk/eye.mk
 
 # The tests: Python known-answer tests and the counter's Icarus bench.
 test: pytest rtl-check
@@ -47,10 +48,12 @@ tt: all
 #  pinseq:      the pin sequence alone at every corner (DR9, RV7; CI runs it within the sign-off)
 #  testmode:    the three counts and the ratio at every corner on the schematic (the sign-off runs
 #               them on the extracted core)
+#  eye:         the port model's 10 Gb/s PRBS eyes against the powered-down node at every corner,
+#               and against the whole circuit at tt (mk/eye.mk, issue 8); eye-tr15 is the long one
 #  power-blocks: the supply power by block at every corner (schematic operating point; .ci/run
 #               prints it too, for the datasheet)
 .PHONY: records testmode-mc headroom pinseq testmode power-blocks
-records: testmode headroom testmode-mc power-blocks
+records: testmode headroom testmode-mc power-blocks eye
 testmode: all
 	@mkdir -p build/records
 	signoff sim records/records.toml testmode --corner tt,ss_cold,ss_hot,ff_cold --out build/records/testmode 2>&1 | tee build/records/testmode.log

@@ -8,6 +8,8 @@ Layout, checked by running ngspice 45 on this machine:
 * ``set wr_singlescale``: the scale once, then the value columns of each vector
   (``f re1 im1 re2 im2``).
 * ``set wr_vecnames``: a first line of names (``frequency y y v(a) v(a)``).
+* a .tran run's vectors are real: ``time value`` each (default), or ``time v1 v2 ...`` with
+  ``wr_singlescale``.
 
 Numbers are written as ``% .8e``: a frequency carries nine significant digits.
 """
@@ -87,6 +89,40 @@ def read_complex(path, index: int = 0) -> tuple[np.ndarray, np.ndarray]:
         raise VescelError(f"{path}: frequency {scale[0]:g} is not positive")
     re_col, im_col = cols[index]
     return scale.copy(), table[:, re_col] + 1j * table[:, im_col]
+
+
+def read_real(path, count: int | None = None) -> tuple[np.ndarray, list[np.ndarray]]:
+    """Return (scale, [values, ...]) of the real vectors of a wrdata file of a .tran run.
+
+    Accepts the default layout (scale, value per vector) and the wr_singlescale layout
+    (scale, value, value, ...), with or without the wr_vecnames header; with the header the
+    layout is read from the names (the scale named once: singlescale). `count`, when given, is
+    the number of vectors the file must hold. The scale must not fall (ngspice writes a time
+    point twice at a breakpoint) and must start at or above 0.
+    """
+    path = Path(path)
+    names, table = _read_table(path)
+    ncol = table.shape[1]
+    scale = table[:, 0]
+    if names is not None and len(names) != ncol:
+        raise VescelError(f"{path}: header names {len(names)} columns, data has {ncol}")
+    if ncol < 2:
+        raise VescelError(f"{path}: {ncol} column: no vector beside the scale")
+    if names is not None:
+        paired = ncol % 2 == 0 and all(names[2 * k] == names[0] for k in range(ncol // 2))
+    else:
+        paired = ncol % 2 == 0 and all(np.array_equal(table[:, 2 * k], scale)
+                                       for k in range(ncol // 2))
+    cols = [2 * k + 1 for k in range(ncol // 2)] if paired else list(range(1, ncol))
+    if paired and not all(np.array_equal(table[:, 2 * k], scale) for k in range(ncol // 2)):
+        raise VescelError(f"{path}: the vectors' scale columns differ")
+    if count is not None and len(cols) != count:
+        raise VescelError(f"{path}: holds {len(cols)} real vector(s), want {count}")
+    if len(scale) < 2 or np.any(np.diff(scale) < 0):
+        raise VescelError(f"{path}: the time does not rise")
+    if scale[0] < 0:
+        raise VescelError(f"{path}: time {scale[0]:g} is negative")
+    return scale.copy(), [table[:, c].copy() for c in cols]
 
 
 def read_counts(path) -> tuple[int, int, int]:

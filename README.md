@@ -91,7 +91,8 @@ and run, the first the main job, the second the tests:
 `make test`, prints the schematic's headroom figures, the power by block and the extracted rows'
 benches on the schematic for the datasheet, then `signoff run` on each configuration in
 `signoff/`). `make records` runs the records that CI does not: the testmode bench on the schematic,
-headroom, power by block, testmode-mc (docs/records.md).
+headroom, power by block, testmode-mc, and the port model's eyes against the powered-down node
+and the transistors (`make eye`; docs/records.md).
 
 The project needs `signoff`, the sign-off tool on the chip machine (`signoff help`). Its last line
 is the verdict, and only **SIGNOFF PASS** is signed off: SIGNOFF OPEN means that everything that

@@ -338,3 +338,11 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   logs, and compares the compiled model's ngspice admittance with its own equation over the
   fitted band (`model_sim_err_pct`, 6e-9 % at tt), failing above 0.1%; a test checks that a
   wrong parameter set is caught.
+- **Eye record: a larger crossing spread on one PRBS7 period than on the whole PRBS15 (15.71
+  against 15.41 ps, model node, tt).** python/vescel/eye.py took the crossings of the mid level
+  of the sampled 1s and 0s; PRBS7's unbalanced pattern moves that level off the node's zero, and
+  the rising and falling crossings move apart. Fix: the crossings are those of the zero-input
+  level (the .op at zero current): 15.38 ps on PRBS7, 15.41 ps on PRBS15.
+- **Eye record: the whole-circuit PRBS15 held 7.9 GB after 44 minutes of its hour.** ngspice
+  keeps every vector of the circuit at every time point, and the run has 1.65 million of them.
+  Fix: the eye decks `save` only the nodes they read; the run ends at about 0.1 GB.

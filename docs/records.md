@@ -45,3 +45,119 @@ C_neg in N2, and their N2 common mode sits 10 to 35 mV below N0's. The swing and
 hold in every sample. The cause is not found yet (candidates: the held servo trim against the
 mismatch when the oscillator's swing moves the source nodes, the CM difference between the states
 under mismatch); open in signoff/pending (`testmode_mc`).
+
+## Eye with the port model (issue 8), `make eye`
+
+What was run: `make eye EYE_JOBS=3` (mk/eye.mk; 23 Dec 2026, 08:55 to 08:57 UTC, the design of
+this revision), which is `signoff sim records/records.toml eye` at tt, ss_cold, ss_hot and ff_cold
+and `signoff sim records/records.toml eye_tr` at tt; and `make eye-tr15` (table 3). Every
+cell is simulated from its **schematic** (records/records.toml), not with the core extracted from
+its layout as the sign-off simulates it. The bench command is `python3 -m vescel.eye` (python/vescel/eye.py) with
+the decks benches/eye_model.sp and benches/eye_tr.sp.
+
+At each corner the bench first does what the model bench does: it runs the zin deck, fits the
+model's `cneg`, `rneg`, `tgm`, `g0` to Y_nic = Y_on - Y_off from 100 MHz to 3 GHz with
+python/vescel/model.py's functions, and checks the compiled model against its equation in .ac.
+The stimulus is the bench node's Norton source carrying a +-50 uA NRZ current (the system bench's
+100 uA step, 20 mV across r_bench), 20 ps edges, 100 ps UI, from a .op at zero current; the PRBS
+is x^15 + x^14 + 1 (PRBS15) or x^7 + x^6 + 1 (PRBS7) from the all-ones state, each after a
+lead-in of its own last bits (256 UI, 8 UI) so that every evaluated UI has its periodic history.
+The swing that the shares refer to is I_pp x r_bench = 20 mV.
+
+- **Eye height**: at the best sampling phase (1 ps steps over two UI from each bit's start), the
+  lowest sample of the 1s less the highest sample of the 0s.
+- **DDJ**: peak-to-peak spread of the zero crossings (of the node's zero-input level, its .op at
+  zero current), folded on the UI grid. Every run below counted exactly one crossing a sent
+  transition (16384 in PRBS15, 64 in PRBS7).
+
+**The nodes.** The model node is the bench's 200 ohm and 250 fF, the powered-down circuit's port
+admittance, and the compiled model, in parallel: Y_node = Y_off + Y_nic(model). The powered-down
+circuit's port admittance (Y_off less the bench's R and C) is a Foster RC network fitted at the
+same corner over the zin sweep, 1 MHz to 20 GHz: a parallel R and C and 7 series R-C branches (8
+at ff_cold), non-negative least squares, largest error 0.024 to 0.028% of |Y_off|. Beside the
+transistors (table 2) this network tracks the powered-down circuit within 0.6 uV over one PRBS7
+period, so the powered-down node is represented by linear parts, and the model node differs from
+it only by the model. The model node's admittance against the transistors' NIC-on node, largest
+|Y_node / Y_on - 1|: 0.010 to 0.020% from 1 to 100 MHz, 0.07 to 0.12% from 100 MHz to 3 GHz (the
+fitted band), and 6.8 to 10.6% above it, at 20 GHz (tt: 1.0% at 5 GHz, 4.6% at 10 GHz).
+
+**Table 1: PRBS15 (32767 UI, 3.3 us) at every corner, model node and powered-down node.**
+Gear at reltol 1e-4 (records/records.toml), steps of 2 ps at most.
+
+| corner | fit: cneg, rneg, tgm, g0 | model node: eye | DDJ | powered down: eye | DDJ |
+|---|---|---|---|---|---|
+| tt | -122.2 fF, -215 ohm, 7.93 ps, 516 uS | 8.41 mV (42.1%) | 15.4 ps | 4.13 mV (20.7%) | 47.1 ps |
+| ss_cold | -116.8 fF, -201 ohm, 6.02 ps, 386 uS | 8.08 mV (40.4%) | 18.2 ps | 4.04 mV (20.2%) | 47.9 ps |
+| ss_hot | -118.1 fF, -236 ohm, 7.46 ps, 421 uS | 8.02 mV (40.1%) | 17.6 ps | 4.04 mV (20.2%) | 47.8 ps |
+| ff_cold | -121.3 fF, -210 ohm, 8.77 ps, 624 uS | 8.62 mV (43.1%) | 14.1 ps | 4.23 mV (21.1%) | 46.4 ps |
+
+The model doubles the eye height and cuts the DDJ to a third at every corner. The levels at the
+sampling phase (mean of the 1s less mean of the 0s) are 13.1 to 13.3 mV on the model node and 11.9
+to 12.0 mV powered down: the NIC's parallel conductance g0 (386 to 624 uS) lowers the node's
+low-frequency resistance (tt: |Z_on| 177.5 ohm at 1 MHz against 198.4 ohm powered down), so the
+gain comes from the bandwidth, not the level.
+
+**Table 2: one PRBS7 period (127 UI) at tt through the whole circuit**, NIC on and then powered
+down, the linear nodes driven by the same source in the same run (shared time points). Gear at
+reltol 1e-4, steps of 2 ps at most, 40 s for both runs.
+
+| node | eye | DDJ | largest difference of the node voltage |
+|---|---|---|---|
+| whole circuit, NIC on (transistors) | 8.46 mV (42.3%) | 15.42 ps | |
+| model node | 8.42 mV (42.1%) | 15.43 ps | 0.067 mV (0.34% of the swing) from the transistors; 0.026 mV at the sampling phase |
+| whole circuit, powered down | 4.20 mV (21.0%) | 46.84 ps | |
+| powered-down node (RC network) | 4.20 mV (21.0%) | 46.85 ps | 0.0006 mV from the transistors |
+
+The model holds over the PRBS7: its eye is 0.04 mV (0.5%) lower than the transistors', its DDJ
+the same to 0.01 ps, and the node voltages differ by 0.067 mV at most, during the source's edges
+(where the model's departure above 3 GHz shows), 0.026 mV at the sampling phase. The picture at the end of this section shows both eyes (footnote 1).
+
+**Table 3: the whole PRBS15 (32767 UI, 3.3 us) at tt through the whole circuit**, NIC on, beside
+the model node in the same run (`make eye-tr15`, bench eye_tr15; 23 Dec 2026, 07:45 to 08:48 UTC, with the previous revision's sinks (360u/0.5u, cascode 160u/0.2u): a rerun on this revision's design was started at 08:55 UTC): trapezoidal at reltol 1e-3
+(on the PRBS7 it ran about as fast as gear at 1e-4, the 2 ps step limit setting the pace, and
+moved the eyes by +0.02 mV and the largest difference by 0.2 uV), steps of 2 ps at most; 63
+minutes on one core, 1.65 million time points.
+
+| node | eye | DDJ | largest difference of the node voltage |
+|---|---|---|---|
+| whole circuit, NIC on (transistors) | 8.44 mV (42.2%) | 15.38 ps | |
+| model node | 8.40 mV (42.0%) | 15.39 ps | 0.067 mV (0.34% of the swing) from the transistors; 0.023 mV at the sampling phase |
+
+**The Rb-Cc term is not needed for the eye.** Over the 3.3 us the model's eye stays 0.04 mV below
+the transistors', as on the PRBS7, and the largest difference is the PRBS7's (0.067 mV, the same
+in the first and the second half of the run); the difference averaged over 100 UI stays within
+0.22 uV (read from the run's node voltages by a scratch script, not a bench figure), so the
+model's missing low-frequency term leaves no baseline wander. The reason is at the node: below a
+few MHz the transistors' C_neg grows (-200 fF at 1 MHz in the zin sweep at tt, against the
+model's -118 fF; about -1.1 pF near 300 kHz, PRBS15's lowest line, in a scratch .ac of the zin
+deck from 1 kHz), but the susceptance this leaves, 0.5 to 2 uS, is swamped by the bench's 5 mS:
+the model node's admittance is within 0.02% of the transistors' from 1 to 100 MHz at every corner.
+No parameter was added to the model.
+
+**Checks of the runs** (scratch reruns of the same decks in their run folders, with only the
+method or step changed; not make targets): the tt PRBS15 model deck with steps of 0.5 ps gives an
+eye of 8.41 mV on the model node and 4.17 mV powered down (+0.03 mV each), trapezoidal at 2 ps
+8.40 and 4.15 mV; the PRBS7 transistor deck trapezoidal at reltol 1e-3 gives 8.44 mV on the
+transistors, 8.40 mV on the model node, and the same largest difference, 0.067 mV.
+
+**Not run**: the eye on the extracted core (the schematic's fitted `cneg`, -117 to -122 fF, is
+smaller in magnitude than the extracted core's C_neg at 100 MHz, -163 to -165 fF (Vescel
+datasheet, summary), so the extracted eye would likely open further); the
+transistor runs at the other corners; mismatch; other amplitudes than +-50 uA (no large-signal
+limit is checked); noise and random jitter.
+
+**What failed**: the first version of the post-processor took the crossings of the mid level of
+the sampled 1s and 0s; with PRBS7's unbalanced levels that gave a larger spread on one period
+than on the whole PRBS15 on the same node (15.71 ps against 15.41 ps), which cannot be. Fixed:
+the crossings are those of the zero-input level. Three starts of `make eye-tr15` came before the
+first complete one (on the previous revision's sinks): the first ended after 9 minutes by a SIGTERM from outside the bench (the machine is
+shared), the second was stopped at 12 minutes to take the crossing fix, and the third was stopped
+at 44 minutes with its ngspice holding 7.9 GB: the deck kept every node of the circuit at every
+time point. Fixed: the decks save only the nodes they read (about 0.1 GB for the recorded run).
+
+1. The picture below: `make eye-plot` (scripts/eye_plot.py) from the run of `make eye` above
+   (the footnote's time is the date of build/records/eye.log), tt: left, PRBS15 on the model
+   node and the powered-down node; right, one PRBS7 period on the whole circuit with the NIC on
+   and on the model node. Model and schematic (every cell), as its footnote says.
+
+![Eye of the model node against the powered-down node and the transistors](img/eye_model.png)
