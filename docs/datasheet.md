@@ -5,7 +5,7 @@ receiver, IHP SG13G2, 1.08 to 1.32 V, -20 to 85 C: it cancels about 160 fF of th
 capacitance (pads, ESD, the receiver's input), so that the node's bandwidth grows 1.6 to 1.7 times,
 and it measures its own C_neg on chip in a test mode (an oscillator on the port and a counter).
 
-Every figure here comes from one run: RUNNAME, unless a line names another. The core (NIC, sinks,
+Every figure here comes from one run: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 4a06bf6 with an empty HOME (23 Dec 2026, 08:58 UTC, 21.5 minutes in all; SIGNOFF OPEN), unless a line names another. The core (NIC, sinks,
 CMFB, load capacitor) is drawn (`layout/core.tcl`) and simulated extracted from that layout
 (capacitance only); the other cells (bias, servo, oscillator, switches, control) from their
 schematics. The per-corner table with limits and margins, the extracted rows beside their
@@ -25,7 +25,7 @@ schematic values, the power by block and the headroom table are generated from t
 | supply power, NIC on, tt | 7.12 mW | <= 11 mW |
 | port noise current at 1 GHz | 19.7 to 21.5 pA/rtHz | stretch <= 20: missed at three corners |
 | test-mode ratio against .ac | 3.6 % (tt), 4.0 % (ss_hot), 14.0 % (ff_cold), 20.4 % (ss_cold) | <= 15 %: missed at ss_cold |
-| drawn core area | 32,224 um2 (`signoff run signoff/vescel_core.toml`, figure core.area_um2) | |
+| drawn core area | 32,313 um2 (`signoff run signoff/vescel_core.toml` in the same CI run, figure core.area_um2) | |
 
 ## Pins
 
@@ -103,7 +103,10 @@ docs/datasheet_table.md).
 
 The port's differential offset over 30 fixed-seed mismatch samples at tt (row `offset`, NIC on,
 normal mode): 3 sigma -4.9 / +5.4 mV against +-15 mV. The test mode over 30 fixed-seed samples at
-tt (schematic): TESTMODE_MC.
+tt (schematic, `make testmode-mc`, 23 Dec 2026; Long records): 28 of 30 samples gave counts, and 11
+of them read the ratio more than 15 % off (mean 21.0 %, sigma 25.6 %, worst 92.3 %) while the .ac
+ratio moved +-2 %; swing (46.9 to 53.0 mV) and window (>= 271 counts) held in all. Open
+(signoff/pending, `testmode_mc`).
 
 ## Use notes
 
@@ -141,5 +144,7 @@ Plots (each footnoted with its run):
 ![Port model against the transistors](img/model.png)
 
 ![Test-mode counts per corner](img/testmode.png)
+
+![Eye of the model node against the powered-down node and the transistors (`make eye`, schematic; Long records)](img/eye_model.png)
 
 ![Core layout](img/core_layout.png)

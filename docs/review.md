@@ -35,7 +35,7 @@ Second review, case by case (issue 5), in the project's words:
 
 ## Review of the first cut (RV1 to RV8)
 
-Values below: RUNNAME, core
+Values below: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 4a06bf6 with an empty HOME (23 Dec 2026, 08:58 UTC, 21.5 minutes in all; SIGNOFF OPEN), core
 extracted from its layout, other cells schematic, unless the row names another run; the worst
 corner is named.
 
