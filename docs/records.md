@@ -113,15 +113,15 @@ the same to 0.01 ps, and the node voltages differ by 0.067 mV at most, during th
 (where the model's departure above 3 GHz shows), 0.026 mV at the sampling phase. The picture at the end of this section shows both eyes (footnote 1).
 
 **Table 3: the whole PRBS15 (32767 UI, 3.3 us) at tt through the whole circuit**, NIC on, beside
-the model node in the same run (`make eye-tr15`, bench eye_tr15; 23 Dec 2026, 07:45 to 08:48 UTC, with the previous revision's sinks (360u/0.5u, cascode 160u/0.2u): a rerun on this revision's design was started at 08:55 UTC): trapezoidal at reltol 1e-3
+the model node in the same run (`make eye-tr15`, bench eye_tr15; 23 Dec 2026, 08:55 to 10:05 UTC, the design of this revision; the first complete run, on the previous revision's sinks, gave 8.44 / 8.40 mV and the same 0.067 mV): trapezoidal at reltol 1e-3
 (on the PRBS7 it ran about as fast as gear at 1e-4, the 2 ps step limit setting the pace, and
 moved the eyes by +0.02 mV and the largest difference by 0.2 uV), steps of 2 ps at most; 63
 minutes on one core, 1.65 million time points.
 
 | node | eye | DDJ | largest difference of the node voltage |
 |---|---|---|---|
-| whole circuit, NIC on (transistors) | 8.44 mV (42.2%) | 15.38 ps | |
-| model node | 8.40 mV (42.0%) | 15.39 ps | 0.067 mV (0.34% of the swing) from the transistors; 0.023 mV at the sampling phase |
+| whole circuit, NIC on (transistors) | 8.48 mV (42.4%) | 15.42 ps | |
+| model node | 8.44 mV (42.2%) | 15.42 ps | 0.068 mV (0.34% of the swing) from the transistors; 0.026 mV at the sampling phase |
 
 **The Rb-Cc term is not needed for the eye.** Over the 3.3 us the model's eye stays 0.04 mV below
 the transistors', as on the PRBS7, and the largest difference is the PRBS7's (0.067 mV, the same

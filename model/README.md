@@ -59,8 +59,8 @@ fitted C_neg turns positive at every corner and `spec:cneg_100m` fails (the sign
 
 `make eye` (Long records, section "Eye with the port model") puts the compiled model across the
 bench node with the powered-down port: a 10 Gb/s PRBS15 at each corner, and at tt beside the whole
-circuit. On the whole PRBS15 (3.3 us, schematic, tt, the previous revision's sinks) the model node's eye
-is 8.40 mV against the transistors' 8.44 mV, its crossing spread 15.39 against 15.38 ps, and the node voltages differ by
-0.067 mV at most, during the edges (0.34% of the 20 mV swing). The missing Rb-Cc corner does not
+circuit. On the whole PRBS15 (3.3 us, schematic, tt) the model node's eye is 8.44 mV against the
+transistors' 8.48 mV, its crossing spread 15.42 against 15.42 ps, and the node voltages differ by
+0.068 mV at most, during the edges (0.34% of the 20 mV swing). The missing Rb-Cc corner does not
 show in the eye: the bench's 200 ohm swamps the susceptance that it leaves below a few MHz, so no
 parameter was added.
