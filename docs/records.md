@@ -126,7 +126,7 @@ minutes on one core, 1.65 million time points.
 **The Rb-Cc term is not needed for the eye.** Over the 3.3 us the model's eye stays 0.04 mV below
 the transistors', as on the PRBS7, and the largest difference is the PRBS7's (0.067 mV, the same
 in the first and the second half of the run); the difference averaged over 100 UI stays within
-0.22 uV (read from the run's node voltages by a scratch script, not a bench figure), so the
+0.22 uV (the first complete run, read from its node voltages by a scratch script, not a bench figure), so the
 model's missing low-frequency term leaves no baseline wander. The reason is at the node: below a
 few MHz the transistors' C_neg grows (-200 fF at 1 MHz in the zin sweep at tt, against the
 model's -118 fF; about -1.1 pF near 300 kHz, PRBS15's lowest line, in a scratch .ac of the zin
