@@ -22,7 +22,9 @@ xtgp outp inp osc_on osc_onb vd_sw vss tgate m=4
 xtgn outn inn osc_on osc_onb vd_sw vss tgate m=4
 xct1 inp ta cap_cmim w=16.33u l=16.33u m=1
 xct2 inn tb cap_cmim w=16.33u l=16.33u m=1
-xts ta tb tsw tswb vd_sw vss tgate m=8
+xrsa ta tas vss rppd w=16e-6 l=0.5e-6 m=1 b=0
+xrsb tb tbs vss rppd w=16e-6 l=0.5e-6 m=1 b=0
+xts tas tbs tsw tswb vd_sw vss tgate m=12
 xrpa ta vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
 xrpb tb vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
 .ends vescel_split

@@ -32,11 +32,17 @@ xosc outp outn vbosc osc_on clk vdd vss inp inn vcm osc
 xtgp outp inp osc_on osc_onb vdd vss tgate m=4
 xtgn outn inn osc_on osc_onb vdd vss tgate m=4
 * test capacitor: 2 x 400 fF cap_cmim (200 fF across the port), switched at the far plates near
-* vss where the gate has full drive (DR5): m=8, ~110 ohm at ss_cold (m=7 gives 123 ohm, limit 150);
-* weak pull-downs hold ta/tb when the switch is open
+* vss where the gate has full drive (DR5: R <= 150 ohm). Its series R is also the NIC-on test
+* states' damping at the top of the band (RV7): the branch's real part w^2 R C^2 / (1 + (w R C)^2)
+* peaks at w C_test / 2 (6.3 mS at 10 GHz, R = 80 ohm), against the NIC's -5.6 to -6.1 mS there.
+* The switch alone (m=8) spread 71 to 124 ohm over the corners, past that peak at the slow ones;
+* m=12 with two 12.5 ohm rppd (little spread) gives 71 (ff_cold) to 109 ohm (ss_hot).
+* Weak pull-downs hold ta/tb when the switch is open.
 xct1 inp ta cap_cmim w=16.33u l=16.33u m=1
 xct2 inn tb cap_cmim w=16.33u l=16.33u m=1
-xts ta tb tsw tswb vdd vss tgate m=8
+xrsa ta tas vss rppd w=16e-6 l=0.5e-6 m=1 b=0
+xrsb tb tbs vss rppd w=16e-6 l=0.5e-6 m=1 b=0
+xts tas tbs tsw tswb vdd vss tgate m=12
 xrpa ta vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
 xrpb tb vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
 * wire-load estimates: port wiring to the oscillator switches and the test capacitor, the test

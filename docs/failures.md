@@ -292,6 +292,29 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   devices' Metal1 between drain and source fingers: inp-sp 21 fF, inp-vdd 17 fF; Cc bottom plates
   23 fF on each gate). Fix: CL from 6 to 4.5 um: C_neg -154 to -159 fF extracted.
 
+### Issue 8: the port's conductance in (1,0,1) at the top of the band (RV7, row `test_port_g`)
+
+`signoff sim signoff/vescel.toml testg` (core extracted, 6 s a corner) in scratch copies, 23 Dec 2026.
+- **G negative at 10 GHz: -57 uS (tt), -102 uS (ss_hot), -781 uS (ff_cold, from 4.5 GHz).** With
+  the receiver's node gone the port is the NIC, C_off and C_test. At 10 GHz the NIC alone is
+  -5.6 to -6.1 mS (Y_on - Y_off of the zin bench, every corner), and the only loss that can answer
+  it is C_test's series resistance: w^2 R C^2 / (1 + (w R C)^2), at most w C_test / 2 = 6.3 mS at
+  10 GHz for R = 1/(w C_test) = 80 ohm. Three attempts:
+  (1) the switch alone at m=4 to 8: its R (71 ohm at ff_cold, 87 at tt, 108 at ss_cold, 124 at
+  ss_hot for m=8) is already past the peak at tt and the slow corners: m=7 gave tt -194, ss_cold
+  -282, ff_cold -702 uS; m=6 tt -454, ff_cold -719 uS. Not taken.
+  (2) a series resistance at the NIC's gates (50 and 100 ohm between Cc and M1/M2, schematic core):
+  the gates' RC puts the NIC's delay into its real part: R_neg at 3 GHz -126 -> -247 / -351 ohm at
+  tt (budget -30 to -150) and ff_cold's G -147 / -314 uS from +353 uS (schematic). Not taken.
+  (3) Taken: a wider switch (m=12) with two 12.5 ohm rppd resistors that hold the path near the
+  peak (71 ohm at ff_cold to 109 ohm at ss_hot): tt +41, ss_cold +292, ss_hot +278 uS; ff_cold
+  -722 uS. Costs: the wider switch's junctions on ta/tb take 0.007 off bw_ext (ss_cold 1.6135 ->
+  1.606); the test-mode ratio moves tt 3.6 -> 5.3 %, ss_cold 20.4 -> 20.1 % (extracted); kick at
+  ss_cold and ff_cold 0.14 and 0.17 %. ff_cold stays out of reach with C_test as the damping: the
+  MIM is at its low corner there (cap_bcs, 0.9 x: 180 fF, at most 5.7 mS at 10 GHz) while the
+  NIC's C_neg is held at -164 fF by its tracking capacitor and its real part is -6.1 mS
+  (signoff/pending, `test_port_g`).
+
 ### Issue 7 (core layout, layout/core.tcl)
 
 - **Rb drawn 200 um instead of 203 um:** Tcl integer division in the stripe length; LVS caught it.
