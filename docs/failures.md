@@ -308,7 +308,7 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   tt (budget -30 to -150) and ff_cold's G -147 / -314 uS from +353 uS (schematic). Not taken.
   (3) Taken: a wider switch (m=12) with two 12.5 ohm rppd resistors that hold the path near the
   peak (71 ohm at ff_cold to 109 ohm at ss_hot): tt +41, ss_cold +292, ss_hot +278 uS; ff_cold
-  -722 uS. Costs: the wider switch's junctions on ta/tb take 0.007 off bw_ext (ss_cold 1.6135 ->
+  -722 uS (negative above 4.5 GHz). Costs: the wider switch's junctions on ta/tb take 0.007 off bw_ext (ss_cold 1.6135 ->
   1.606); the test-mode ratio moves tt 3.6 -> 5.3 %, ss_cold 20.4 -> 20.1 % (extracted); kick at
   ss_cold and ff_cold 0.14 and 0.17 %. ff_cold stays out of reach with C_test as the damping: the
   MIM is at its low corner there (cap_bcs, 0.9 x: 180 fF, at most 5.7 mS at 10 GHz) while the
