@@ -4,7 +4,7 @@ python3 scripts/eye_plot.py RECORDS RUN_NAME OUT_PNG
 RECORDS is the folder of `make eye` (build/records); RUN_NAME names that run in the footnote (the
 command and its date). Left: the PRBS15 at tt through the model node and the powered-down node
 (bench eye); right: one PRBS7 period at tt through the whole circuit with the NIC on and through
-the model node (bench eye_tr). Every cell from its schematic. Each trace spans two UI centred on
+the model node (bench eye_tr). The core extracted from its layout, the other cells from their schematics (records/extracted.toml). Each trace spans two UI centred on
 that node's best sampling phase, as vescel.eye finds it.
 """
 
@@ -69,7 +69,7 @@ def main(records: Path, name: str, out: Path) -> None:
         ax.legend(fontsize=6, loc="lower left")
         ax.tick_params(labelsize=7)
     axes[0].set_ylabel("differential node voltage (mV)", fontsize=8)
-    fig.text(0.01, 0.01, f"{name}; every cell from its schematic; model fitted at tt; "
+    fig.text(0.01, 0.01, f"{name}; core extracted, other cells schematic; model fitted at tt; "
              f"+-{eye.I_PP / 2 * 1e6:.0f} uA NRZ into {rb:.0f} ohm || {cb * 1e15:.0f} fF "
              "and the port", fontsize=6)
     fig.tight_layout(rect=(0, 0.04, 1, 1))

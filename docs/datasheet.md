@@ -145,6 +145,6 @@ Plots (each footnoted with its run):
 
 ![Test-mode counts per corner](img/testmode.png)
 
-![Eye of the model node against the powered-down node and the transistors (`make eye`, schematic; Long records)](img/eye_model.png)
+![Eye of the model node against the powered-down node and the transistors (`make eye`, core extracted; Long records)](img/eye_model.png)
 
 ![Core layout](img/core_layout.png)

@@ -48,11 +48,12 @@ under mismatch); open in signoff/pending (`testmode_mc`).
 
 ## Eye with the port model (issue 8), `make eye`
 
-What was run: `make eye EYE_JOBS=3` (mk/eye.mk; 23 Dec 2026, 08:55 to 08:57 UTC, the design of
-this revision), which is `signoff sim records/records.toml eye` at tt, ss_cold, ss_hot and ff_cold
-and `signoff sim records/records.toml eye_tr` at tt; and `make eye-tr15` (table 3). Every
-cell is simulated from its **schematic** (records/records.toml), not with the core extracted from
-its layout as the sign-off simulates it. The bench command is `python3 -m vescel.eye` (python/vescel/eye.py) with
+What was run: `make eye EYE_JOBS=2` (mk/eye.mk; 23 Dec 2026, 13:39 to 13:41 UTC, the design of
+this revision), which is `signoff sim records/extracted.toml eye` at tt, ss_cold, ss_hot and
+ff_cold and `signoff sim records/extracted.toml eye_tr` at tt: the core **extracted** from its
+layout (capacitance only), the other cells from their schematics, as the sign-off simulates them,
+so the fitted model is the one model/README.md tabulates; and `make eye-tr15` (table 3, every cell
+from its schematic, an earlier run). The bench command is `python3 -m vescel.eye` (python/vescel/eye.py) with
 the decks benches/eye_model.sp and benches/eye_tr.sp.
 
 At each corner the bench first does what the model bench does: it runs the zin deck, fits the
@@ -73,47 +74,53 @@ The swing that the shares refer to is I_pp x r_bench = 20 mV.
 **The nodes.** The model node is the bench's 200 ohm and 250 fF, the powered-down circuit's port
 admittance, and the compiled model, in parallel: Y_node = Y_off + Y_nic(model). The powered-down
 circuit's port admittance (Y_off less the bench's R and C) is a Foster RC network fitted at the
-same corner over the zin sweep, 1 MHz to 20 GHz: a parallel R and C and 7 series R-C branches (8
-at ff_cold), non-negative least squares, largest error 0.024 to 0.028% of |Y_off|. Beside the
-transistors (table 2) this network tracks the powered-down circuit within 0.6 uV over one PRBS7
+same corner over the zin sweep, 1 MHz to 20 GHz: a parallel R and C and 12 to 14 series R-C
+branches, non-negative least squares, largest error 0.0027 to 0.0036% of |Y_off|. Beside the
+transistors (table 2) this network tracks the powered-down circuit within 0.07 uV over one PRBS7
 period, so the powered-down node is represented by linear parts, and the model node differs from
 it only by the model. The model node's admittance against the transistors' NIC-on node, largest
-|Y_node / Y_on - 1|: 0.010 to 0.020% from 1 to 100 MHz, 0.07 to 0.12% from 100 MHz to 3 GHz (the
-fitted band), and 6.8 to 10.6% above it, at 20 GHz (tt: 1.0% at 5 GHz, 4.6% at 10 GHz).
+|Y_node / Y_on - 1|: 0.016 to 0.023% from 1 to 100 MHz, 0.047 to 0.076% from 100 MHz to 3 GHz
+(the fitted band), and 3.0 to 4.9% above it, at 20 GHz.
 
-**Table 1: PRBS15 (32767 UI, 3.3 us) at every corner, model node and powered-down node.**
-Gear at reltol 1e-4 (records/records.toml), steps of 2 ps at most.
+**Table 1: PRBS15 (32767 UI, 3.3 us) at every corner, model node and powered-down node, core
+extracted.** Gear at reltol 1e-4 (records/extracted.toml), steps of 2 ps at most.
 
 | corner | fit: cneg, rneg, tgm, g0 | model node: eye | DDJ | powered down: eye | DDJ |
 |---|---|---|---|---|---|
-| tt | -122.2 fF, -215 ohm, 7.93 ps, 516 uS | 8.41 mV (42.1%) | 15.4 ps | 4.13 mV (20.7%) | 47.1 ps |
-| ss_cold | -116.8 fF, -201 ohm, 6.02 ps, 386 uS | 8.08 mV (40.4%) | 18.2 ps | 4.04 mV (20.2%) | 47.9 ps |
-| ss_hot | -118.1 fF, -236 ohm, 7.46 ps, 421 uS | 8.02 mV (40.1%) | 17.6 ps | 4.04 mV (20.2%) | 47.8 ps |
-| ff_cold | -121.3 fF, -210 ohm, 8.77 ps, 624 uS | 8.62 mV (43.1%) | 14.1 ps | 4.23 mV (21.1%) | 46.4 ps |
+| tt | -165.2 fF, -145 ohm, 4.72 ps, 517 uS | 7.28 mV (36.4%) | 19.4 ps | 2.19 mV (11.0%) | 63.8 ps |
+| ss_cold | -164.1 fF, -134 ohm, 3.56 ps, 387 uS | 7.04 mV (35.2%) | 21.8 ps | 2.09 mV (10.4%) | 64.9 ps |
+| ss_hot | -162.7 fF, -161 ohm, 4.20 ps, 422 uS | 6.85 mV (34.3%) | 21.9 ps | 2.08 mV (10.4%) | 65.0 ps |
+| ff_cold | -164.1 fF, -137 ohm, 5.28 ps, 625 uS | 7.57 mV (37.9%) | 17.7 ps | 2.31 mV (11.6%) | 62.7 ps |
 
-The model doubles the eye height and cuts the DDJ to a third at every corner. The levels at the
-sampling phase (mean of the 1s less mean of the 0s) are 13.1 to 13.3 mV on the model node and 11.9
-to 12.0 mV powered down: the NIC's parallel conductance g0 (386 to 624 uS) lowers the node's
-low-frequency resistance (tt: |Z_on| 177.5 ohm at 1 MHz against 198.4 ohm powered down), so the
-gain comes from the bandwidth, not the level.
+With the NIC the eye is 3.3 times the powered-down node's and the DDJ a third of it at every
+corner. The levels at the sampling phase (mean of the 1s less mean of the 0s) are 12.6 to 12.7 mV
+on the model node and 11.0 to 11.1 mV powered down: the NIC's parallel conductance g0 (387 to
+625 uS) lowers the node's low-frequency resistance, so the gain comes from the bandwidth, not the
+level. On the schematic (every cell; the same benches from records/records.toml, 23 Dec 2026,
+08:55 UTC, the revision before the C_test switch change) the fit gave cneg -117 to -122 fF and the
+eyes 8.0 to 8.6 mV against 4.0 to 4.2 mV powered down: extraction adds about 70 fF to the
+powered-down port (C_off) and 40 fF to |C_neg| (docs/failures.md, issue 7), so both eyes close
+and the NIC's share of the opening grows.
 
-**Table 2: one PRBS7 period (127 UI) at tt through the whole circuit**, NIC on and then powered
-down, the linear nodes driven by the same source in the same run (shared time points). Gear at
-reltol 1e-4, steps of 2 ps at most, 40 s for both runs.
+**Table 2: one PRBS7 period (127 UI) at tt through the whole circuit, core extracted**, NIC on and
+then powered down, the linear nodes driven by the same source in the same run (shared time
+points). Gear at reltol 1e-4, steps of 2 ps at most, under a minute for both runs.
 
 | node | eye | DDJ | largest difference of the node voltage |
 |---|---|---|---|
-| whole circuit, NIC on (transistors) | 8.46 mV (42.3%) | 15.42 ps | |
-| model node | 8.42 mV (42.1%) | 15.43 ps | 0.067 mV (0.34% of the swing) from the transistors; 0.026 mV at the sampling phase |
-| whole circuit, powered down | 4.20 mV (21.0%) | 46.84 ps | |
-| powered-down node (RC network) | 4.20 mV (21.0%) | 46.85 ps | 0.0006 mV from the transistors |
+| whole circuit, NIC on (transistors) | 7.31 mV (36.6%) | 19.41 ps | |
+| model node | 7.29 mV (36.4%) | 19.39 ps | 0.027 mV (0.14% of the swing) from the transistors; 0.015 mV at the sampling phase |
+| whole circuit, powered down | 2.35 mV (11.7%) | 63.10 ps | |
+| powered-down node (RC network) | 2.35 mV (11.7%) | 63.10 ps | 0.00007 mV from the transistors |
 
-The model holds over the PRBS7: its eye is 0.04 mV (0.5%) lower than the transistors', its DDJ
-the same to 0.01 ps, and the node voltages differ by 0.067 mV at most, during the source's edges
-(where the model's departure above 3 GHz shows), 0.026 mV at the sampling phase. The picture at the end of this section shows both eyes (footnote 1).
+The model holds over the PRBS7: its eye is 0.03 mV (0.3%) lower than the transistors', its DDJ
+the same to 0.02 ps, and the node voltages differ by 0.027 mV at most. The picture at the end of
+this section shows both eyes (footnote 1).
 
-**Table 3: the whole PRBS15 (32767 UI, 3.3 us) at tt through the whole circuit**, NIC on, beside
-the model node in the same run (`make eye-tr15`, bench eye_tr15; 23 Dec 2026, 08:55 to 10:05 UTC, the design of this revision; the first complete run, on the previous revision's sinks, gave 8.44 / 8.40 mV and the same 0.067 mV): trapezoidal at reltol 1e-3
+**Table 3: the whole PRBS15 (32767 UI, 3.3 us) at tt through the whole circuit, every cell from
+its schematic**, NIC on, beside the model node fitted to the same schematic in the same run (`make
+eye-tr15`, bench eye_tr15 in records/records.toml; 23 Dec 2026, 08:55 to 10:05 UTC, the revision
+before the C_test switch change, which adds about 2 fF of switch junction to the powered-down port; the first complete run, on the previous revision's sinks, gave 8.44 / 8.40 mV and the same 0.067 mV): trapezoidal at reltol 1e-3
 (on the PRBS7 it ran about as fast as gear at 1e-4, the 2 ps step limit setting the pace, and
 moved the eyes by +0.02 mV and the largest difference by 0.2 uV), steps of 2 ps at most; 63
 minutes on one core, 1.65 million time points.
@@ -140,11 +147,12 @@ eye of 8.41 mV on the model node and 4.17 mV powered down (+0.03 mV each), trape
 8.40 and 4.15 mV; the PRBS7 transistor deck trapezoidal at reltol 1e-3 gives 8.44 mV on the
 transistors, 8.40 mV on the model node, and the same largest difference, 0.067 mV.
 
-**Not run**: the eye on the extracted core (the schematic's fitted `cneg`, -117 to -122 fF, is
-smaller in magnitude than the extracted core's C_neg at 100 MHz, -163 to -165 fF (Vescel
-datasheet, summary), so the extracted eye would likely open further); the
-transistor runs at the other corners; mismatch; other amplitudes than +-50 uA (no large-signal
-limit is checked); noise and random jitter.
+**Not run**: the whole PRBS15 through the whole circuit with the core extracted (table 3 is on
+the schematic: about 70 minutes there, longer extracted); the transistor runs at the other
+corners; mismatch; other amplitudes than +-50 uA (no large-signal limit is checked); noise and
+random jitter. **Corrected**: the previous revision of this section expected the extracted eye to
+open further than the schematic's because of its larger |C_neg|; the extracted runs above show the
+opposite, the larger C_off dominating.
 
 **What failed**: the first version of the post-processor took the crossings of the mid level of
 the sampled 1s and 0s; with PRBS7's unbalanced levels that gave a larger spread on one period
@@ -158,6 +166,6 @@ time point. Fixed: the decks save only the nodes they read (about 0.1 GB for the
 1. The picture below: `make eye-plot` (scripts/eye_plot.py) from the run of `make eye` above
    (the footnote's time is the date of build/records/eye.log), tt: left, PRBS15 on the model
    node and the powered-down node; right, one PRBS7 period on the whole circuit with the NIC on
-   and on the model node. Model and schematic (every cell), as its footnote says.
+   and on the model node. Model and extracted core (the other cells schematic), as its footnote says.
 
 ![Eye of the model node against the powered-down node and the transistors](img/eye_model.png)

@@ -59,7 +59,11 @@ fitted C_neg turns positive at every corner and `spec:cneg_100m` fails (the sign
 
 `make eye` (Long records, section "Eye with the port model") puts the compiled model across the
 bench node with the powered-down port: a 10 Gb/s PRBS15 at each corner, and at tt beside the whole
-circuit. On the whole PRBS15 (3.3 us, schematic, tt) the model node's eye is 8.44 mV against the
+circuit, with the core extracted as the sign-off simulates it (`make eye`, 23 Dec 2026, 13:39 UTC):
+on one PRBS7 period at tt the model node's eye is 7.29 mV against the transistors' 7.31 mV, its
+crossing spread 19.39 against 19.41 ps, and the node voltages differ by 0.027 mV at most; with
+the NIC the PRBS15 eye is 6.85 to 7.57 mV over the corners against 2.08 to 2.31 mV powered down.
+On the whole PRBS15 (3.3 us, every cell from its schematic, model fitted to the schematic, tt) the model node's eye is 8.44 mV against the
 transistors' 8.48 mV, its crossing spread 15.42 against 15.42 ps, and the node voltages differ by
 0.068 mV at most, during the edges (0.34% of the 20 mV swing). The missing Rb-Cc corner does not
 show in the eye: the bench's 200 ohm swamps the susceptance that it leaves below a few MHz, so no
