@@ -25,7 +25,17 @@
 * 0 with no event, so a level held low from t = 0 is no edge: the asynchronous reset never fires,
 * the osc domain (whose first clk edge may come after the release) stays unknown and done never
 * rises (RV6). The fall gives both clock domains their reset edge.
-* Bridge and cosim delays are 10 ps, not the 1 ns defaults.
+* Bridge delays are 10 ps, not the 1 ns defaults; the cosim's output delay stays at 1 ns, longer
+* than any time step of a deck (tmax 100 ps in the testmode bench; keep it so in every deck).
+* d_cosim runs Icarus only once SPICE has accepted a step, and posts a counter output at once only
+* when Icarus made it at most `delay` before the end of that step; otherwise it rejects the step
+* and asks for a shorter one that ends delay/3 after the output. Icarus cannot go back: when SPICE
+* rejected the shorter step in turn (truncation error) and took a still shorter one, ending before
+* the output, the run reported "time reversal ... in Icarus Shim VPI" and "XSPICE time is behind
+* vtime" (10 ps delay: three of 93 mismatch runs, as done rose; the same without the dac bridges).
+* With the delay longer than tmax no step is cut for the counter. The count and done reach the
+* analog side 1 ns late, after the window that they report; the counter's inputs keep their 10 ps
+* timing, so what it counts does not change.
 
 .subckt vescel_count ref_clk osc_clk rst_n done cnt vth=0.6
 aadc [rst_n ref_clk osc_clk] [d_rst_n d_ref d_osc] cnt_adc
@@ -34,7 +44,7 @@ aadc [rst_n ref_clk osc_clk] [d_rst_n d_ref d_osc] cnt_adc
 * inputs in port order (rst_n ref_clk osc_clk); outputs count[15] first, then done
 acnt [d_rst_n d_ref d_osc]
 + [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 d_done] cnt_cosim
-.model cnt_cosim d_cosim simulation="ivlng" delay=10p
+.model cnt_cosim d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/rtl/vescel_counter"]
 
 adac [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d_done]

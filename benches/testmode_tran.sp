@@ -41,6 +41,7 @@ save inp inn cnt done
 * gives -0.528 (counts within 1 % of gear at 1e-5, all three alike) with 2.5 times fewer time points
 * than gear at 1e-4, which on the extracted core decides whether the bench fits CI.
 option method=trap reltol=1e-3
+* tmax (100 ps) stays below the counter's cosim delay (1 ns, counter.inc): no step is cut for it
 tran 10p 1.36u 0 100p
 let vd = v(inp)-v(inn)
 let vc = (v(inp)+v(inn))/2

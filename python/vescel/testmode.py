@@ -13,9 +13,10 @@ corner, seed) and netlist ($SIGNOFF_NETLIST: the listed cells), with its `.inclu
 lines inlined. The counter's image is linked into the run folder under a lower-case relative
 name (ngspice lowers the case of d_cosim paths). The runs go three at a time (VESCEL_PARALLEL overrides), one thread each. The
 command fails (exit 1, no figure) when any run fails: a non-zero exit, an `Error` line, a
-deck's own `error:` line, or a missing output file. Then it writes counts.dat (N0 N1 N2), prints
-the decks' own figures, swing_mv (the largest of the three states' swings) and the
-specification's (vescel.post testmode).
+deck's own `error:` line, a d_cosim message that SPICE time went back behind the counter's
+Icarus time or that the counter's input queue overflowed, or a missing output file. Then it
+writes counts.dat (N0 N1 N2), prints the decks' own figures, swing_mv (the largest of the three
+states' swings) and the specification's (vescel.post testmode).
 """
 
 from __future__ import annotations
@@ -71,11 +72,20 @@ def write_deck(name: str, bench: str, state, run: Path, header: Path, netlist: P
     return deck
 
 
+# d_cosim's own messages that the counter's Icarus time and the SPICE time parted (a step retried
+# from before an event that Icarus had already run) or that it dropped inputs; they come after an
+# "Instance: ... Message:" prefix, not at the start of a line, yet the run is not trusted
+COSIM_TIME = ("time is behind vtime", "simulated event is in the past",
+              "output scheduled with impossible delay", "requested output in the past",
+              "event queue overflow")
+
+
 def failures(name: str, rc: int, log: str) -> list[str]:
     bad = [] if rc == 0 else [f"{name}: ngspice exited with {rc}"]
     for line in log.splitlines():
         low = line.strip().lower()
-        if low.startswith("error") or " failed!" in low or "can not be reused" in low:
+        if (low.startswith("error") or " failed!" in low or "can not be reused" in low
+                or any(m in low for m in COSIM_TIME)):
             bad.append(f"{name}: {line.strip()}")
     return bad
 

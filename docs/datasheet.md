@@ -114,8 +114,10 @@ ratio moved +-2 %; swing (46.9 to 53.0 mV) and window (>= 271 counts) held in al
   see it, and without a load the port's capacitance is C_off + C_neg.
 - The port's conductance with the NIC on is +0.39 to +0.62 mS at 100 MHz (the PMOS sources' output
   conductance; `zin.re_ynic_100m_us`): about a tenth of the bench node's 5 mS. In (1,0,1) with the
-  servo held the port's real admittance is positive from 1 kHz to a few GHz and turns negative at
-  the top of the band where the port is strongly capacitive (signoff/pending, `test_port_g`).
+  servo held the port's real admittance is positive from 1 kHz to 10 GHz at tt, ss_cold and ss_hot;
+  at ff_cold it turns negative above 4.5 GHz, where the port is strongly capacitive and the test
+  capacitor's series resistance, the state's only damping there, cannot match the NIC
+  (signoff/pending, `test_port_g`).
 - Measuring C_neg on a chip: run N0 (0,1,0), N1 (0,1,1) and N2 (1,1,1), each with a reset edge on
   the counter and its window opened after the state has settled, read the three counts and take
 

@@ -167,6 +167,24 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   counts of each clean-clone run without it; a change to the oscillator or to the integration can
   bring it back.
 
+### Issue 8 (counting bench)
+
+- **The counter's co-simulation stopped on "time reversal ... in Icarus Shim VPI" as done rose**
+  (mismatch record at tt: sample 18 in N0, sample 21 in N2 and the unperturbed N2, at about
+  1.285 us; earlier the ff_cold N2 run of the higher-gain CM loop variant above). Cause: d_cosim
+  runs Icarus only after SPICE has accepted a step; when Icarus made an output more than the cosim
+  delay (10 ps) before the step's end, d_cosim cut the step back to delay/3 after the output, SPICE
+  rejected that shorter step too (truncation error) and accepted one that ended before the output,
+  and Icarus cannot go back ("XSPICE time is behind vtime"). It stops the same with the dac bridges
+  removed, so the count's feedback into the analog solution is not the cause. Fix
+  (benches/counter.inc): the cosim output delay 1 ns, above the bench's tmax of 100 ps, so no step
+  is cut for the counter; count and done reach the analog side 1 ns late, after the window; the
+  input bridges keep 10 ps, so what is counted does not change. The runner also fails a run on
+  d_cosim's own time and queue messages (tests/test_testmode.py). Checks (scratch decks of the
+  mismatch record's inputs, schematic, 23 Dec 2026): the three runs end clean with 333, 312 and
+  309 counts; sample 1 gives 328 / 281 / 310 as before; `signoff sim signoff/vescel.toml testmode
+  --corner tt` (core extracted) gives 306 / 265 / 302, the clean-clone run's counts.
+
 ## core (nic, cmfb), bias and the top level
 
 - **C_neg read positive at first; the powered-down state railed the port.** The exploration's
