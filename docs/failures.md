@@ -235,11 +235,14 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
 - **The counter's Icarus process also dies on a second analysis in the same run** ("This VVP
   simulation has already run and can not be reused" after an .op or .ac before the .tran).
   Fix: the testmode bench is a command that runs two decks, .ac and .tran, each its own process.
-- **The counter counts nothing when fed from the circuit's clk (open).** In the testmode bench the
+- **The counter counts nothing when fed from the circuit's clk (fixed with RV6, below).** In the testmode bench the
   oscillator runs (260 MHz, clean 40 ps edges in N2 at tt) but the d_cosim counter's outputs stay 0
   and done never rises; with an ideal pulse in place of the circuit's clk the same deck counts 250.
   d_cosim cannot abandon a timestep; the run also reports an Icarus shim time reversal. Tried:
-  cosim delay 100 ps, irreversible=1: no change. Not yet fixed (signoff/pending).
+  cosim delay 100 ps, irreversible=1: no change. Fixed with the first cut's review (RV6): the
+  reset held low from t = 0 gave the cosim no edge, so the oscillator's clock domain stayed unknown;
+  rst_n now starts high, falls and rises after t = 0 (benches/counter.inc), and every count since
+  has come from the circuit's clk. The time reversal is the issue 8 entry above.
 - **The noise bench's measure found nothing:** ngspice's `meas` does not read a .noise plot. Fix:
   the noise analysis runs at the one frequency, 1 GHz, and the deck prints that point.
 
