@@ -70,6 +70,16 @@ headroom: all
 	@mkdir -p build/records
 	signoff sim records/records.toml headroom --corner tt,ss_cold,ss_hot,ff_cold --out build/records/headroom 2>&1 | tee build/records/headroom.log
 
+# The datasheet's plots (docs/img): C_neg(f), the node's response, the model against the
+# transistors and the test-mode counts from a sign-off run's spec folder (PLOT_SPEC, default the last
+# `signoff run signoff/vescel.toml` here; PLOT_RUN names that run in the footnotes), the eye from
+# `make eye`'s records (eye-plot) and the core's layout.
+PLOT_SPEC ?= build/signoff/vescel/spec
+PLOT_RUN  ?= signoff run signoff/vescel.toml, $(shell date -u -r $(PLOT_SPEC) '+%d %b %Y %H:%M UTC' 2>/dev/null)
+.PHONY: plots
+plots: docs/img/core_layout.png eye-plot
+	$(PYTHON) scripts/plots.py $(PLOT_SPEC) "$(PLOT_RUN)"
+
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc

@@ -67,6 +67,37 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   output floated (tail off); the re-sized devices tipped the solver. Fix: PMOS pull-ups MOA/MOB on
   da and vo while en is low; both runs then solve (fault: C_neg +162.9 fF, caught).
 
+### Issue 8: the test mode under mismatch (`testmode_mc`, open)
+
+Scratch runs of the testmode bench on the mismatch record's samples (every cell from its
+schematic, tt, the record's fixed seeds; 23 Dec 2026). Device groups were switched out of the
+mismatch with a scratch copy of the kit's model files whose draws stay in sequence (the kit's
+own `mm_ok=0` skips a draw and so changes every later device's).
+- **The ratio read 26 to 92 % off in some samples (samples 3 and 17: N2 within 3 counts of
+  N1).** Cause: only in N2 the oscillator's two ramps are unequal: clk's duty is 0.66 (sample 3)
+  and 0.36 (sample 17) against 0.48 to 0.51 in N0/N1 and 0.51 to 0.54 in the good samples. The
+  oscillator centres the port on its comparator's offset (sample 3 +8.8 mV, sample 17 -13.4 mV;
+  0.02 mV without mismatch), while the servo, held, left the NIC's rest point elsewhere (sample 3
+  -7.3 mV); in N2 the NIC's conductance across that gap (estimated ~0.5 mS from the duty; the
+  keepers' ~40 uS in N0/N1) is a DC current against the +-25 uA ramps. The period grows as
+  1/(1 - x^2) with x = 2 duty - 1, in N2 alone, and r_count multiplies N2's error by about 11.
+  Over the 28 samples, every sample with the comparator's centre 8 mV or more from the servo's
+  rest point failed (26 to 92 %), every one under 3 mV read 11.3 % or better. Bisection (sample 3,
+  N2's frequency, 307.7 MHz without mismatch, 286.3 MHz with all): osc alone 302.8, osc and servo
+  291.6, osc and NIC 296.6, everything but osc 302.9 MHz; the comparator's preamplifier alone
+  carries most of the offset (8.7 -> 2.1 mV without its mismatch).
+- **Three attempts at a duty-cycle loop in the oscillator, none taken:** (1) sa - sb filtered
+  (2 x 125 kOhm rhigh, 400 fF) steering a pair (16u/0.5u, 64 uA tail) on outp/outn: sample 3
+  88.4 -> 3.4 %, sample 17 92.3 -> 14.2 %, sample 1 0.24 -> 1.6 %; the cold corners not run.
+  (2) A charge pump on u (10 uA into 2 pF) driving a +-15 uA correction pair: sample 3 1.35 %,
+  sample 17 3.99 %, sample 6 3.78 %, tt without mismatch 0.64 %; but ss_cold 31.5 -> 37.3 % and
+  ff_cold 17.0 -> 20.4 % on the schematic: the added stage costs about one count in N2 at the cold
+  corners even with the pump disabled (an ideal 15 fF in its place did not), so its standing current
+  on outp/outn is the suspect (not confirmed). (3) A balanced pump steering into a dump node held
+  the duty equal but read +10.8 / -10.4 % on samples 3 and 17, and its operating point failed at
+  ss_cold. Next: a correction that does not load outp/outn at the cold corners, or the comparator's
+  offset cut at its source (a larger preamplifier pair), and the servo's residual.
+
 ## counter (rtl/vescel_counter.sv, benches/counter.inc) and Python figures (python/vescel)
 
 - **d_cosim paths with capitals are not found, and ngspice then hangs.** ngspice lowers the case
