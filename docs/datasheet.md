@@ -103,10 +103,12 @@ docs/datasheet_table.md).
 
 The port's differential offset over 30 fixed-seed mismatch samples at tt (row `offset`, NIC on,
 normal mode): 3 sigma -4.9 / +5.4 mV against +-15 mV. The test mode over 30 fixed-seed samples at
-tt (schematic, `make testmode-mc`, 23 Dec 2026; Long records): 28 of 30 samples gave counts, and 11
-of them read the ratio more than 15 % off (mean 21.0 %, sigma 25.6 %, worst 92.3 %) while the .ac
-ratio moved +-2 %; swing (46.9 to 53.0 mV) and window (>= 271 counts) held in all. Open
-(signoff/pending, `testmode_mc`).
+tt (schematic, `make testmode-mc`, 23 Dec 2026, 15:13 UTC; Long records): all 30 samples gave
+counts, and 11 of them read the ratio more than 15 % off (mean 19.6 %, sigma 24.6 %, worst 92.2 %)
+while the .ac ratio moved +-2 %; swing (46.9 to 53.6 mV) and window (>= 271 counts) held in all.
+The cause is the comparator's offset against the held servo's rest point, which unbalances the
+oscillator's ramps in N2 alone (docs/failures.md). Open (signoff/pending, `testmode_mc`): on a chip,
+read the three counts with care where N2 and N1 differ by only a few counts.
 
 ## Use notes
 

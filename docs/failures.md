@@ -67,37 +67,6 @@ Each block keeps its design failures here: cause and fix. Append, never rewrite.
   output floated (tail off); the re-sized devices tipped the solver. Fix: PMOS pull-ups MOA/MOB on
   da and vo while en is low; both runs then solve (fault: C_neg +162.9 fF, caught).
 
-### Issue 8: the test mode under mismatch (`testmode_mc`, open)
-
-Scratch runs of the testmode bench on the mismatch record's samples (every cell from its
-schematic, tt, the record's fixed seeds; 23 Dec 2026). Device groups were switched out of the
-mismatch with a scratch copy of the kit's model files whose draws stay in sequence (the kit's
-own `mm_ok=0` skips a draw and so changes every later device's).
-- **The ratio read 26 to 92 % off in some samples (samples 3 and 17: N2 within 3 counts of
-  N1).** Cause: only in N2 the oscillator's two ramps are unequal: clk's duty is 0.66 (sample 3)
-  and 0.36 (sample 17) against 0.48 to 0.51 in N0/N1 and 0.51 to 0.54 in the good samples. The
-  oscillator centres the port on its comparator's offset (sample 3 +8.8 mV, sample 17 -13.4 mV;
-  0.02 mV without mismatch), while the servo, held, left the NIC's rest point elsewhere (sample 3
-  -7.3 mV); in N2 the NIC's conductance across that gap (estimated ~0.5 mS from the duty; the
-  keepers' ~40 uS in N0/N1) is a DC current against the +-25 uA ramps. The period grows as
-  1/(1 - x^2) with x = 2 duty - 1, in N2 alone, and r_count multiplies N2's error by about 11.
-  Over the 28 samples, every sample with the comparator's centre 8 mV or more from the servo's
-  rest point failed (26 to 92 %), every one under 3 mV read 11.3 % or better. Bisection (sample 3,
-  N2's frequency, 307.7 MHz without mismatch, 286.3 MHz with all): osc alone 302.8, osc and servo
-  291.6, osc and NIC 296.6, everything but osc 302.9 MHz; the comparator's preamplifier alone
-  carries most of the offset (8.7 -> 2.1 mV without its mismatch).
-- **Three attempts at a duty-cycle loop in the oscillator, none taken:** (1) sa - sb filtered
-  (2 x 125 kOhm rhigh, 400 fF) steering a pair (16u/0.5u, 64 uA tail) on outp/outn: sample 3
-  88.4 -> 3.4 %, sample 17 92.3 -> 14.2 %, sample 1 0.24 -> 1.6 %; the cold corners not run.
-  (2) A charge pump on u (10 uA into 2 pF) driving a +-15 uA correction pair: sample 3 1.35 %,
-  sample 17 3.99 %, sample 6 3.78 %, tt without mismatch 0.64 %; but ss_cold 31.5 -> 37.3 % and
-  ff_cold 17.0 -> 20.4 % on the schematic: the added stage costs about one count in N2 at the cold
-  corners even with the pump disabled (an ideal 15 fF in its place did not), so its standing current
-  on outp/outn is the suspect (not confirmed). (3) A balanced pump steering into a dump node held
-  the duty equal but read +10.8 / -10.4 % on samples 3 and 17, and its operating point failed at
-  ss_cold. Next: a correction that does not load outp/outn at the cold corners, or the comparator's
-  offset cut at its source (a larger preamplifier pair), and the servo's residual.
-
 ## counter (rtl/vescel_counter.sv, benches/counter.inc) and Python figures (python/vescel)
 
 - **d_cosim paths with capitals are not found, and ngspice then hangs.** ngspice lowers the case
@@ -123,6 +92,24 @@ own `mm_ok=0` skips a draw and so changes every later device's).
 - **Known-answer tolerances of 1e-6 failed.** wrdata keeps nine significant digits and
   Y_on - Y_off loses about three more against the bench's 5 mS: Re Y_nic came out 4.5e-6 uS off.
   Fix: tolerances of 1e-3 fF, 1e-3 %, 1e-4 uS in tests/cases (the rounding, with margin).
+
+### Issue 8 (counting bench)
+
+- **The counter's co-simulation stopped on "time reversal ... in Icarus Shim VPI" as done rose**
+  (mismatch record at tt: sample 18 in N0, sample 21 in N2 and the unperturbed N2, at about
+  1.285 us; earlier the ff_cold N2 run of the higher-gain CM loop variant above). Cause: d_cosim
+  runs Icarus only after SPICE has accepted a step; when Icarus made an output more than the cosim
+  delay (10 ps) before the step's end, d_cosim cut the step back to delay/3 after the output, SPICE
+  rejected that shorter step too (truncation error) and accepted one that ended before the output,
+  and Icarus cannot go back ("XSPICE time is behind vtime"). It stops the same with the dac bridges
+  removed, so the count's feedback into the analog solution is not the cause. Fix
+  (benches/counter.inc): the cosim output delay 1 ns, above the bench's tmax of 100 ps, so no step
+  is cut for the counter; count and done reach the analog side 1 ns late, after the window; the
+  input bridges keep 10 ps, so what is counted does not change. The runner also fails a run on
+  d_cosim's own time and queue messages (tests/test_testmode.py). Checks (scratch decks of the
+  mismatch record's inputs, schematic, 23 Dec 2026): the three runs end clean with 333, 312 and
+  309 counts; sample 1 gives 328 / 281 / 310 as before; `signoff sim signoff/vescel.toml testmode
+  --corner tt` (core extracted) gives 306 / 265 / 302, the clean-clone run's counts.
 
 ## osc (test-mode relaxation oscillator) and tgate
 
@@ -195,26 +182,39 @@ own `mm_ok=0` skips a draw and so changes every later device's).
   The same variant stopped N2's run at ff_cold on "time reversal ... in Icarus Shim VPI": the
   counter's co-simulation cannot step back, so a time step that ngspice rejects after an event has
   reached Icarus ends the run (a failure, never a figure). The design as signed off ran all twelve
-  counts of each clean-clone run without it; a change to the oscillator or to the integration can
-  bring it back.
+  counts of each clean-clone run without it. Cured in issue 8 (the counting bench's cosim delay,
+  counter section).
 
-### Issue 8 (counting bench)
+### Issue 8: the test mode under mismatch (`testmode_mc`, open)
 
-- **The counter's co-simulation stopped on "time reversal ... in Icarus Shim VPI" as done rose**
-  (mismatch record at tt: sample 18 in N0, sample 21 in N2 and the unperturbed N2, at about
-  1.285 us; earlier the ff_cold N2 run of the higher-gain CM loop variant above). Cause: d_cosim
-  runs Icarus only after SPICE has accepted a step; when Icarus made an output more than the cosim
-  delay (10 ps) before the step's end, d_cosim cut the step back to delay/3 after the output, SPICE
-  rejected that shorter step too (truncation error) and accepted one that ended before the output,
-  and Icarus cannot go back ("XSPICE time is behind vtime"). It stops the same with the dac bridges
-  removed, so the count's feedback into the analog solution is not the cause. Fix
-  (benches/counter.inc): the cosim output delay 1 ns, above the bench's tmax of 100 ps, so no step
-  is cut for the counter; count and done reach the analog side 1 ns late, after the window; the
-  input bridges keep 10 ps, so what is counted does not change. The runner also fails a run on
-  d_cosim's own time and queue messages (tests/test_testmode.py). Checks (scratch decks of the
-  mismatch record's inputs, schematic, 23 Dec 2026): the three runs end clean with 333, 312 and
-  309 counts; sample 1 gives 328 / 281 / 310 as before; `signoff sim signoff/vescel.toml testmode
-  --corner tt` (core extracted) gives 306 / 265 / 302, the clean-clone run's counts.
+Scratch runs of the testmode bench on the mismatch record's samples (every cell from its
+schematic, tt, the record's fixed seeds; 23 Dec 2026). Device groups were switched out of the
+mismatch with a scratch copy of the kit's model files whose draws stay in sequence (the kit's
+own `mm_ok=0` skips a draw and so changes every later device's).
+- **The ratio read 26 to 92 % off in some samples (samples 3 and 17: N2 within 3 counts of
+  N1).** Cause: only in N2 the oscillator's two ramps are unequal: clk's duty is 0.66 (sample 3)
+  and 0.36 (sample 17) against 0.48 to 0.51 in N0/N1 and 0.51 to 0.54 in the good samples. The
+  oscillator centres the port on its comparator's offset (sample 3 +8.8 mV, sample 17 -13.4 mV;
+  0.02 mV without mismatch), while the servo, held, left the NIC's rest point elsewhere (sample 3
+  -7.3 mV); in N2 the NIC's conductance across that gap (estimated ~0.5 mS from the duty; the
+  keepers' ~40 uS in N0/N1) is a DC current against the +-25 uA ramps. The period grows as
+  1/(1 - x^2) with x = 2 duty - 1, in N2 alone, and r_count multiplies N2's error by about 11.
+  Over the 28 samples, every sample with the comparator's centre 8 mV or more from the servo's
+  rest point failed (26 to 92 %), every one under 3 mV read 11.3 % or better. Bisection (sample 3,
+  N2's frequency, 307.7 MHz without mismatch, 286.3 MHz with all): osc alone 302.8, osc and servo
+  291.6, osc and NIC 296.6, everything but osc 302.9 MHz; the comparator's preamplifier alone
+  carries most of the offset (8.7 -> 2.1 mV without its mismatch).
+- **Three attempts at a duty-cycle loop in the oscillator, none taken:** (1) sa - sb filtered
+  (2 x 125 kOhm rhigh, 400 fF) steering a pair (16u/0.5u, 64 uA tail) on outp/outn: sample 3
+  88.4 -> 3.4 %, sample 17 92.3 -> 14.2 %, sample 1 0.24 -> 1.6 %; the cold corners not run.
+  (2) A charge pump on u (10 uA into 2 pF) driving a +-15 uA correction pair: sample 3 1.35 %,
+  sample 17 3.99 %, sample 6 3.78 %, tt without mismatch 0.64 %; but ss_cold 31.5 -> 37.3 % and
+  ff_cold 17.0 -> 20.4 % on the schematic: the added stage costs about one count in N2 at the cold
+  corners even with the pump disabled (an ideal 15 fF in its place did not), so its standing current
+  on outp/outn is the suspect (not confirmed). (3) A balanced pump steering into a dump node held
+  the duty equal but read +10.8 / -10.4 % on samples 3 and 17, and its operating point failed at
+  ss_cold. Next: a correction that does not load outp/outn at the cold corners, or the comparator's
+  offset cut at its source (a larger preamplifier pair), and the servo's residual.
 
 ## core (nic, cmfb), bias and the top level
 
@@ -266,14 +266,14 @@ own `mm_ok=0` skips a draw and so changes every later device's).
 - **The counter's Icarus process also dies on a second analysis in the same run** ("This VVP
   simulation has already run and can not be reused" after an .op or .ac before the .tran).
   Fix: the testmode bench is a command that runs two decks, .ac and .tran, each its own process.
-- **The counter counts nothing when fed from the circuit's clk (fixed with RV6, below).** In the testmode bench the
+- **The counter counts nothing when fed from the circuit's clk (fixed with RV6).** In the testmode bench the
   oscillator runs (260 MHz, clean 40 ps edges in N2 at tt) but the d_cosim counter's outputs stay 0
   and done never rises; with an ideal pulse in place of the circuit's clk the same deck counts 250.
   d_cosim cannot abandon a timestep; the run also reports an Icarus shim time reversal. Tried:
   cosim delay 100 ps, irreversible=1: no change. Fixed with the first cut's review (RV6): the
   reset held low from t = 0 gave the cosim no edge, so the oscillator's clock domain stayed unknown;
   rst_n now starts high, falls and rises after t = 0 (benches/counter.inc), and every count since
-  has come from the circuit's clk. The time reversal is the issue 8 entry above.
+  has come from the circuit's clk. The time reversal is the issue 8 entry of the counter section.
 - **The noise bench's measure found nothing:** ngspice's `meas` does not read a .noise plot. Fix:
   the noise analysis runs at the one frequency, 1 GHz, and the deck prints that point.
 
@@ -344,6 +344,23 @@ own `mm_ok=0` skips a draw and so changes every later device's).
   devices' Metal1 between drain and source fingers: inp-sp 21 fF, inp-vdd 17 fF; Cc bottom plates
   23 fF on each gate). Fix: CL from 6 to 4.5 um: C_neg -154 to -159 fF extracted.
 
+### Issue 7 (core layout, layout/core.tcl)
+
+- **Rb drawn 200 um instead of 203 um:** Tcl integer division in the stripe length; LVS caught it.
+  Fix: floating-point division.
+- **Port and source nets too heavily loaded:** sources and drains both leaving downwards, Metal2
+  over every finger: sp 165 fF and inp 144 fF of wiring, C_neg -187 fF at tt. Fix: no Metal2 on
+  the fingers, sources down and drains up, tracks 1.2 um clear, tracks only between their vias,
+  outer diffusion strips on the quiet net: inp 89 fF, sp 69 fF.
+- **Resistor row 1.4 um off centre:** the stripe pitch was taken from the GDS cell size, which holds
+  a 0.2 um implant margin that Magic's box does not. Fix: pitch from Magic's box.
+- **Cc1/Cc2 TopMetal1 straps 1.2 um apart (TM1.b needs 1.64 um).** Fix: the inn/inp trunks at least
+  2.5 um out.
+- **A capacitor moved beside the resistor row shorted g1/g2 to pgo** (caught by LVS, not adopted):
+  two Metal5 straps of different nets at the same height.
+- **sp and trp 5 to 7 fF above sn and trn:** different neighbours. Fix: vss/vdd trunks on both
+  sides; now within 1 fF.
+
 ### Issue 8: the port's conductance in (1,0,1) at the top of the band (RV7, row `test_port_g`)
 
 `signoff sim signoff/vescel.toml testg` (core extracted, 6 s a corner) in scratch copies, 23 Dec 2026.
@@ -366,23 +383,6 @@ own `mm_ok=0` skips a draw and so changes every later device's).
   MIM is at its low corner there (cap_bcs, 0.9 x: 180 fF, at most 5.7 mS at 10 GHz) while the
   NIC's C_neg is held at -164 fF by its tracking capacitor and its real part is -6.1 mS
   (signoff/pending, `test_port_g`).
-
-### Issue 7 (core layout, layout/core.tcl)
-
-- **Rb drawn 200 um instead of 203 um:** Tcl integer division in the stripe length; LVS caught it.
-  Fix: floating-point division.
-- **Port and source nets too heavily loaded:** sources and drains both leaving downwards, Metal2
-  over every finger: sp 165 fF and inp 144 fF of wiring, C_neg -187 fF at tt. Fix: no Metal2 on
-  the fingers, sources down and drains up, tracks 1.2 um clear, tracks only between their vias,
-  outer diffusion strips on the quiet net: inp 89 fF, sp 69 fF.
-- **Resistor row 1.4 um off centre:** the stripe pitch was taken from the GDS cell size, which holds
-  a 0.2 um implant margin that Magic's box does not. Fix: pitch from Magic's box.
-- **Cc1/Cc2 TopMetal1 straps 1.2 um apart (TM1.b needs 1.64 um).** Fix: the inn/inp trunks at least
-  2.5 um out.
-- **A capacitor moved beside the resistor row shorted g1/g2 to pgo** (caught by LVS, not adopted):
-  two Metal5 straps of different nets at the same height.
-- **sp and trp 5 to 7 fF above sn and trn:** different neighbours. Fix: vss/vdd trunks on both
-  sides; now within 1 fF.
 
 ## flow (the counter through the stock ORFS flow: flow/, mk/flow.mk)
 

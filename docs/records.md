@@ -23,28 +23,33 @@ at every corner. Run named in docs/review.md (headroom table) and docs/datasheet
 
 ## Testmode over 30 fixed-seed mismatch samples (DR3, issue 5), `make testmode-mc`
 
-`signoff sim records/records.toml testmode --corner tt --samples 30` (every cell from its
-schematic, the design of this revision, 23 Dec 2026, 07:27 to 08:14 UTC). 28 of the 30 samples gave
-their three counts; two (samples 18 and 21) and the unperturbed tt run stopped on ngspice's
-"time reversal ... in Icarus Shim VPI" (the counter's co-simulation cannot step back after ngspice
-rejects a time step that an event has already reached: a failure, never a figure; the sign-off's
-testmode bench on the extracted core ran all twelve counts at every corner). Over the 28:
+`signoff sim records/records.toml testmode --corner tt --samples 30 -j 2` (every cell from its
+schematic, the design of this revision with the counter's cosim delay at 1 ns, 23 Dec 2026, 15:13
+to 15:53 UTC). All 30 samples and the unperturbed run gave their three counts; none printed a
+co-simulation message (the previous run of this record, 07:27 UTC, lost samples 18 and 21 and the
+unperturbed run to the cosim's time reversal: docs/failures.md, issue 8, counting bench). The
+unperturbed run: counts 325 / 280 / 309, r_count -0.678 against r_ac -0.671, 0.96 %. Over the 30:
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| ratio_err_pct (row `testmode_ratio`, limit 15 %) | 21.0 | 25.6 | 0.24 | 92.3 |
-| r_count (C_neg/C_test from the counts) | -0.524 | 0.174 | -0.728 | -0.050 |
-| r_ac (the .ac ratio) | -0.651 | 0.006 | -0.663 | -0.635 |
-| swing_mv (limit 100 mV) | 50.7 | 1.4 | 46.9 | 53.0 |
-| count_min (limit 100) | 278.5 | 5.1 | 271 | 290 |
-| N0 / N1 / N2 counts | 325 / 279 / 302 | 5.7 / 5.1 / 9.2 | | |
+| ratio_err_pct (row `testmode_ratio`, limit 15 %) | 19.6 | 24.6 | 0.64 | 92.2 |
+| r_count (C_neg/C_test from the counts) | -0.547 | 0.172 | -0.742 | -0.052 |
+| r_ac (the .ac ratio) | -0.669 | 0.006 | -0.682 | -0.652 |
+| swing_mv (limit 100 mV) | 50.7 | 1.5 | 46.9 | 53.6 |
+| count_min (limit 100) | 278.8 | 5.1 | 271 | 290 |
+| N0 / N1 / N2 counts | 324 / 279 / 302 | 5.8 / 5.1 / 9.3 | | |
 
-Failure: 11 of the 28 samples read the ratio more than 15 % off (17.6 to 92.3 %), while r_ac moves
-by +-2 %: in the worst (samples 3 and 17) N2 counts within 3 of N1, so the oscillator sees almost no
-C_neg in N2, and their N2 common mode sits 10 to 35 mV below N0's. The swing and the window rows
-hold in every sample. The cause is not found yet (candidates: the held servo trim against the
-mismatch when the oscillator's swing moves the source nodes, the CM difference between the states
-under mismatch); open in signoff/pending (`testmode_mc`).
+Failure: 11 of the 30 samples read the ratio more than 15 % off (15.1 to 92.2 %; samples 3, 4, 9,
+12, 16, 17, 19, 20, 24, 28, 29), while r_ac moves by +-2 %: in the worst (samples 3 and 17) N2
+counts within 4 of N1, so the count sees almost no C_neg. The swing and the window rows hold in
+every sample. Cause (scratch runs on these samples, docs/failures.md, issue 8, "the test mode
+under mismatch"): in N2 alone the oscillator's two ramps are unequal (duty 0.66 and 0.36 against
+0.5), because the comparator's offset centres the port up to 16 mV from where the held servo left
+the NIC, and the NIC's conductance across that gap is a DC current against the ramps; the period
+grows as 1/(1 - x^2) and r_count multiplies N2's error by about 11. Three duty-cycle loops in the
+oscillator mended the tt samples (samples 3 and 17 to 1.4 and 4.0 % at best) but cost the cold
+corners (ss_cold 31.5 -> 37.3 %, ff_cold 17.0 -> 20.4 % on the schematic) and were not taken;
+open in signoff/pending (`testmode_mc`).
 
 ## Eye with the port model (issue 8), `make eye`
 
