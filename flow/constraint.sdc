@@ -3,10 +3,10 @@
 #
 # Two clock domains (architecture section 5):
 #  ref_clk  100 MHz from the bench: 10 ns.
-#  osc_clk  the relaxation oscillator. Its fastest state is N0 at ff_cold: 362 MHz (2.76 ns;
-#           testmode bench's f_osc_mhz_n0, core extracted, `signoff sim signoff/vescel.toml
-#           testmode`, 23 Dec 2026; N1 312, N2 353 MHz). DR8 asks for that period less 20%,
-#           2.76 x 0.8 = 2.21 ns; the clock is constrained tighter, at 2.0 ns (a 400 MHz bound less
+#  osc_clk  the relaxation oscillator. Its fastest state is N0 at ff_cold: 360 MHz (2.78 ns;
+#           testmode bench's f_osc_mhz_n0, core extracted, `signoff run signoff/vescel.toml` in
+#           the clean-clone .ci/run of 23 Dec 2026, 15:53 UTC; N1 312, N2 353 MHz). DR8 asks for
+#           that period less 20%, 2.78 x 0.8 = 2.22 ns; the clock is constrained tighter, at 2.0 ns (a 400 MHz bound less
 #           20%), so that the flow's result holds while the oscillator stays under 400 MHz.
 # The domains meet only at two-flop synchronisers (gate_ref, ack_ref into osc; req_osc into ref),
 # the reset synchroniser of the osc domain, and the count bus, which the ref domain reads only while

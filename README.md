@@ -43,12 +43,12 @@ package in `python/vescel/`.
 ## Results
 
 From `spec/table.md` of `signoff run signoff/vescel.toml` as `.ci/run` ran it on a clean clone of
-4a06bf6 with an empty HOME (23 Dec 2026, 08:58 UTC, 21.5 minutes in all; verdict SIGNOFF OPEN, and
+7b45677 with an empty HOME (23 Dec 2026, 15:53 UTC, 22 minutes in all; verdict SIGNOFF OPEN, and
 SIGNOFF PASS for `signoff/vescel_core.toml`: DRC, LVS and C_neg of the drawn core at every corner).
 The core is simulated extracted from its layout and every other cell from its schematic (the
 tool's status column says "on the schematic" for that reason). What is not met is in
 `signoff/pending`: the test-mode ratio at ss_cold, the port's conductance at the top of the band
-(test_port_g), and the test mode over mismatch; per-corner values, limits and margins, the
+at ff_cold (test_port_g), and the test mode over mismatch; per-corner values, limits and margins, the
 extracted rows beside their schematic values and the design-review figures are in
 docs/datasheet_table.md.
 
@@ -56,21 +56,21 @@ docs/datasheet_table.md.
 |---|---|---|---|---|---|---|---|
 | C_neg at 100 MHz, on extracted transistors | at least -180, at most -120 | -165.28 | fF | tt | -165.28 | -162.82 | met on the schematic |
 | largest deviation of \|C_neg\| from its 100 MHz value, 100 MHz to 3 GHz, on extracted transistors | at most 20 | 17.572 | % | ss_hot | 12.644 | 17.572 | met on the schematic |
-| bench node -3 dB bandwidth, NIC enabled over powered down, core extracted | at least 1.5 | 1.6135 |  | ss_cold | 1.6135 | 1.7043 | met on the schematic |
+| bench node -3 dB bandwidth, NIC enabled over powered down, core extracted | at least 1.5 | 1.6059 |  | ss_cold | 1.6059 | 1.6965 | met on the schematic |
 | bench node response peaking with the NIC enabled, core extracted | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| smallest total node capacitance, 1 MHz to 10 GHz, NIC enabled, on transistors | at least 0 | 413.25 | fF | ff_cold | 413.25 | 422.75 | met on the schematic |
-| 10 mV differential kick: largest deviation of the port voltage from its value before the kick, 15 to 20 ns later, as a share of the kick; normal and (1,0,1) states | at most 10 | 0.16737 | % | ff_cold | 0.077225 | 0.16737 | met on the schematic |
-| common-mode feedback loop phase margin, on transistors | at least 55 | 104.56 | deg | ff_cold | 104.56 | 108.94 | met on the schematic |
+| smallest total node capacitance, 1 MHz to 10 GHz, NIC enabled, on transistors | at least 0 | 418.16 | fF | ff_cold | 418.16 | 428.07 | met on the schematic |
+| 10 mV differential kick: largest deviation of the port voltage from its value before the kick, 15 to 20 ns later, as a share of the kick; normal and (1,0,1) states | at most 10 | 0.16745 | % | ff_cold | 0.078937 | 0.16745 | met on the schematic |
+| common-mode feedback loop phase margin, on transistors | at least 55 | 104.54 | deg | ff_cold | 104.54 | 108.91 | met on the schematic |
 | test-mode offset servo loop phase margin, on transistors | at least 55 | 76.767 | deg | ss_cold | 76.767 | 91.753 | met on the schematic |
-| test-mode ratio C_neg/C_test from three counts against the .ac ratio, on transistors | at most 15 | 20.361 | % | ss_cold | 3.6393 | 20.361 | missed on the schematic |
-| oscillator's peak-to-peak differential port swing in test mode | at most 100 | 52.452 | mV | ff_cold | 48.332 | 52.452 | met on the schematic |
+| test-mode ratio C_neg/C_test from three counts against the .ac ratio, on transistors | at most 15 | 20.057 | % | ss_cold | 4.3945 | 20.057 | missed on the schematic |
+| oscillator's peak-to-peak differential port swing in test mode | at most 100 | 52.364 | mV | ff_cold | 48.31 | 52.364 | met on the schematic |
 | fewest oscillator cycles gated in one window, over the three counts | at least 100 | 201 |  | ss_cold | 201 | 312 | met on the schematic |
 | differential DC offset at the port, NIC enabled, fixed-seed mismatch | at least -15, at most 15 | 5.3616 | mV | tt, 3sigma of 30 samples | -4.9361 | 5.3616 | met on the schematic |
 | supply power, NIC enabled, test mode off | at most 11 | 7.1192 | mW | tt | 7.1192 | 7.1192 | met on the schematic |
-| stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.6135 |  | ss_cold | 1.6135 | 1.7043 | missed on the schematic (stretch) |
+| stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.6059 |  | ss_cold | 1.6059 | 1.6965 | missed on the schematic (stretch) |
 | stretch: differential short-circuit port noise current at 1 GHz, from .noise | at most 20 | 21.511 | pA/rtHz | ss_hot | 19.672 | 21.511 | missed on the schematic (stretch) |
-| whole circuit from power-up: port step 10-90% rise time, powered down over enabled | at least 1.5 | 1.7133 |  | tt | 1.7133 | 1.7133 | met on the schematic |
-| the same, at every corner | at least 1.5 | 1.6497 |  | ss_cold | 1.6497 | 1.7534 | met on the schematic |
+| whole circuit from power-up: port step 10-90% rise time, powered down over enabled | at least 1.5 | 1.7105 |  | tt | 1.7105 | 1.7105 | met on the schematic |
+| the same, at every corner | at least 1.5 | 1.6352 |  | ss_cold | 1.6352 | 1.75 | met on the schematic |
 | model's C_neg at 1 GHz against the transistors' at the same corner | at most 10 | 0.028625 | % | ss_hot | 0.013519 | 0.028625 | met on the schematic |
 | failed checks of the self-checking counter bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -79,7 +79,7 @@ docs/datasheet_table.md.
 | worst setup or hold slack at the fast corner | at least 0 | 0.111 | ns | tt | 0.111 | 0.111 | met |
 | states of the pin sequence (power-up, N0, N1, N2 from N1 and from N0, (1,0,1), normal mode and back) that end latched or at a rail; project row | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | states of the pin sequence with osc_en high and no oscillation at their end; project row | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| smallest real part of the port's differential admittance in (1,0,1), servo held, 1 kHz to 10 GHz; project row | at least 0 | -781.29 | uS | ff_cold | -781.29 | 39.915 | missed on the schematic |
+| smallest real part of the port's differential admittance in (1,0,1), servo held, 1 kHz to 10 GHz; project row | at least 0 | -722.47 | uS | ff_cold | -722.47 | 292.03 | missed on the schematic |
 
 ## Use
 

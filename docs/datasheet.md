@@ -5,13 +5,13 @@ receiver, IHP SG13G2, 1.08 to 1.32 V, -20 to 85 C: it cancels about 160 fF of th
 capacitance (pads, ESD, the receiver's input), so that the node's bandwidth grows 1.6 to 1.7 times,
 and it measures its own C_neg on chip in a test mode (an oscillator on the port and a counter).
 
-Every figure here comes from one run: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 4a06bf6 with an empty HOME (23 Dec 2026, 08:58 UTC, 21.5 minutes in all; SIGNOFF OPEN), unless a line names another. The core (NIC, sinks,
+Every figure here comes from one run: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 7b45677 with an empty HOME (23 Dec 2026, 15:53 UTC, 22 minutes in all; SIGNOFF OPEN), unless a line names another. The core (NIC, sinks,
 CMFB, load capacitor) is drawn (`layout/core.tcl`) and simulated extracted from that layout
 (capacitance only); the other cells (bias, servo, oscillator, switches, control) from their
 schematics. The per-corner table with limits and margins, the extracted rows beside their
 schematic values, the power by block and the headroom table are generated from that run
 (docs/datasheet_table.md, by scripts/datasheet_table.py); the plots from the same run's data
-(docs/img, by scripts/plots.py). What is not met is listed in `signoff/pending`.
+(docs/img, by `make plots`: scripts/plots.py, scripts/eye_plot.py for the eye record, layout/png.py for the layout). What is not met is listed in `signoff/pending`.
 
 ## Summary (worst corner, extracted core)
 
@@ -19,12 +19,12 @@ schematic values, the power by block and the headroom table are generated from t
 |---|---|---|
 | C_neg at 100 MHz | -162.8 to -165.3 fF | -180 to -120 fF |
 | C_neg flatness, 100 MHz to 3 GHz | 17.6 % (ss_hot) | <= 20 % |
-| bench-node bandwidth, NIC on / powered down | 1.61 (ss_cold) to 1.70 | >= 1.5 (stretch 1.8: missed) |
-| rise-time ratio from power-up, whole circuit | 1.65 (ss_cold) to 1.75 | >= 1.5 |
+| bench-node bandwidth, NIC on / powered down | 1.61 (ss_cold) to 1.70 (1.606 to 1.697) | >= 1.5 (stretch 1.8: missed) |
+| rise-time ratio from power-up, whole circuit | 1.64 (ss_cold) to 1.75 | >= 1.5 |
 | port offset, 30 fixed-seed mismatch samples, 3 sigma | -4.9 / +5.4 mV | +-15 mV |
 | supply power, NIC on, tt | 7.12 mW | <= 11 mW |
 | port noise current at 1 GHz | 19.7 to 21.5 pA/rtHz | stretch <= 20: missed at three corners |
-| test-mode ratio against .ac | 3.6 % (tt), 4.0 % (ss_hot), 14.0 % (ff_cold), 20.4 % (ss_cold) | <= 15 %: missed at ss_cold |
+| test-mode ratio against .ac | 5.3 % (tt), 4.4 % (ss_hot), 13.5 % (ff_cold), 20.1 % (ss_cold) | <= 15 %: missed at ss_cold |
 | drawn core area | 32,313 um2 (`signoff run signoff/vescel_core.toml` in the same CI run, figure core.area_um2) | |
 
 ## Pins
@@ -131,7 +131,7 @@ read the three counts with care where N2 and N1 differ by only a few counts.
   oscillator's Cosc and the port's C_off against C_neg), so one count in ~300 is ~2.4 % of the ratio
   and 1 % of N2's period ~7 %; the port CM of the three states is held within 8 to 13 mV (~0.7 %/mV
   of the ratio); C_test's own spread enters C_neg directly. Against the .ac ratio the counts read
-  3.6 % (tt), 4.0 % (ss_hot), 14.0 % (ff_cold) and 20.4 % (ss_cold) off: met at three corners, missed
+  5.3 % (tt), 4.4 % (ss_hot), 13.5 % (ff_cold) and 20.1 % (ss_cold) off: met at three corners, missed
   at ss_cold (signoff/pending).
 
 ## Figures

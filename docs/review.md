@@ -13,9 +13,9 @@ Run named below: `signoff sim signoff/vescel.toml BENCH --corner tt` on the sche
 |---|---|---|---|
 | DR1 stack does not fit | gates cross-coupled through Cc (1.35 pF) with Rb from a replica-derived `vg`; cascoded sinks; `vcm` = 0.66 VDD | `zin.headroom_min_mv` (smallest Vds - Vdsat of M1, sink cascode, sink, M5a, M5b, M5c) | -65 mV at tt (M5b; M5a -29 mV, M5c +37, M1 +57, sink cascode +70, sink +20): the cascoded PMOS sources do not fit with the 50 mV margin; worse at the slow corners (datasheet). Not handled yet |
 | DR2 series form reads conductance as capacitance | C_neg in the parallel form (python/vescel/figures.py); R_neg at 3 GHz | known-answer tests `tests/cases/dr2_crosscheck.json`, `zin_series_rc*.json`, `zin_parallel_gc*.json`; `zin.re_ynic_100m_us` printed | tests pass; Re Y_nic +73 uS at tt (15 to 73 uS over the corners), above the +-40 uS budget at tt and ff_cold |
-| DR3 NIC-on test states latch, mismatch rails the port | Cc coupling (no DC cross-coupling), keepers 22 kOhm (23 uS + 5 uS sense), offset servo steering trim currents into the NIC sources (issue 5 case 1) | `servo.pm_deg`; `kick.residual_pct_1` in (1,0,1); `make testmode-mc` (30 fixed-seed mismatch samples) | servo PM 95 deg at tt; kick residual 0.14 % at tt in (1,0,1); the mismatch record of the testmode bench is not run (docs/records.md) |
+| DR3 NIC-on test states latch, mismatch rails the port | Cc coupling (no DC cross-coupling), keepers 22 kOhm (23 uS + 5 uS sense), offset servo steering trim currents into the NIC sources (issue 5 case 1) | `servo.pm_deg`; `kick.residual_pct_1` in (1,0,1); `make testmode-mc` (30 fixed-seed mismatch samples) | servo PM 95 deg at tt; kick residual 0.14 % at tt in (1,0,1); the mismatch record of the testmode bench is not run (docs/records.md); since then: run on 23 Dec 2026, 15:13 UTC (schematic), 11 of 30 samples read the ratio more than 15 % off (signoff/pending, `testmode_mc`) |
 | DR4 kick state was N2 | kick in (1,0,1) with no bench node; residual = largest deviation 15 to 20 ns after | `kick.residual_pct` | 0.14 % at tt, at most 0.69 % over the corners |
-| DR5 test-capacitor switch resistance | 2 x 400 fF cap_cmim switched at the far plates near vss by a tgate (m=8) | `kick` at ss_cold; `testmode` at ss_cold | kick met at ss_cold; testmode gives no counts yet |
+| DR5 test-capacitor switch resistance | 2 x 400 fF cap_cmim switched at the far plates near vss by a tgate (m=8) | `kick` at ss_cold; `testmode` at ss_cold | kick met at ss_cold; testmode gives no counts yet; since then: the switch is m=12 with two 12.5 ohm rppd (71 to 109 ohm over the corners, issue 8), kick 0.14 % and the ratio 20.1 % at ss_cold (extracted, the run of the RV table below) |
 | DR6 CMFB phase margin on another loop | the loop is broken in the wire from the OTA output (pgo) to the gates it drives (pgi), both brought out of `core`; Tian double injection keeps the loop's own loading; a CM current step checks it | `cmfb.pm_deg`, `cmfb.cm_step_overshoot_pct` | PM 86 to 114 deg over the corners |
 | DR7 C_off budget | C_off printed; M5/M6 widened only as far as the headroom needs | `zin.coff_100m_ff` | C_off 154 fF at tt, above the 100 fF budget; the bandwidth ratio is still met (1.55 to 1.80) |
 | DR8 oscillator span | Cosc in the oscillator; frequencies printed per state | `testmode.f_osc_mhz_n0..2` | not measured in the sign-off (testmode gives no counts yet); 189 to 338 MHz in scratch runs |
@@ -35,19 +35,19 @@ Second review, case by case (issue 5), in the project's words:
 
 ## Review of the first cut (RV1 to RV8)
 
-Values below: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 4a06bf6 with an empty HOME (23 Dec 2026, 08:58 UTC, 21.5 minutes in all; SIGNOFF OPEN), core
+Values below: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 7b45677 with an empty HOME (23 Dec 2026, 15:53 UTC, 22 minutes in all; SIGNOFF OPEN), core
 extracted from its layout, other cells schematic, unless the row names another run; the worst
 corner is named.
 
 | finding | handled by | shown by | value at the worst corner |
 |---|---|---|---|
 | RV1 stack does not fit at 1.08 V; vg outside its replica's compliance | PMOS source cascode removed (four devices); no vg replica: the gates sit at VDD through Rb; sink 720u/0.3u and cascode 240u/0.13u sized for Vdsat, vbc splitting ss_hot's room between them; vcm = VDD - 0.36 V | `headroom.headroom_*_mv` (records/records.toml, schematic, printed by .ci/run at every corner); table below | every stacked device >= +50 mV at every corner: ss_hot sink +50.2, cascode +54.3, PMOS source +58.6, M1 +82.6 mV (schematic); the cost is port noise (stretch row `noise` 21.5 pA/rtHz at ss_hot against 20: the sink's gm at lower Vdsat) |
-| RV2 sinks' conductance through Rb-Cc: negative node capacitance | Rb 1000 um of rhigh (~3 MOhm; Rb (Cc + Cgg) ~10 us, twelve times the first cut), gates precharged; the servo's trim behind the sink cascodes | `node.cnode_min_ff` (spec `cnode_positive`); `headroom.rsink_kohm`; `zin.re_ynic_100m_us` | cnode_min +413 fF (ff_cold; +413 to +423 over the corners, extracted); the sinks are 3.7 to 5.5 kOhm (RV2 asks 50: not met, the time constant carries the row; without the cascode cnode_min fell to -769 fF); Re Y_nic +385 to +623 uS, above the +-40 uS plan: harmless for the bandwidth and offset rows (met); the test-mode ratio's miss at ss_cold is not from it (an ideal -0.5 mS across the port in N2 moved N2's count by one, scratch deck, tt) |
+| RV2 sinks' conductance through Rb-Cc: negative node capacitance | Rb 1000 um of rhigh (~3 MOhm; Rb (Cc + Cgg) ~10 us, twelve times the first cut), gates precharged; the servo's trim behind the sink cascodes | `node.cnode_min_ff` (spec `cnode_positive`); `headroom.rsink_kohm`; `zin.re_ynic_100m_us` | cnode_min +418 fF (ff_cold; +418 to +428 over the corners, extracted); the sinks are 3.7 to 5.5 kOhm (RV2 asks 50: not met, the time constant carries the row; without the cascode cnode_min fell to -769 fF); Re Y_nic +385 to +623 uS, above the +-40 uS plan: harmless for the bandwidth and offset rows (met); the test-mode ratio's miss at ss_cold is not from it (an ideal -0.5 mS across the port in N2 moved N2's count by one, scratch deck, tt) |
 | RV3 C_neg's droop set by R_neg C_neg | 2.6 mA in a 144u pair (gm ~30 mS), trim devices off the source nodes (they alone cost 5 % of droop), the sink's drain kept small (a 1080u sink cost 2 %); gates powered down through Rb only (no pull-down term) | `zin.cneg_dev_pct` (spec `cneg_flat`), `zin.rneg_3g_ohm` | 17.6 % at ss_hot (12.6 to 17.6 %, extracted); R_neg -74 to -122 Ohm (budget -30 to -150: met) |
-| RV4 C_neg window full before extraction | the core drawn and extracted; threshold-tracking MOS capacitors on the source nodes (nearly off at ss_cold, inverted at ff_cold) cancel the MIM's +-10 % and the junctions' spread; CL re-sized on the extracted core | `zin.cneg_100m_ff` (spec `cneg_100m`, extracted), `vescel_core` row `core_cneg_100m`, `zin.coff_100m_ff`, `node.bw_ratio` | -162.8 to -165.3 fF extracted (design target -130 to -170: met); C_off 328 to 336 fF against 100 fF budgeted: missed (M1's overlap 0.9 fF/um of W, PMOS drains, drawn wiring +70 fF); bw_ext 1.613 (ss_cold) to 1.704 (target 1.6: met) |
+| RV4 C_neg window full before extraction | the core drawn and extracted; threshold-tracking MOS capacitors on the source nodes (nearly off at ss_cold, inverted at ff_cold) cancel the MIM's +-10 % and the junctions' spread; CL re-sized on the extracted core | `zin.cneg_100m_ff` (spec `cneg_100m`, extracted), `vescel_core` row `core_cneg_100m`, `zin.coff_100m_ff`, `node.bw_ratio` | -162.8 to -165.3 fF extracted (design target -130 to -170: met); C_off 333 to 341 fF against 100 fF budgeted: missed (M1's overlap 0.9 fF/um of W, PMOS drains, drawn wiring +70 fF, the C_test switch's junctions ~5 fF); bw_ext 1.606 (ss_cold) to 1.697 (target 1.6: met) |
 | RV5 power-up benches measure before the gates settle | a one-shot in the bias closes PMOS switches from VDD to the gates for ~1 us after nic_on rises; the system, offset and power benches print `gate_settle_mv` and fail above 5 mV | `system.gate_settle_mv`, `power.gate_settle_mv`, `offset.gate_settle_mv` | 0.53 mV at ff_cold (0.44 to 0.53 mV, limit 5 mV) |
-| RV6 no counts; wrong-sign counts | reset edge after t = 0; one state a run with its window after the state settles; comparator sensing at the port; Cosc on the port pins; the oscillator's CM loop holds N0/N1 at N2's CM (35 mV apart before); trapezoidal integration at reltol 1e-3 (counts within 1 % of gear at 1e-5); the sink cascode's margin at ss_cold (+41 -> +65 mV); any count triple is a measurement (tests/cases testmode_wrong_sign, testmode_over_cancelled) | `testmode.ratio_err_pct` (row `testmode_ratio`), `testmode.swing_mv`, `testmode.count_min`, in the sign-off on the extracted core | counts right-signed at every corner; swing 52.5 mV (ff_cold, limit 100), 201 counts (ss_cold, limit 100): met; ratio 3.6 % (tt), 4.0 % (ss_hot), 14.0 % (ff_cold): met; 20.4 % (ss_cold): missed (signoff/pending, six attempts) |
-| RV7 a mode change latches; kick cannot see it | parked servo balanced (hold capacitor referred to vref); ctrl runs the servo for its settle (~1 us; the servo 4x faster, UGF 0.59 to 1.43 MHz) before the oscillator starts when N2 is entered from anything but a settled (1,0,1); the pin-sequence bench in the sign-off at every corner | `pinseq.latched` (row `pin_sequence`), `pinseq.osc_off` (row `pin_sequence_osc`), `testg.g_min_101_us` (row `test_port_g`) | latched 0 and osc_off 0 at every corner (extracted); test_port_g: G positive from 1 kHz to a few GHz at every corner (+489 to +731 uS at 1 kHz), negative at the top of the band: -57 (tt) and -102 uS (ss_hot) at 10 GHz, -781 uS at ff_cold above 4.5 GHz (pending) |
+| RV6 no counts; wrong-sign counts | reset edge after t = 0; one state a run with its window after the state settles; comparator sensing at the port; Cosc on the port pins; the oscillator's CM loop holds N0/N1 at N2's CM (35 mV apart before); trapezoidal integration at reltol 1e-3 (counts within 1 % of gear at 1e-5); the sink cascode's margin at ss_cold (+41 -> +65 mV); any count triple is a measurement (tests/cases testmode_wrong_sign, testmode_over_cancelled) | `testmode.ratio_err_pct` (row `testmode_ratio`), `testmode.swing_mv`, `testmode.count_min`, in the sign-off on the extracted core | counts right-signed at every corner; swing 52.4 mV (ff_cold, limit 100), 201 counts (ss_cold, limit 100): met; ratio 5.3 % (tt), 4.4 % (ss_hot), 13.5 % (ff_cold): met; 20.1 % (ss_cold): missed (signoff/pending, six attempts); over 30 mismatch samples at tt (`make testmode-mc`, schematic) 11 read more than 15 % off: the comparator's offset against the held servo unbalances N2's ramps (signoff/pending, `testmode_mc`, three attempts) |
+| RV7 a mode change latches; kick cannot see it | parked servo balanced (hold capacitor referred to vref); ctrl runs the servo for its settle (~1 us; the servo 4x faster, UGF 0.59 to 1.43 MHz) before the oscillator starts when N2 is entered from anything but a settled (1,0,1); the pin-sequence bench in the sign-off at every corner; the C_test switch (m=12 with two 12.5 ohm rppd, 71 to 109 ohm) held near the series R that damps the test states most at 10 GHz (docs/failures.md, issue 8) | `pinseq.latched` (row `pin_sequence`), `pinseq.osc_off` (row `pin_sequence_osc`), `testg.g_min_101_us` (row `test_port_g`) | latched 0 and osc_off 0 at every corner (extracted); test_port_g: G positive from 1 kHz to 10 GHz at tt (+41 uS, least), ss_cold (+292) and ss_hot (+278); at ff_cold negative above 4.5 GHz, -722 uS at 10 GHz (pending, three attempts: C_test's series R can give at most w C_test / 2, 5.7 mS there, against the NIC's -6.1 mS) |
 | RV8 the model-moving fault caught only by a 5 fF margin | `cc_decimal`: Cc entered as 4.8 um squares instead of 48 um in schematic and layout alike | the fault check of `signoff run` (fails spec:cneg_100m) | caught: spec:cneg_100m fails on the patched copy (the fault check of the run named above); C_neg +55 to +84 fF, extracted, at every corner with the sinks of the first revision (scratch run of the patched copy, 23 Dec 2026) |
 
 ## Headroom budget at 1.08 V (RV1)

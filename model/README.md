@@ -35,7 +35,7 @@ the relative complex error, from Levy's linearised fit; numpy only), simulates t
 model in ngspice on the same .ac sweep, checks it against its own equation (ngspice only warns of a
 misnamed `.model` parameter and runs on), and prints `cneg_1g_err_pct` with the fitted parameters.
 
-Measured: the model bench of `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 4a06bf6 with an empty HOME (23 Dec 2026, 08:58 UTC, 21.5 minutes in all; SIGNOFF OPEN), the core extracted from its layout (the bench's cell
+Measured: the model bench of `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 7b45677 with an empty HOME (23 Dec 2026, 15:53 UTC, 22 minutes in all; SIGNOFF OPEN), the core extracted from its layout (the bench's cell
 list makes `$SIGNOFF_NETLIST` hold the drawn core), the other cells from their schematics; the
 model is refitted at each corner:
 
