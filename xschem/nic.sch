@@ -22,13 +22,13 @@ C {iopin.sym} -400 -230 0 0 {name=psn lab=sn}
 C {iopin.sym} -400 -200 0 0 {name=pg1 lab=g1}
 C {iopin.sym} -400 -170 0 0 {name=pg2 lab=g2}
 T {sp, sn, g1, g2 are brought out so that they are nets of the drawn cell core, where a bench can probe them on the extracted layout too} -380 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=144u ng=18 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {2.7 mA, gm ~ 30 mS at tt, 8u fingers, L minimum for fT. The roll-off x = w (2|C_neg| + alpha Cgs)/(alpha gm - gds) falls with W up to Cgs ~ 2|C_neg|; wider also lowers VGS1 (room for the sinks at ss_hot) but its Cgd sits across the port (~0.9 fF/um of C_off)} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=144u ng=18 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=sn}
