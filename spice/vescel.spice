@@ -36,13 +36,17 @@ xtgn outn inn osc_on osc_onb vdd vss tgate m=4
 * states' damping at the top of the band (RV7): the branch's real part w^2 R C^2 / (1 + (w R C)^2)
 * peaks at w C_test / 2 (6.3 mS at 10 GHz, R = 80 ohm), against the NIC's -5.6 to -6.1 mS there.
 * The switch alone (m=8) spread 71 to 124 ohm over the corners, past that peak at the slow ones;
-* m=12 with two 12.5 ohm rppd (little spread) gives 71 (ff_cold) to 109 ohm (ss_hot).
+* m=12 with two 12.5 ohm rppd (little spread) gave 71 (ff_cold) to 109 ohm (ss_hot). Both far
+* plates sit at vss, where the tgate's PMOS half has no drive and only adds junction and overlap
+* capacitance on ta/tb, which the port sees through C_test with the switch open (RV9: 19 fF of
+* C_off): the switch is the tgate's NMOS half alone (12u, Vgs = VDD), which takes
+* the branch's share of C_off down by ~3 fF (schematic) at the same path resistance.
 * Weak pull-downs hold ta/tb when the switch is open.
 xct1 inp ta cap_cmim w=16.33u l=16.33u m=1
 xct2 inn tb cap_cmim w=16.33u l=16.33u m=1
 xrsa ta tas vss rppd w=16e-6 l=0.5e-6 m=1 b=0
 xrsb tb tbs vss rppd w=16e-6 l=0.5e-6 m=1 b=0
-xts tas tbs tsw tswb vdd vss tgate m=12
+xts tas tsw tbs vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
 xrpa ta vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
 xrpb tb vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
 * wire-load estimates: port wiring to the oscillator switches and the test capacitor, the test

@@ -87,6 +87,7 @@ def write_node(tmp, case, f=None):
     f = make_grid(case["grid"]) if f is None else f
     write_wrdata(tmp / "node_on.dat", f, network(case["z_on"], f))
     write_wrdata(tmp / "node_off.dat", f, network(case["z_off"], f))
+    write_wrdata(tmp / "node_bare.dat", f, network(case["z_bare"], f))
 
 
 def write_testmode(tmp, case, swap_test=False):
@@ -324,7 +325,7 @@ def test_post_command_prints_figures(tmp_path):
     lines = r.stdout.splitlines()
     names = [ln.split(" = ")[0] for ln in lines]
     assert names == ["cneg_100m_ff", "cneg_dev_pct", "rneg_3g_ohm", "re_ynic_100m_us",
-                     "coff_100m_ff", "cneg_1g_ff"]
+                     "coff_100m_ff", "cneg_1g_ff", "cnet_100m_ff"]
     vals = dict((ln.split(" = ")[0], float(ln.split(" = ")[1])) for ln in lines)
     assert vals["cneg_100m_ff"] == pytest.approx(-150, abs=1e-3)
     assert vals["coff_100m_ff"] == pytest.approx(80, abs=1e-3)

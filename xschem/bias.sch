@@ -139,12 +139,12 @@ C {lab_pin.sym} 2580 -100 0 0 {name=l102 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2620 -70 0 0 {name=l103 sig_type=std_logic lab=ne}
 C {lab_pin.sym} 2620 -100 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {switch: off with en low} 2640 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=Mbp l=0.3u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=Mbp l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -270 0 0 {name=l105 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2580 -300 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2620 -330 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 -300 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {vbp diode: M5a/M6a (180u/0.3u) are 50 x, ~2.4 mA of the 2.7 mA a side; the CMFB's M5b/M6b add the rest} 2640 -340 0 0 0.2 0.2 {}
+T {vbp diode: M5a/M6a (160u/0.13u) are 50 x; the CMFB's M5b/M6b add the rest of the 2.5 mA a side} 2640 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=Mue l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -270 0 0 {name=l109 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2880 -300 0 0 {name=l110 sig_type=std_logic lab=en}
@@ -209,10 +209,10 @@ C {lab_pin.sym} 3780 -100 0 0 {name=l2002 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 3820 -70 0 0 {name=l2003 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 -100 0 0 {name=l2004 sig_type=std_logic lab=vss}
 T {50 uA (5 units) from the master, always on} 3840 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3800 -400 0 0 {name=Rc w=1e-6 l=22.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3800 -400 0 0 {name=Rc w=1e-6 l=20.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 -430 0 0 {name=l2005 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3800 -370 0 0 {name=l2006 sig_type=std_logic lab=vcm}
-T {vcm = VDD - 50 uA x Rc (~7.1 kOhm): ~0.36 V below VDD at every supply (PMOS sources and M1 get +59 and +82 mV at ss_hot), since with the gates at VDD the whole NIC stack hangs from VDD: the port sits VSD(M5) below it and VGS1 above sp} 3820 -440 0 0 0.2 0.2 {}
+T {vcm = VDD - 50 uA x Rc (~6.5 kOhm): ~0.33 V below VDD at every supply: with the gates at VDD the whole NIC stack hangs from VDD, the port sitting VSD(M5) below it and VGS1 above sp, so PMOS source and M1 share VGS1, least at ff_hot (ff, 85 C, 1.08 V): there they keep +53 and +54 mV (schematic, 0.36 V gave +68 and +34)} 3820 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Mgp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -270 0 0 {name=l2010 sig_type=std_logic lab=vgt}
 C {lab_pin.sym} 1080 -300 0 0 {name=l2011 sig_type=std_logic lab=enb}

@@ -22,13 +22,13 @@ C {iopin.sym} -400 -230 0 0 {name=psn lab=sn}
 C {iopin.sym} -400 -200 0 0 {name=pg1 lab=g1}
 C {iopin.sym} -400 -170 0 0 {name=pg2 lab=g2}
 T {sp, sn, g1, g2 are brought out so that they are nets of the drawn cell core, where a bench can probe them on the extracted layout too} -380 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=144u ng=18 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=32u ng=4 m=4 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {2.7 mA, gm ~ 30 mS at tt, 8u fingers, L minimum for fT. The roll-off x = w (2|C_neg| + alpha Cgs)/(alpha gm - gds) falls with W up to Cgs ~ 2|C_neg|; wider also lowers VGS1 (room for the sinks at ss_hot) but its Cgd sits across the port (~0.9 fF/um of C_off)} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=144u ng=18 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+T {the kit's RF NMOS (rfmode = 1: its gate resistance and RF charge geometry are simulated, RV14): 4 devices of 4 fingers x 8u (128u), 2.5 mA, gm ~ 27 mS at tt, L minimum for fT. The model puts rgo = 40 Ohm on each device, so 4 in parallel (10 Ohm); 2 fingers a device carry an extra RF charge length and cost ~2.5 % of flatness. 128u against 144u: ~0.9 fF/um of C_off (its Cgd sits across the port, RV9); narrower raises VGS1 and starves the sinks at ss_hot (96u: cascode +20 mV)} 40 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=32u ng=4 m=4 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=sn}
@@ -42,11 +42,11 @@ C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=Cc2 model=cap_cmim w=48u l=48u m=1
 C {lab_pin.sym} 600 -280 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 600 -220 0 0 {name=l12 sig_type=std_logic lab=g2}
 T {as Cc1} 620 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -200 -250 0 0 {name=Rb1 w=0.5e-6 l=1000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -200 -250 0 0 {name=Rb1 w=0.5e-6 l=600e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -280 0 0 {name=l13 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -200 -220 0 0 {name=l14 sig_type=std_logic lab=vgt}
-T {Rb ~ 3 MOhm: Rb (Cc + Cgg) ~ 10 us, twelve times the first cut's: the sinks' conductance G_n, turned by the corner into C ~ -G_n / (w^2 tau) at 1 MHz, stays below the node's own (RV2); the precharge switches set the gates at power-up, so tau costs no settling (RV5)} -180 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 -250 0 0 {name=Rb2 w=0.5e-6 l=1000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {Rb ~ 1.8 MOhm (600u of rhigh): Rb (Cc + Cgg) ~ 6.5 us. Its substrate capacitance reaches the port through Cc (1000u: 22 fF of C_off, RV9); shorter than ~500u the sinks' conductance, turned by the Rb-Cc corner into C ~ -G_n / (w^2 tau), takes the node's capacitance below zero at 1 MHz (150u: -1.1 pF; 600u: +0.1 to +0.3 pF margin, schematic); the precharge switches set the gates at power-up, so tau costs no settling (RV5)} -180 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 -250 0 0 {name=Rb2 w=0.5e-6 l=600e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -280 0 0 {name=l15 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 400 -220 0 0 {name=l16 sig_type=std_logic lab=vgt}
 T {as Rb1} 420 -290 0 0 0.2 0.2 {}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1320 -220 0 0 {name=l801 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1280 -250 0 0 {name=l802 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 1320 -280 0 0 {name=l803 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -250 0 0 {name=l804 sig_type=std_logic lab=vdd}
-T {precharge: gate to VDD (its DC value) while preb is low, ~0.3 us after the NIC turns on (bias one-shot): ~1 kOhm x 2.5 pF, so the gates start at their bias and the long Rb Cc costs no settling (RV5)} 1340 -290 0 0 0.2 0.2 {}
+T {precharge: gate to VDD (its DC value) while preb is low, ~1 us after the NIC turns on (the bias one-shot, Rd Cd): ~1 kOhm x 2.5 pF, so the gates start at their bias and the long Rb Cc costs no settling (RV5)} 1340 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=Mp2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -220 0 0 {name=l805 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1480 -250 0 0 {name=l806 sig_type=std_logic lab=preb}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l811 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1280 0 0 0 {name=l812 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 30 0 0 {name=l813 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l814 sig_type=std_logic lab=vss}
-T {gate clamp: an off NMOS whose drain junction bounds the gate net below (the gate is held only through 3 MOhm: the diode protects M1's oxide while the long net is processed, and keeps the operating-point solver off the resistor model's range); ~0.5 fF, leakage of fA} 1340 -40 0 0 0.2 0.2 {}
+T {gate clamp: an off NMOS whose drain junction bounds the gate net below (the gate is held only through 1.8 MOhm: the diode protects M1's oxide while the long net is processed, and keeps the operating-point solver off the resistor model's range); ~0.5 fF, leakage of fA} 1340 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mq2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l815 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1480 0 0 0 {name=l816 sig_type=std_logic lab=vss}

@@ -7,12 +7,16 @@ corner, same sweep):
     C_neg(f) = Im(Y_nic) / (2 pi f)                   parallel form (DR2)
     R_neg    = Re(1 / Y_nic) at 3 GHz                 series negative resistance
     C_off    = Im(Y_off) / (2 pi f) at 100 MHz - C_bench
+    C_net    = C_off + C_neg at 100 MHz = Im(Y_on) / (2 pi f) - C_bench: what the cell adds to
+               the node against no cell at all
 
 Node (node bench), from the transimpedance Z(f) = port voltage / source current:
 
     bandwidth  first frequency above 10 MHz where |Z| is 3 dB below |Z(10 MHz)|
     peaking    20 log10(max |Z_on| / |Z_on(10 MHz)|) over f >= 10 MHz, 0 when it never rises
     C_node     Im(1 / Z_on) / (2 pi f), smallest from 1 MHz to 10 GHz
+    bare ratio the bandwidth with the NIC on over the bare bench node's (the same node and source
+               with no cell on the port)
 
 Test mode, from the counts N0 (C_test off, NIC off), N1 (C_test on, NIC off), N2 (C_test on,
 NIC on); the period is linear in the port capacitance, so 1/N is too:
@@ -183,6 +187,7 @@ def zin_figures(f_on, y_on, f_off, y_off, bench_cap: float = 250e-15) -> dict[st
         "re_ynic_100m_us": re_y_us(f, yn),
         "coff_100m_ff": coff_ff(f, y_off, bench_cap),
         "cneg_1g_ff": cneg_ff(f, yn, 1e9),
+        "cnet_100m_ff": coff_ff(f, y_off, bench_cap) + cneg_ff(f, yn, F_REF_ZIN),
     }
 
 
@@ -262,16 +267,20 @@ def cnode_min_ff(f, z, lo: float = F_CNODE[0], hi: float = F_CNODE[1]) -> float:
     return float(min(vals)) * 1e15
 
 
-def node_figures(f_on, z_on, f_off, z_off) -> dict[str, float]:
+def node_figures(f_on, z_on, f_off, z_off, f_bare, z_bare) -> dict[str, float]:
     _same_sweep(f_on, f_off, "Z_on, Z_off")
+    _same_sweep(f_on, f_bare, "Z_on, Z_bare")
     bw_on = bandwidth_hz(f_on, z_on)
     bw_off = bandwidth_hz(f_off, z_off)
+    bw_bare = bandwidth_hz(f_bare, z_bare)
     return {
         "bw_ratio": bw_on / bw_off,
         "peaking_db": peaking_db(f_on, z_on),
         "cnode_min_ff": cnode_min_ff(f_on, z_on),
         "bw_on_ghz": bw_on / 1e9,
         "bw_off_ghz": bw_off / 1e9,
+        "bw_bare_ratio": bw_on / bw_bare,
+        "bw_bare_ghz": bw_bare / 1e9,
     }
 
 

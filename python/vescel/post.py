@@ -6,9 +6,11 @@ the exit status is 1, with no figure printed.
 
   zin       zin_on.dat, zin_off.dat (wrdata of the complex port admittance vs frequency)
             -> cneg_100m_ff cneg_dev_pct rneg_3g_ohm re_ynic_100m_us coff_100m_ff cneg_1g_ff
+               cnet_100m_ff
             --bench-cap: the capacitance of the bench node inside Y_off (default 250e-15 F)
-  node      node_on.dat, node_off.dat (wrdata of the complex transimpedance Z)
-            -> bw_ratio peaking_db cnode_min_ff bw_on_ghz bw_off_ghz
+  node      node_on.dat, node_off.dat, node_bare.dat (wrdata of the complex transimpedance Z;
+            bare: the bench node and source alone, no cell)
+            -> bw_ratio peaking_db cnode_min_ff bw_on_ghz bw_off_ghz bw_bare_ratio bw_bare_ghz
   testmode  counts.dat (N0 N1 N2), tm_yon.dat, tm_yoff.dat, tm_ytest_on.dat, tm_ytest_off.dat
             -> ratio_err_pct r_count r_ac ctest_ff count_min
 """
@@ -33,7 +35,8 @@ def compute(kind: str, folder: Path, bench_cap: float = 250e-15) -> dict[str, fl
     if kind == "node":
         f_on, z_on = read_complex(folder / "node_on.dat")
         f_off, z_off = read_complex(folder / "node_off.dat")
-        return node_figures(f_on, z_on, f_off, z_off)
+        f_bare, z_bare = read_complex(folder / "node_bare.dat")
+        return node_figures(f_on, z_on, f_off, z_off, f_bare, z_bare)
     if kind == "testmode":
         counts = read_counts(folder / "counts.dat")
         args = []

@@ -25,6 +25,8 @@ def w(f):
 
 
 # Bench node 200 ohm || 250 fF, keepers 30 uS, C_off 80 fF: Y_off = 5.03 mS + s 330 fF.
+# The bare bench node (no cell): 5 mS + s 250 fF.
+Z_BARE = {"type": "parallel_gc", "g": 5e-3, "c": 250e-15, "invert": True}
 Y_OFF = {"type": "parallel_gc", "g": 5.03e-3, "c": 330e-15}
 GRID20 = {"start": 1e6, "stop": 1e10, "per_decade": 20, "extra": []}
 GRID20_3G = {"start": 1e6, "stop": 1e10, "per_decade": 20, "extra": [3e9]}
@@ -56,6 +58,7 @@ def zin_parallel(grid, tol_interp):
             "re_ynic_100m_us": ev(20.0, TOL_US),
             "rneg_3g_ohm": ev(g / (g ** 2 + (w3 * c) ** 2), tol_interp),
             "coff_100m_ff": ev(80.0, TOL_FF),
+            "cnet_100m_ff": ev(80.0 - 150.0, 2 * TOL_FF),
         },
     }
 
@@ -83,6 +86,7 @@ def zin_series(grid, tol_dev, tol_r):
             "re_ynic_100m_us": ev(w(1e8) ** 2 * c ** 2 * r / (1 + a(1e8)) * 1e6, TOL_US),
             "rneg_3g_ohm": ev(r, tol_r),
             "coff_100m_ff": ev(80.0, TOL_FF),
+            "cnet_100m_ff": ev(80.0 + cpar(1e8) * 1e15, 2 * TOL_FF),
         },
     }
 
@@ -115,6 +119,7 @@ def node_single_pole(grid, tol_bw):
         "kind": "node", "grid": grid,
         "z_on": {"type": "parallel_gc", "g": g, "c": c_on, "invert": True},
         "z_off": {"type": "parallel_gc", "g": g, "c": c_off, "invert": True},
+        "z_bare": Z_BARE,
         "derivation": "f_3dB = sqrt((g^2 + (w_ref c)^2) / L^2 - g^2) / (2 pi c), "
                       "L = 10^(-3/20), w_ref = 2 pi 10 MHz; no peaking; C_node = c",
         "expected": {
@@ -123,6 +128,8 @@ def node_single_pole(grid, tol_bw):
             "cnode_min_ff": ev(180.0, TOL_FF),
             "bw_on_ghz": ev(bw_on / 1e9, tol_bw * bw_on / 1e9),
             "bw_off_ghz": ev(bw_off / 1e9, tol_bw * bw_off / 1e9),
+            "bw_bare_ratio": ev(bw_on / bw_single_pole(5e-3, 250e-15), tol_bw * bw_on / bw_single_pole(5e-3, 250e-15) * 2),
+            "bw_bare_ghz": ev(bw_single_pole(5e-3, 250e-15) / 1e9, tol_bw * bw_single_pole(5e-3, 250e-15) / 1e9),
         },
     }
 
@@ -147,6 +154,7 @@ def node_second_order(grid, tol_bw, tol_pk):
         "kind": "node", "grid": grid,
         "z_on": {"type": "second_order", "r0": r0, "f0": f0, "zeta": zeta},
         "z_off": {"type": "parallel_gc", "g": g, "c": c_off, "invert": True},
+        "z_bare": Z_BARE,
         "derivation": "peak 1/(2 zeta sqrt(1 - zeta^2)) over |H(10 MHz)|; -3 dB from the "
                       "quadratic in u = (f/f0)^2; Im(1/Z)/w = 2 zeta / (r0 w0)",
         "expected": {
@@ -155,6 +163,8 @@ def node_second_order(grid, tol_bw, tol_pk):
             "cnode_min_ff": ev(2 * zeta / (r0 * w(f0)) * 1e15, TOL_FF),
             "bw_on_ghz": ev(bw_on / 1e9, tol_bw * bw_on / 1e9),
             "bw_off_ghz": ev(bw_off / 1e9, tol_bw * bw_off / 1e9),
+            "bw_bare_ratio": ev(bw_on / bw_single_pole(5e-3, 250e-15), 2 * tol_bw * bw_on / bw_single_pole(5e-3, 250e-15)),
+            "bw_bare_ghz": ev(bw_single_pole(5e-3, 250e-15) / 1e9, tol_bw * bw_single_pole(5e-3, 250e-15) / 1e9),
         },
     }
 
