@@ -1,11 +1,12 @@
 # The drawn core: layout/core.tcl places and wires it with the kit's Magic device generators,
-# layout/gds_fix.py adds the resistor marker layers that Magic leaves out, layout/png.py renders
-# the datasheet's picture. The GDS stays under build/ (never committed).
+# layout/gds_fix.py adds the resistor marker layers that Magic leaves out, layout/match.py checks
+# the drawn matching, layout/png.py renders the datasheet's picture. The GDS stays under build/
+# (never committed).
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: layout
-layout: build/layout/core.gds docs/img/core_layout.png
+layout: build/layout/core.gds build/layout/match.txt docs/img/core_layout.png
 
 # The sign-off reads the GDS (signoff/vescel_core.toml), so the default build makes it.
 all: layout
@@ -21,3 +22,10 @@ build/layout/core.gds: layout/core.tcl layout/gds_fix.py
 docs/img/core_layout.png: build/layout/core.gds layout/png.py
 	@mkdir -p docs/img
 	$(PYTHON_EXE) layout/png.py $< $@
+
+# The drawn matching (design review RV13), read from the GDS: every matched pair's units share a
+# centroid and have dummies at both ends (layout/match.py). Its report is kept only when it passes,
+# so a miss fails every `make layout` until it is cured.
+build/layout/match.txt: build/layout/core.gds layout/match.py
+	$(PYTHON_EXE) layout/match.py $< --rcfile $(MAGIC_RC) > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@cat $@.tmp; mv $@.tmp $@
