@@ -49,12 +49,12 @@ C {lab_pin.sym} -20 -150 0 0 {name=l18 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 -120 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -150 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {en inverter} 40 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=Mpa l=1u w=52u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=Mpa l=1u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 0 {name=l21 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 580 -500 0 0 {name=l22 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 620 -530 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -500 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {130 uA (13 units) to the sink reference} 640 -540 0 0 0.2 0.2 {}
+T {120 uA (12 units) to the sink reference: the sinks at 2.4 mA (2.6 mA left the sink and its cascode +47 and +50 mV at ss_hot with the 128u pair; at 2.4 mA every stacked device keeps +50 mV at five corners, schematic)} 640 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=Msa l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 580 -300 0 0 {name=l26 sig_type=std_logic lab=enb}
@@ -66,13 +66,13 @@ C {lab_pin.sym} 620 -130 0 0 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 580 -100 0 0 {name=l30 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 620 -70 0 0 {name=l31 sig_type=std_logic lab=xr2}
 C {lab_pin.sym} 620 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {sink reference cascode: 12u/0.13u at 130 uA, the cascode's own current density (Mc1: 240u at 2.6 mA)} 640 -140 0 0 0.2 0.2 {}
+T {sink reference cascode: 12u/0.13u at 120 uA, the cascode's own current density (Mc1: 240u at 2.4 mA)} 640 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Msr2 l=0.3u w=36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l33 sig_type=std_logic lab=xr2}
 C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 130 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {sink reference: two 18u/0.3u fingers of Ms1 (40 fingers): 130 uA x 20 = 2.6 mA a side; low-voltage cascode mirror gives vbn} 640 60 0 0 0.2 0.2 {}
+T {sink reference: two 18u/0.3u fingers of Ms1 (40 fingers): 120 uA x 20 = 2.4 mA a side; low-voltage cascode mirror gives vbn} 640 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=Mda l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 780 100 0 0 {name=l38 sig_type=std_logic lab=enb}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 2620 -270 0 0 {name=l105 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2580 -300 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2620 -330 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 -300 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {vbp diode: M5a/M6a (160u/0.13u) are 50 x; the CMFB's M5b/M6b add the rest of the 2.5 mA a side} 2640 -340 0 0 0.2 0.2 {}
+T {vbp diode: M5a/M6a (148u/0.13u) are 46 x; the CMFB's M5b/M6b add the rest of the 2.4 mA a side} 2640 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=Mue l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -270 0 0 {name=l109 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2880 -300 0 0 {name=l110 sig_type=std_logic lab=en}
@@ -199,10 +199,10 @@ C {lab_pin.sym} 3680 -100 0 0 {name=l915 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3720 -70 0 0 {name=l916 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 -100 0 0 {name=l917 sig_type=std_logic lab=vss}
 T {pulls vbsv to vss with en low} 3740 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=13.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=13.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 70 0 0 {name=l920 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1600 130 0 0 {name=l921 sig_type=std_logic lab=vss}
-T {Rx ~4 kOhm: ~0.2 V at 50 uA, splitting the room at ss_hot evenly between sink and cascode (+52 and +53 mV over Vdsat)} 1620 60 0 0 0.2 0.2 {}
+T {Rx ~3.9 kOhm: ~0.2 V at 50 uA, splitting the room at ss_hot between cascode and sink (+53 and +56 mV over Vdsat) and leaving the sink +50 mV at ff_hot (schematic)} 1620 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -100 0 0 {name=Mcm l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 -130 0 0 {name=l2001 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3780 -100 0 0 {name=l2002 sig_type=std_logic lab=iref}

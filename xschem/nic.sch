@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {the kit's RF NMOS (rfmode = 1: its gate resistance and RF charge geometry are simulated, RV14): 4 devices of 4 fingers x 8u (128u), 2.5 mA, gm ~ 27 mS at tt, L minimum for fT. The model puts rgo = 40 Ohm on each device, so 4 in parallel (10 Ohm); 2 fingers a device carry an extra RF charge length and cost ~2.5 % of flatness. 128u against 144u: ~0.9 fF/um of C_off (its Cgd sits across the port, RV9); narrower raises VGS1 and starves the sinks at ss_hot (96u: cascode +20 mV)} 40 -40 0 0 0.2 0.2 {}
+T {the kit's RF NMOS (rfmode = 1: its gate resistance and RF charge geometry are simulated, RV14): 4 devices of 4 fingers x 8u (128u), 2.4 mA, gm ~ 25 mS at tt, L minimum for fT. The model puts rgo = 40 Ohm on each device, so 4 in parallel (10 Ohm); 2 fingers a device carry an extra RF charge length and cost ~2.5 % of flatness. 128u against 144u: ~0.9 fF/um of C_off (its Cgd sits across the port, RV9); narrower raises VGS1 and starves the sinks at ss_hot (96u: cascode +20 mV)} 40 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=32u ng=4 m=4 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=g2}
@@ -59,13 +59,13 @@ C {lab_pin.sym} 20 220 0 0 {name=l19 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 20 280 0 0 {name=l21 sig_type=std_logic lab=trp}
 C {lab_pin.sym} 20 250 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {sink cascode, 2.6 mA at 11 uA/um (32 fingers of 7.5u), L 0.13u: Vdsat 0.16 V at ss_hot, where sp = VDD - VGS1 is lowest (0.44 V), so sink and cascode both keep +50 mV; it hides the sink and the servo's trim devices from the source node (their capacitance there costs C_neg flatness)} 40 210 0 0 0.2 0.2 {}
+T {sink cascode, 2.4 mA at 10 uA/um (32 fingers of 7.5u), L 0.13u: Vdsat 0.16 V at ss_hot, where sp = VDD - VGS1 is lowest (0.44 V), so sink and cascode both keep +50 mV; it hides the sink and the servo's trim devices from the source node (their capacitance there costs C_neg flatness)} 40 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Ms1 l=0.3u w=720u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l23 sig_type=std_logic lab=trp}
 C {lab_pin.sym} -20 450 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 480 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 450 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {sink 2.6 mA, 20 x the bias replica (two 18u/0.3u fingers at 130 uA); 720u/0.3u for Vdsat 0.155 V at ss_hot (360u/0.5u had 0.20 V); no wider: its drain capacitance on trp lowers the cascode's impedance at GHz and costs C_neg flatness (1080u: +2 % at ss_hot)} 40 410 0 0 0.2 0.2 {}
+T {sink 2.4 mA, 20 x the bias replica (two 18u/0.3u fingers at 120 uA); 720u/0.3u for Vdsat 0.155 V at ss_hot (360u/0.5u had 0.20 V); no wider: its drain capacitance on trp lowers the cascode's impedance at GHz and costs C_neg flatness (1080u: +2 % at ss_hot)} 40 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mc2 l=0.13u w=240u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l27 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 250 0 0 {name=l28 sig_type=std_logic lab=vbc}
@@ -90,13 +90,13 @@ C {lab_pin.sym} 1480 -250 0 0 {name=l806 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 1520 -280 0 0 {name=l807 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -250 0 0 {name=l808 sig_type=std_logic lab=vdd}
 T {as Mp1} 1540 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=Mk1 l=0.2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=Mk1 l=0.2u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 0 {name=l901 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 450 0 0 {name=l902 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 320 480 0 0 {name=l903 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 450 0 0 {name=l904 sig_type=std_logic lab=vss}
 T {threshold-tracking capacitor, gate on sp: V(sp) = VDD - VGS1 sits near its threshold, so it is nearly off at ss_cold (high Vth, low sp) and inverted at ff_cold; it moves the opposite way to cap_cmim (+-10%) and the junctions: C_neg -162.8 to -165.3 fF over the corners, extracted (-124 to -176 fF without it, first revision). L 0.2u: its channel RC stays above the band} 340 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=Mk2 l=0.2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=Mk2 l=0.2u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 420 0 0 {name=l905 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 450 0 0 {name=l906 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 920 480 0 0 {name=l907 sig_type=std_logic lab=vss}

@@ -388,3 +388,10 @@ C {lab_pin.sym} 2480 4200 0 0 {name=l1318 lab=cmd}
 C {lab_pin.sym} 2520 4170 0 0 {name=l1319 lab=vdd}
 C {lab_pin.sym} 2520 4200 0 0 {name=l1320 lab=vdd}
 T {MCB's load: a PMOS diode at MPB's density (15 uA in 3 units), so MCB's drain sits at vbp as MCA's does} 2440 4245 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=Cwa model=cparasitic C=9f spiceprefix=X}
+C {lab_pin.sym} 1400 570 0 0 {name=l901 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 1400 630 0 0 {name=l902 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=Cwb model=cparasitic C=9f spiceprefix=X}
+C {lab_pin.sym} 1500 570 0 0 {name=l903 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1500 630 0 0 {name=l904 sig_type=std_logic lab=vss}
+T {bottom-plate load of COP and CON on their far plates fa, fb: Metal5 plate 676 um^2 x 7.1 aF/um^2 (the kit's Magic extraction tech, metal5 to substrate) = 4.8 fF, with its fringe and the switch wiring ~9 fF each; with MFS open the port sees it through Cosc (RV9)} 1380 540 0 0 0.15 0.15 {}
