@@ -1,34 +1,48 @@
 # Vescel core (xschem/core.sch = nic + cmfb), drawn on IHP SG13G2 with the kit's Magic device
 # generators. Run from the project root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# It writes build/layout/core_magic.gds; layout/gds_fix.py adds the marker layers that Magic leaves
-# out of rhigh and rppd and writes build/layout/core.gds. With CORE_DRC set, Magic's own DRC count
-# is printed first (the sign-off DRC is the kit's KLayout deck).
+# It writes build/layout/core_magic.gds and the drawn path table build/layout/core_paths.txt (the
+# squares and cuts of the gate, port and source paths, from the numbers drawn below);
+# layout/gds_fix.py adds the marker layers that Magic leaves out of rhigh and rppd and writes
+# build/layout/core.gds. With CORE_DRC set, Magic's own DRC count is printed first (the sign-off
+# DRC is the kit's KLayout deck).
 #
 # Plan (architecture.md section 7): a stack of device rows, each with a channel of Metal3 tracks
 # below the devices (sources, taps) and one above (drains, gates); every net that leaves a row runs
 # on a vertical Metal4 trunk, the differential nets' trunks mirrored about x = 0.
-#   row MS  : sinks Ms1/Ms2            D Ms1 Ms2 Ms2 Ms1 D   common centroid, dummies at both ends
+#   row MS  : sinks Ms1/Ms2            D Ms1 Ms2 Ms2 Ms1 D   common centroid, dummies at both ends,
+#                                      in a substrate tap ring
 #   row MC  : sink cascodes Mc1/Mc2 and the MOS capacitors Mk1/Mk2 on sp/sn
 #                                      D Mk1 Mc1 Mc2 Mk2 Mk2 Mc2 Mc1 Mk1 D
-#   row NIC : M1/M2                    Mq1 D M1 M2 M2 M1 D Mq2   (Mq: gate clamps)
+#   row NIC : M1/M2 (the kit's RF NMOS: gate ring, gates contacted at both ends)
+#                                      Mq1 D M1 M2 M2 M1 D Mq2   in a substrate tap ring (Mq: gate clamps)
+#   row P1  : PMOS sources         D M5b M5a M6a M6b M6b M6a M5a M5b D   (nested common centroid),
+#             right above the NIC row, so that the port trunks are short
 #   row RES : Rb1 | Rz | Rb2 mirrored about x = 0, Rk and Rs outside, each folded into stripes
 #   row PS  : gate precharge Mp1 | OTA loads M10 M11, M12 | Mp2
 #   row NS  : CMFB OTA M7 M8 M9
-#   row P1  : PMOS sources         D M5b M5a M6a M6b M6b M6a M5a M5b D   (nested common centroid)
+# Every unit right of x = 0 is drawn as the mirror image of its partner on the left (its strips in
+# reverse order), so that the rows are mirror images about x = 0 whatever the finger counts.
 # The port nets inp and inn (every femtofarad on them is C_off): their tracks stand SX clear of
-# their neighbours (so do sp, sn, trp, trn), every track runs only from its first via to its
-# last, the PMOS sources' vdd takes each unit's outer strips (the wider end diffusions; vss does
-# in the sinks, trp in the cascodes, so trp and sp take inner ones), and the resistors on inp sit
-# on inp's side of the row, inn's on inn's.
-# Cc1 left and Cc2 right of the NIC and resistor rows (mirror images), CL centred below the sinks
-# between the sp and sn trunks, the CMFB capacitor beside the PMOS rows.
+# their neighbours (so do sp, sn, trp, trn), every track runs only from its first via to its last,
+# and the resistors on inp sit on inp's side of the row, inn's on inn's.
+# The gate, port and source nets (ARR) have cut arrays at every level, wider tracks and trunks;
+# M1's and M2's gates are tapped where the two halves' taps are mirror images (M1's units at
+# their inner ends, M2's at their outer ends, both in the gaps between M1 and M2), and each Cc's
+# bottom-plate strap comes straight in at its gate track's height.
+# The NIC row's upper tracks are g2 inp vss inn g1: each gate beside the port its Cc ties it to
+# (g1 follows inn), inp and inn apart with vss between, and g1 and g2 at the two ends, since g1-g2
+# and g1-inp coupling both sit across the port.
+# Cc1 left and Cc2 right of the NIC row and the sinks (mirror images), CL centred below the sinks
+# between the sp and sn trunks, the CMFB capacitor beside the upper rows.
 # Every size below is a named parameter: a re-size is an edit of numbers, and the placement follows.
 
 # ---------------------------------------------------------------- sizes (xschem/nic.sch, cmfb.sch)
 # Each transistor: total width W (um), length L, fingers NF. Common-centroid devices are drawn in
 # two units of floor(NF/2) and NF - floor(NF/2) fingers.
 set M1_W   144 ; set M1_L  0.13 ; set M1_NF  18   ;# NIC pair M1, M2
+set M1_DEV sg13_lv_rfnmos  ;# M1, M2 and their dummies: the kit's RF generator (gate ring, gates
+                           ;# contacted at both ends); sg13_lv_nmos draws the standard device
 set MC_W   240 ; set MC_L  0.13 ; set MC_NF  32   ;# sink cascodes Mc1, Mc2
 set MS_W   720 ; set MS_L  0.3  ; set MS_NF  40   ;# sinks Ms1, Ms2
 set MK_W   96  ; set MK_L  0.2  ; set MK_NF  12   ;# MOS capacitors Mk1, Mk2 (gate on sp, sn)
@@ -43,7 +57,7 @@ set MQ_W   0.5 ; set MQ_L  0.13                   ;# gate clamps Mq1, Mq2 (off N
 # Capacitors (cap_cmim, w x l um); resistors (w, l um) folded into NSEG series stripes (NSEG even,
 # so that both ends sit on the track channel below the stripes).
 set CC_W   48  ; set CC_L  48                     ;# coupling capacitors Cc1, Cc2
-set CL_W   2.4 ; set CL_L  2.4                     ;# load capacitor CL between sp and sn
+set CL_W   2.4 ; set CL_L  2.4                    ;# load capacitor CL between sp and sn
 set CCM_W  45  ; set CCM_L 45                     ;# CMFB compensation capacitor
 set RB_W   0.5 ; set RB_L  1000 ; set RB_NSEG 20  ;# gate bias resistors Rb1, Rb2 (rhigh)
 set RS_W   0.5 ; set RS_L  10.2 ; set RS_NSEG 2   ;# CMFB sense resistors Rs1, Rs2 (rhigh)
@@ -52,9 +66,10 @@ set RZ_W   1.0 ; set RZ_L  19   ; set RZ_NSEG 2   ;# CMFB zero resistor Rz (rppd
 set NDUM   2                                      ;# fingers of each end dummy
 
 # ---------------------------------------------------------------- drawing rules used here (um)
-set TP   0.8     ;# Metal3 track pitch (0.4 wide, 0.4 apart)
-set TW   0.4
-set KP   1.0     ;# Metal4 trunk pitch
+set TW   0.4     ;# Metal3 track width, and the space between tracks
+set TS   0.4
+set KW   0.4     ;# Metal4 trunk width, and the space between trunks
+set KS   0.6
 set GAP  0.8     ;# between device units in a row (room for each unit's gate riser)
 set SX   0.8     ;# extra Metal3 space on both sides of a SENS net's track (1.2 um to its
                  ;# neighbours): side coupling to the next track is most of a long track's C
@@ -62,33 +77,87 @@ set SX   0.8     ;# extra Metal3 space on both sides of a SENS net's track (1.2 
 # trim nodes, whose two halves otherwise had different neighbours (sp 73, sn 68 fF; trp 66, trn 61)
 set SENS {inp inn sp sn trp trn}
 set ROWGAP 1.0   ;# between rows
+# The nets whose series resistance is in the NIC's signal path (design review RV12): cut arrays at
+# every level (two via1 cuts on each source/drain strip, arrays wherever a track meets a riser or
+# a trunk), wider tracks and trunks; the gates widest, since their path carries Cc's current.
+set ARR {g1 g2 inp inn sp sn}
+foreach n {g1 g2}         { set WT($n) 2.0 ; set WK($n) 2.0 ; set WROW($n) {NIC} }
+foreach n {inp inn}       { set WT($n) 0.9 ; set WK($n) 0.9 ; set WROW($n) {NIC} }
+foreach n {sp sn}         { set WT($n) 0.9 ; set WK($n) 0.9 ; set WROW($n) {NIC MC} }
+set TWA  0.8     ;# an ARR net's track in the other rows, where it carries no signal current: two
+                 ;# via2 cuts on each riser; its trunk there is KW wide (two via3 cuts a track)
+set GPG  1.2     ;# more space between two facing gate taps (g1's and g2's, M1 | M2): g1-g2 sits
+                 ;# across the port
+set NCS  2       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room)
+set GRW  1.4     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
+set GPH  1.9     ;# that pad's height (its via1 array: 3 x 4 cuts)
+set GSH  0.485   ;# height of the Metal1 gate strap over the fingers' contacted ends
+set RG   0.5     ;# from the devices to a substrate tap ring (0.4 um of pSD, 0.3 um of Metal1)
+set CSW  4.0     ;# width of the capacitors' plate straps (Metal5, TopMetal1) on ARR nets
+set CSP  4.5     ;# centre distance of a capacitor's two straps where they leave on the same side
+
+# track width of net n in the row being drawn (ROW), and trunk width: wide in the rows where the
+# net carries its signal (WROW), and on the trunk between that row's track and its capacitor
+# strap (WSPAN, set once both are drawn; sp and sn wide all along, since CL hangs at the end)
+proc wt {n} {
+    global WT TW TWA WROW ROW
+    if {![info exists WT($n)]} { return $TW }
+    if {[lsearch $WROW($n) $ROW] >= 0} { return $WT($n) }
+    return $TWA
+}
+proc wk {n {y ""}} {
+    global WK KW WSPAN WROW ROW
+    if {![info exists WK($n)]} { return $KW }
+    if {[lsearch {sp sn} $n] >= 0} { return $WK($n) }
+    if {$y eq ""} { return [expr {[lsearch $WROW($n) $ROW] >= 0 ? $WK($n) : $KW}] }
+    if {[info exists WSPAN($n)]} {
+        lassign $WSPAN($n) a b
+        if {$y >= $a - 1e-6 && $y <= $b + 1e-6} { return $WK($n) }
+    }
+    return $KW
+}
+set ROW ""
+set WT(dummy) 0
+proc isarr {n} { return [expr {[lsearch $::ARR $n] >= 0}] }
 
 # Metal4 trunk x for each net that leaves its row, the differential pairs mirrored about x = 0
-# (the M1/Cc1 side on the left), the gate bias vgt between g1 and g2. inn/inp at least 2.5 um out, so that the TopMetal1 straps of Cc1
-# and Cc2 keep their 1.64 um apart; sp/sn outside CL's plate, which sits between their trunks.
-# vss and vdd have a trunk on each side, next outside sp/sn (one trunk on one side gave sp 6.7 fF
-# more wiring capacitance than sn), then the other nets alternately left and right.
-set pairs {{g1 g2} {trp trn} {inn inp}}
+# (the M1/Cc1 side on the left), the gate bias vgt between g1 and g2; sp/sn outside CL's plate,
+# which sits between their trunks. vss and vdd have a trunk on each side, next outside sp/sn (one
+# trunk on one side gave sp 6.7 fF more wiring capacitance than sn), then the other nets
+# alternately left and right. Trunks stand KS apart, edge to edge.
+set pairs {{inn inp} {g1 g2} {trp trn}}
 set singles {vbn vbc vcm cms vbp vbota pgi pgo ccz en n7 preb}
 set supplies {vss vdd}   ;# a trunk on each side, mirrored, so that both halves see the same ground
-set TX(vgt) 0.0   ;# the gate bias, between the g1 and g2 trunks
-set i 0
+set TX(vgt) 0.0
+set edge [expr {$KW / 2.0}]
+set ROW NIC
 foreach p $pairs {
-    set x [expr {1.5 + $i * $KP}]
+    set w [wk [lindex $p 0]]
+    set x [expr {$edge + $KS + $w / 2.0}]
     set TX([lindex $p 0]) [expr {-$x}] ; set TX([lindex $p 1]) $x
-    incr i
+    set edge [expr {$x + $w / 2.0}]
+    # the ports' trunks take their Cc's top-plate via stack (a 2 um Metal5 pad) at the height of
+    # the gate's Metal5 strap, which ends at the gate's trunk next out
+    if {[lindex $p 0] eq "inn"} { set edge [expr {$edge + 0.4}] }
 }
-set x [expr {max(1.5 + $i * $KP, ceil($CL_W / 2.0 + 0.6 + 0.21 + 0.5) + 0.5)}]
+set ROW ""
+# sp's trunk carries CL's top-plate via stack (a 2 um Metal5 pad): clear of CL's Metal5 plate
+set w [wk sp]
+set x [expr {max($edge + $KS + $w / 2.0, $CL_W / 2.0 + 0.6 + 0.4 + 1.0)}]
 set TX(sp) [expr {-$x}] ; set TX(sn) $x
-set x0 [expr {$x + $KP}]
+set edge [expr {$x + $w / 2.0}]
 foreach n $supplies {
-    set TX($n) [expr {-$x0}] ; set TX2($n) $x0
-    set x0 [expr {$x0 + $KP}]
+    set x [expr {$edge + $KS + [wk $n] / 2.0}]
+    set TX($n) [expr {-$x}] ; set TX2($n) $x
+    set edge [expr {$x + [wk $n] / 2.0}]
 }
+set eside(-1) $edge ; set eside(1) $edge
 set j 0
 foreach n $singles {
     set side [expr {$j % 2 ? 1 : -1}]
-    set TX($n) [expr {$side * ($x0 + ($j / 2) * $KP)}]
+    set x [expr {$eside($side) + $KS + [wk $n] / 2.0}]
+    set TX($n) [expr {$side * $x}]
+    set eside($side) [expr {$x + [wk $n] / 2.0}]
     incr j
 }
 
@@ -101,6 +170,27 @@ proc rect {layer x1 y1 x2 y2} {
 # vertical / horizontal wire centred on a line
 proc vw {layer x y1 y2 {w 0.2}} { rect $layer [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}] }
 proc hw {layer y x1 x2 {w 0.4}} { rect $layer [expr {min($x1,$x2)}] [expr {$y-$w/2}] [expr {max($x1,$x2)}] [expr {$y+$w/2}] }
+# Cut array of via level n (1 to 4: Via1..Via4; 5: TopVia1) inside the rectangle where its two
+# metals overlap: cuts at 0.5 um pitch (0.31 um apart, the array rule's 0.29 for any array size),
+# each centre at least m inside the rectangle (0.15: the 0.05 um endcap enclosure; a narrow side
+# may pass 0.1, the 0.005 um side enclosure). TopVia1: 0.42 um cuts at 0.84 um pitch; the caller
+# gives the rectangle in which centres may lie. Each cut is painted as its own square (0.2 um, or
+# 0.62 um for TopVia1), so Magic writes exactly one cut for it. Returns the number of cuts.
+proc cuts {n x1 y1 x2 y2 {mx 0.15} {my 0.15}} {
+    if {$n == 5} { set h 0.31 ; set p 0.84 ; set lay via5 } else { set h 0.1 ; set p 0.5 ; set lay via$n }
+    set w [expr {$x2 - $x1}] ; set t [expr {$y2 - $y1}]
+    set nx [expr {$w < 2 * $mx ? 1 : 1 + int(floor(($w - 2 * $mx) / $p + 1e-6))}]
+    set ny [expr {$t < 2 * $my ? 1 : 1 + int(floor(($t - 2 * $my) / $p + 1e-6))}]
+    set xm [expr {($x1 + $x2) / 2.0}] ; set ym [expr {($y1 + $y2) / 2.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        set xc [g [expr {$xm + ($i - ($nx - 1) / 2.0) * $p}]]
+        for {set j 0} {$j < $ny} {incr j} {
+            set yc [g [expr {$ym + ($j - ($ny - 1) / 2.0) * $p}]]
+            rect $lay [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+        }
+    }
+    return [expr {$nx * $ny}]
+}
 # one via (cut 0.19) between metal n and n+1 at (x, y), with its metal pads
 proc via {n x y} {
     set m1 [expr {$n == 1 ? "metal1" : "metal$n"}]
@@ -108,12 +198,6 @@ proc via {n x y} {
     rect $m1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     rect $m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     rect "via$n" [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-# TopVia1 (Metal5 to TopMetal1) at (x, y), cut 0.42
-proc tvia {x y} {
-    rect metal5 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
-    rect metal6 [expr {$x-0.9}] [expr {$y-0.9}] [expr {$x+0.9}] [expr {$y+0.9}]
-    rect via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
 }
 # place a kit device with its lower-left corner at (x, y); return its bounding box
 proc place {inst dev x y params} {
@@ -124,146 +208,246 @@ proc place {inst dev x y params} {
     select clear
     return $b
 }
-# heights of a channel's tracks, bottom up from y: pitch TP, plus SX beside a port net's track
+proc moveto {inst x y} {
+    select cell $inst
+    move to [g $x] [g $y]
+    set b [box values]
+    select clear
+    return $b
+}
+# heights of a channel's tracks, bottom up from y (the first track's lower edge at y - 0.2): each
+# track its own width, TS apart, plus SX beside a SENS net's track
 proc heights {names y} {
-    global TP SX SENS
-    set h {} ; set prev ""
+    global TS SX SENS
+    set h {} ; set prev "" ; set pw 0
     foreach n $names {
-        if {$prev ne ""} {
-            set y [expr {$y + $TP}]
+        set w [wt $n]
+        if {$prev eq ""} {
+            set y [expr {$y - 0.2 + $w / 2.0}]
+        } else {
+            set y [expr {$y + $pw / 2.0 + $TS + $w / 2.0}]
             if {[lsearch $SENS $n] >= 0 || [lsearch $SENS $prev] >= 0} { set y [expr {$y + $SX}] }
         }
         lappend h $n $y
-        set prev $n
+        set prev $n ; set pw $w
     }
     return $h
 }
-# a track runs from its first via to its last (and on to its trunk); a track with no via is a
-# shield and runs the whole row (x1 to x2)
+# a track runs from its first riser to its last (xs: the risers' edges), 0.2 um past them, and on
+# to its trunk; a track with no riser is a shield and runs the whole row (x1 to x2)
 proc trackx {n y x1 x2 xsv} {
     upvar $xsv XS
     if {[info exists XS($n)]} {
         set xs [lsort -real $XS($n)]
-        set x1 [expr {[lindex $xs 0] - 0.3}] ; set x2 [expr {[lindex $xs end] + 0.3}]
+        set x1 [expr {[lindex $xs 0] - 0.2}] ; set x2 [expr {[lindex $xs end] + 0.2}]
     }
     track $n $y $x1 $x2
 }
-# record a track piece of net n at height y, from x1 to x2
+# record a track piece of net n at height y, from x1 to x2 (on to its trunks)
 proc track {n y x1 x2} {
     global TX TX2 TRK
-    if {[info exists TX($n)]} {
-        set x1 [expr {min($x1, $TX($n) - 0.5)}]
-        set x2 [expr {max($x2, $TX($n) + 0.5)}]
-        lappend TRK($n) $y
+    foreach a {TX TX2} {
+        upvar 0 $a T
+        if {[info exists T($n)]} {
+            set x1 [expr {min($x1, $T($n) - [wk $n] / 2.0 - 0.3)}]
+            set x2 [expr {max($x2, $T($n) + [wk $n] / 2.0 + 0.3)}]
+        }
     }
-    if {[info exists TX2($n)]} {
-        set x1 [expr {min($x1, $TX2($n) - 0.5)}]
-        set x2 [expr {max($x2, $TX2($n) + 0.5)}]
+    if {[info exists TX($n)]} { lappend TRK($n) [list $y [expr {[wt $n] / 2.0}] [wk $n]] }
+    hw metal3 $y $x1 $x2 [wt $n]
+    set ::TRKX($n,$y) [list $x1 $x2]
+}
+# a riser (Metal2, width w) at x from ya (where its via1 cuts end) to the track of net n at y, with
+# the via2 array there; returns {length via2-cuts}
+proc riser {n x ya y {w 0.2}} {
+    set h [expr {[wt $n] / 2.0}]
+    set ye [expr {$y > $ya ? $y + $h - 0.005 : $y - $h + 0.005}]
+    vw metal2 $x $ya $ye $w
+    set c [cuts 2 [expr {$x - $w / 2.0}] [expr {$y - $h}] [expr {$x + $w / 2.0}] [expr {$y + $h}] [expr {$w > 0.3 ? 0.15 : 0.1}] 0.15]
+    return [list [expr {abs($y - $ya)}] $c]
+}
+# a substrate tap ring (pSD, its contacts and Metal1, 0.4 um wide) on the centre lines x1..x2, y1..y2
+proc tapring {x1 y1 x2 y2} {
+    foreach {ax ay bx by} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect psd    [expr {$ax - 0.2}] [expr {$ay - 0.2}] [expr {$bx + 0.2}] [expr {$by + 0.2}]
+        rect psc    [expr {$ax - 0.08}] [expr {$ay - 0.08}] [expr {$bx + 0.08}] [expr {$by + 0.08}]
+        rect metal1 [expr {$ax - 0.15}] [expr {$ay - 0.15}] [expr {$bx + 0.15}] [expr {$by + 0.15}]
     }
-    hw metal3 $y $x1 $x2 $::TW
 }
 
 # ---------------------------------------------------------------- transistor row
-# units: {inst dev wf l nf D G S} left to right; D takes the even strips (both ends of an
-# even-fingered unit), S the odd ones. st: the nets that leave downwards (sources, and
-# the tap's net first), to Metal3 tracks in a channel below the devices; ut: the tracks above the
-# devices, bottom up, for the nets that leave upwards (drains) and the gates, in an order that
-# gives inp and inn like neighbours (a track with no strips is a shield). Source and drain
-# strips leave on opposite sides, so that their Metal2 never runs side by side (a drain's and a
-# source's Metal1 fingers still do, inside the device). Each unit's gates are strapped in Metal1
-# over their contacts and rise in Metal2 from the strap's outer end (left of x = 0: left end), so
-# that a row's two halves are mirror images. A substrate (n-well) tap strip
-# under the lower channel is reached by the strips of the first net of st (vss, or vdd for PMOS).
-proc mosrow {y0 units st ut pmos} {
-    global TP TW GAP
-    set ns [llength $st]
+# units: {inst dev wf l nf D G S ?tap?} left to right; D takes the even strips (both ends of an
+# even-fingered unit), S the odd ones, counted from the unit's outer end (right of x = 0 from its
+# right end: the mirror image). st: the nets that leave downwards (sources, and the tap's net
+# first), to Metal3 tracks in a channel below the devices; ut: the tracks above the devices,
+# bottom up, for the nets that leave upwards (drains) and the gates (a track with no strips is a
+# shield). Source and drain strips leave on opposite sides, so that their Metal2 never runs side
+# by side (a drain's and a source's Metal1 fingers still do, inside the device). Each unit's gates
+# are strapped in Metal1 over their contacted ends and rise in Metal2 from one end of the strap:
+# tap l or r, by default the unit's outer end. An ARR gate rises from a GRW x GPH pad with via
+# arrays. ring 1: a substrate tap ring round the devices, reached by the strips of the first net
+# of st; else a tap strip (pSD, or nSD for PMOS) under the lower channel.
+proc mosrow {name y0 units st ut pmos {ring 0}} {
+    global GAP RG GRW GPH GSH NCS UNIT GPG
+    set ::ROW $name
+    set t0 [lindex $st 0]
     set ytap [expr {$y0 + 0.3}]
     array set ty [heights $st [expr {$y0 + 1.0}]]
-    set ydev [expr {$ty([lindex $st end]) + $TP + 0.2}]
-    set t0 [lindex $st 0]
-    # total width, to centre the row on x = 0
-    set wtot 0
-    foreach u $units {
-        lassign $u inst dev wf l nf
-        set wtot [expr {$wtot + $nf * ($l + 0.38) + 0.3 + ($pmos ? 0.62 : 0) + $GAP}]
+    set yct [expr {$ty([lindex $st end]) + [wt [lindex $st end]] / 2.0}]
+    if {$ring} {
+        set yrb [expr {$yct + 0.6 + 0.2}]
+        set ydev [expr {$yrb + 0.2 + $RG}]
+    } else {
+        set ydev [expr {$yct + 0.8}]
     }
-    set x [expr {-($wtot - $GAP) / 2.0}]
-    set xl $x ; set ytop $ydev
+    # place the units left to right, each gate tap's end with room for its riser, then centre the
+    # row on x = 0
+    set x 0 ; set first 1 ; set nu [llength $units] ; set iu 0 ; set pw 0
+    foreach u $units {
+        lassign $u inst dev wf l nf D G S tap
+        if {$tap eq ""} { set tap [expr {2 * $iu + 1 < $nu ? "l" : "r"}] }
+        set TAP($inst) $tap
+        incr iu
+        set par [list w $wf l $l nf $nf viagate 0 viasrc 0 viadrn 0]
+        if {[string match *rf* $dev]} { lappend par guard 0 }
+        set wide [isarr $G]
+        set ext [expr {$wide ? 0.25 + $GRW : 0.7}]
+        if {$tap eq "l" && !$first} { set x [expr {$x + $ext + ($wide && $pw ? $GPG : 0)}] }
+        set b [place $inst $dev $x $ydev $par]
+        set BB($inst) $b
+        set x [expr {[lindex $b 2] + $GAP + ($tap eq "r" ? $ext : 0)}]
+        set pw [expr {$tap eq "r" && $wide}]
+        set first 0
+    }
+    set xl [lindex $BB([lindex [lindex $units 0] 0]) 0]
+    set xr [lindex $BB([lindex [lindex $units end] 0]) 2]
+    set sh [expr {-($xl + $xr) / 2.0}]
+    foreach u $units {
+        set inst [lindex $u 0]
+        set BB($inst) [moveto $inst [expr {[lindex $BB($inst) 0] + $sh}] $ydev]
+    }
+    set xl [expr {$xl + $sh}] ; set xr [expr {$xr + $sh}]
+    # wire each unit
+    set ytop $ydev ; set dx1 $xl ; set dx2 $xr
     set ups {}
     foreach u $units {
-        lassign $u inst dev wf l nf D G S
-        set b [place $inst $dev $x $ydev [list w $wf l $l nf $nf viagate 0 viasrc 0 viadrn 0]]
-        lassign $b bx1 by1 bx2 by2
+        lassign $u inst dev wf l nf D G S tap
+        lassign $BB($inst) bx1 by1 bx2 by2
         set xc [expr {($bx1 + $bx2) / 2.0}] ; set yc [expr {($by1 + $by2) / 2.0}]
+        set tap $TAP($inst)
         set p [expr {$l + 0.38}]
         set ht [expr {$wf / 2.0}]
         set yvt [expr {$yc + $ht - 0.22}]
         set yvb [expr {$yc - $ht + 0.22}]
+        set nfit [expr {max(1, 1 + int(floor(($ht - 0.37) / 0.5)))}]
+        set strips {}
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$xc + ($k - $nf / 2.0) * $p}]
-            set n [expr {$k % 2 ? $S : $D}]
+            set kk [expr {$xc > 0 ? $nf - $k : $k}]
+            set n [expr {$kk % 2 ? $S : $D}]
+            set nv [expr {[isarr $n] ? min($NCS, $nfit) : 1}]
             if {[lsearch $st $n] >= 0} {
-                rect via1 [expr {$xs-0.1}] [expr {$yvb-0.1}] [expr {$xs+0.1}] [expr {$yvb+0.1}]
-                if {$n eq $t0} {
-                    vw metal2 $xs [expr {$yvb + 0.15}] [expr {$ytap - 0.15}]
-                    rect via1 [expr {$xs-0.1}] [expr {$ytap-0.1}] [expr {$xs+0.1}] [expr {$ytap+0.1}]
-                } else {
-                    vw metal2 $xs [expr {$yvb + 0.15}] [expr {$ty($n) - 0.15}]
+                for {set i 0} {$i < $nv} {incr i} {
+                    set yv [expr {$yvb + $i * 0.5}]
+                    rect via1 [expr {$xs-0.1}] [expr {$yv-0.1}] [expr {$xs+0.1}] [expr {$yv+0.1}]
                 }
-                rect via2 [expr {$xs-0.1}] [expr {$ty($n)-0.1}] [expr {$xs+0.1}] [expr {$ty($n)+0.1}]
-                lappend XS($n) $xs
+                set ya [expr {$yvb + ($nv - 1) * 0.5 + 0.15}]
+                if {$n eq $t0} {
+                    set yt [expr {$ring ? $yrb : $ytap}]
+                    rect via1 [expr {$xs-0.1}] [expr {$yt-0.1}] [expr {$xs+0.1}] [expr {$yt+0.1}]
+                    if {!$ring} { vw metal2 $xs $ya [expr {$ytap - 0.15}] }
+                }
+                lassign [riser $n $xs $ya $ty($n)] len c2
+                lappend ::RISE($name,$n) [list $xs $len $c2 0.2]
+                lappend XS($n) [expr {$xs - 0.1}] [expr {$xs + 0.1}]
             } else {
-                rect via1 [expr {$xs-0.1}] [expr {$yvt-0.1}] [expr {$xs+0.1}] [expr {$yvt+0.1}]
-                lappend ups [list $xs [expr {$yvt - 0.15}] $n]
+                for {set i 0} {$i < $nv} {incr i} {
+                    set yv [expr {$yvt - $i * 0.5}]
+                    rect via1 [expr {$xs-0.1}] [expr {$yv-0.1}] [expr {$xs+0.1}] [expr {$yv+0.1}]
+                }
+                set ya [expr {$yvt - ($nv - 1) * 0.5 - 0.15}]
+                lappend ups [list $xs $ya $n 0.2]
+                set c2 ""
             }
+            lappend strips [list $k $n $xs $nv]
         }
-        # gate straps over the contacted poly ends, top and bottom; the top one runs on past the
-        # unit's outer end, where its via rises
+        # gate straps over the contacted poly ends, top and bottom; the top one runs on to the tap
         set gx1 [expr {$xc - $nf / 2.0 * $p + $p / 2.0 - 0.215}]
         set gx2 [expr {$xc + $nf / 2.0 * $p - $p / 2.0 + 0.215}]
-        if {$xc < 0} {
-            set xg [expr {$xc - $nf / 2.0 * $p - 0.5}]
-            rect metal1 [expr {$xg - 0.2}] [expr {$yc + $ht + 0.115}] $gx2 [expr {$yc + $ht + 0.6}]
-        } else {
-            set xg [expr {$xc + $nf / 2.0 * $p + 0.5}]
-            rect metal1 $gx1 [expr {$yc + $ht + 0.115}] [expr {$xg + 0.2}] [expr {$yc + $ht + 0.6}]
-        }
+        set ys1 [expr {$yc + $ht + 0.115}] ; set ys2 [expr {$ys1 + $GSH}]
         rect metal1 $gx1 [expr {$yc - $ht - 0.325}] $gx2 [expr {$yc - $ht - 0.115}]
-        rect via1 [expr {$xg-0.1}] [expr {$yc+$ht+0.3}] [expr {$xg+0.1}] [expr {$yc+$ht+0.5}]
-        lappend ups [list $xg [expr {$yc + $ht + 0.25}] $G]
-        set ytop [expr {max($ytop, $yc + $ht + 0.6)}]
-        set x [expr {$bx2 + $GAP}]
+        if {[isarr $G]} {
+            if {$tap eq "l"} { set px2 [expr {$bx1 - 0.25}] ; set px1 [expr {$px2 - $GRW}] } \
+            else             { set px1 [expr {$bx2 + 0.25}] ; set px2 [expr {$px1 + $GRW}] }
+            set xg [expr {($px1 + $px2) / 2.0}]
+            rect metal1 [expr {min($gx1, $px1)}] $ys1 [expr {max($gx2, $px2)}] $ys2
+            rect metal1 $px1 $ys1 $px2 [expr {$ys1 + $GPH}]
+            rect metal2 $px1 $ys1 $px2 [expr {$ys1 + $GPH}]
+            set c1 [cuts 1 $px1 $ys1 $px2 [expr {$ys1 + $GPH}]]
+            lappend ups [list $xg $ys1 $G $GRW]
+            set ytop [expr {max($ytop, $ys1 + $GPH)}]
+            set dx1 [expr {min($dx1, $px1)}] ; set dx2 [expr {max($dx2, $px2)}]
+            # the strap's length from the pad to the farthest finger's contact
+            set sl [expr {$tap eq "l" ? $gx2 - $px2 : $px1 - $gx1}]
+            set UNIT($inst,gate) [list $xg $c1 $sl $GSH $ys1]
+        } else {
+            if {$tap eq "l"} {
+                set xg [expr {$bx1 - 0.5}]
+                rect metal1 [expr {$xg - 0.2}] $ys1 $gx2 [expr {$yc + $ht + 0.6}]
+            } else {
+                set xg [expr {$bx2 + 0.5}]
+                rect metal1 $gx1 $ys1 [expr {$xg + 0.2}] [expr {$yc + $ht + 0.6}]
+            }
+            rect via1 [expr {$xg-0.1}] [expr {$yc+$ht+0.3}] [expr {$xg+0.1}] [expr {$yc+$ht+0.5}]
+            lappend ups [list $xg [expr {$yc + $ht + 0.25}] $G 0.2]
+            set ytop [expr {max($ytop, $yc + $ht + 0.6)}]
+            set dx1 [expr {min($dx1, $xg - 0.2)}] ; set dx2 [expr {max($dx2, $xg + 0.2)}]
+        }
+        set UNIT($inst) [list $xc $nf $wf $l $p $D $G $S $tap]
+        set UNIT($inst,strips) $strips
+        set UNIT($inst,row) $name
+        set ytop [expr {max($ytop, $by2)}]
     }
-    set xr [expr {$x - $GAP}]
-    # the upper tracks, above the tallest unit
+    # the ring's top side, then the upper tracks
+    if {$ring} {
+        set yrt [expr {$ytop + $RG + 0.2}]
+        set rx1 [expr {$dx1 - $RG - 0.2}] ; set rx2 [expr {$dx2 + $RG + 0.2}]
+        tapring $rx1 $yrb $rx2 $yrt
+        set ytop [expr {$yrt + 0.2}]
+        set xl [expr {min($xl, $rx1 - 0.2)}] ; set xr [expr {max($xr, $rx2 + 0.2)}]
+    }
     array set uy [heights $ut [expr {$ytop + 0.8}]]
     foreach r $ups {
-        lassign $r xs ys n
-        vw metal2 $xs $ys [expr {$uy($n) + 0.15}]
-        rect via2 [expr {$xs-0.1}] [expr {$uy($n)-0.1}] [expr {$xs+0.1}] [expr {$uy($n)+0.1}]
-        lappend XU($n) $xs
+        lassign $r xs ys n w
+        lassign [riser $n $xs $ys $uy($n) $w] len c2
+        lappend XU($n) [expr {$xs - $w / 2.0}] [expr {$xs + $w / 2.0}]
+        lappend ::RISE($name,$n) [list $xs $len $c2 $w]
     }
     foreach n $st { trackx $n $ty($n) [expr {$xl - 0.6}] [expr {$xr + 0.6}] XS }
     foreach n $ut { trackx $n $uy($n) [expr {$xl - 0.6}] [expr {$xr + 0.6}] XU }
     # tap strip under the lower channel
-    if {$pmos} { set d nsd ; set c nsc } else { set d psd ; set c psc }
-    rect $d [expr {$xl - 0.3}] [expr {$ytap - 0.2}] [expr {$xr + 0.3}] [expr {$ytap + 0.2}]
-    rect $c [expr {$xl - 0.2}] [expr {$ytap - 0.08}] [expr {$xr + 0.2}] [expr {$ytap + 0.08}]
-    rect metal1 [expr {$xl - 0.25}] [expr {$ytap - 0.15}] [expr {$xr + 0.25}] [expr {$ytap + 0.15}]
-    set ytop [expr {$uy([lindex $ut end]) + $TP}]
+    if {!$ring} {
+        if {$pmos} { set d nsd ; set c nsc } else { set d psd ; set c psc }
+        rect $d [expr {$xl - 0.3}] [expr {$ytap - 0.2}] [expr {$xr + 0.3}] [expr {$ytap + 0.2}]
+        rect $c [expr {$xl - 0.2}] [expr {$ytap - 0.08}] [expr {$xr + 0.2}] [expr {$ytap + 0.08}]
+        rect metal1 [expr {$xl - 0.25}] [expr {$ytap - 0.15}] [expr {$xr + 0.25}] [expr {$ytap + 0.15}]
+    }
+    set ytop [expr {$uy([lindex $ut end]) + [wt [lindex $ut end]] / 2.0 + 0.4}]
     lappend ::ROWS [list $y0 $ytop [expr {$xr + 1.0}]]
     if {$pmos} { rect nwell [expr {$xl - 0.8}] [expr {$y0 - 0.3}] [expr {$xr + 0.8}] $ytop }
+    foreach n $st { set ::ROWTRK($name,$n) $ty($n) }
+    foreach n $ut { set ::ROWTRK($name,$n) $uy($n) }
     return $ytop
 }
 
 # ---------------------------------------------------------------- resistor row
 # res: {inst dev w l nseg endA endB}: nseg stripes of l/nseg each, joined in series by Metal1/2
 # jumpers at alternate ends; both ends (first and last stripe, bottom) drop to the tracks below.
-proc resrow {y0 res tr} {
-    global TP GAP
-    set nt [llength $tr]
+proc resrow {name y0 res tr} {
+    global GAP
+    set ::ROW $name
     array set ty [heights $tr [expr {$y0 + 0.6}]]
-    set ydev [expr {$ty([lindex $tr end]) + $TP + 0.2}]
+    set ydev [expr {$ty([lindex $tr end]) + [wt [lindex $tr end]] / 2.0 + 1.0}]
     set wtot 0
     foreach r $res {
         lassign $r inst dev w l nseg
@@ -291,9 +475,8 @@ proc resrow {y0 res tr} {
         }
         foreach {k n} [list 0 $A [expr {$nseg - 1}] $B] {
             set xs [expr {$xs0 + $k * $p}]
-            vw metal2 $xs $yb [expr {$ty($n) - 0.15}] 0.36
-            rect via2 [expr {$xs-0.1}] [expr {$ty($n)-0.1}] [expr {$xs+0.1}] [expr {$ty($n)+0.1}]
-            lappend XS($n) $xs
+            riser $n $xs $yb $ty($n) 0.36
+            lappend XS($n) [expr {$xs - 0.18}] [expr {$xs + 0.18}]
         }
         set ytop [expr {max($ytop, $by2)}]
         set x [expr {$bx2 + 2 * $GAP}]
@@ -316,7 +499,7 @@ proc half {W NF} {
     return [list [expr {double($W) / $NF}] $n1 [expr {$NF - $n1}]]
 }
 
-# row MS: sinks Ms1 (trp) and Ms2 (trn), dummies tied to vss
+# row MS: sinks Ms1 (trp) and Ms2 (trn), dummies tied to vss, in a tap ring
 lassign [half $MS_W $MS_NF] wf n1 n2
 set u [list [list DMS0 sg13_lv_nmos $wf $MS_L $NDUM vss vss vss] \
             [list XMs1a sg13_lv_nmos $wf $MS_L $n1 vss vbn trp] \
@@ -326,7 +509,7 @@ set u [list [list DMS0 sg13_lv_nmos $wf $MS_L $NDUM vss vss vss] \
             [list DMS1 sg13_lv_nmos $wf $MS_L $NDUM vss vss vss]]
 set y [expr {$CL_L + 1.2 + 2.0}]
 set yMS $y
-set y [expr {[mosrow $y $u {vss} {trp vss vbn trn} 0] + $ROWGAP}]
+set y [expr {[mosrow MS $y $u {vss} {trp vss vbn trn} 0 1] + $ROWGAP}]
 
 # row MC: cascodes Mc1 (sp over trp) and Mc2 (sn over trn), nested in the MOS capacitors Mk1 (gate
 # sp) and Mk2 (gate sn), whose sources and drains are vss
@@ -342,51 +525,34 @@ set u [list [list DMC0 sg13_lv_nmos $wf $MC_L $NDUM vss vss vss] \
             [list XMc1b sg13_lv_nmos $wf $MC_L $n2 trp vbc sp] \
             [list XMk1b sg13_lv_nmos $wk $MK_L $k2 vss sp vss] \
             [list DMC1 sg13_lv_nmos $wf $MC_L $NDUM vss vss vss]]
-set y [expr {[mosrow $y $u {vss trp trn} {sp vss vbc sn} 0] + $ROWGAP}]
+set yMC $y
+set y [expr {[mosrow MC $y $u {vss trp trn} {sp vss vbc sn} 0] + $ROWGAP}]
 
-# row NIC: M1 (inp, g1, sp) and M2 (inn, g2, sn), the gate clamps Mq1 (g1) and Mq2 (g2) at the
-# ends, mirrored
+# row NIC: M1 (inp, g1, sp) and M2 (inn, g2, sn) in D M1 M2 M2 M1 D, the gate clamps Mq1 (g1) and
+# Mq2 (g2) at the ends, mirrored, in a tap ring. M1's units take their gates at their inner ends
+# and M2's at their outer ends: the four taps stand in the two gaps between M1 and M2, so that
+# g1's and g2's tracks run between the same two points, mirror images of each other. The sources
+# take each unit's end strips (the even ones): the least drain area on the port, and no drain
+# strip beside a gate tap (a drain there put 4 to 6 fF of its own gate across the port).
+# the strip order {D G S} (D on the even strips) that puts S at an inner tap's end strip nf
+proc sgd {S G D nf} { return [expr {$nf % 2 ? [list $D $G $S] : [list $S $G $D]}] }
 lassign [half $M1_W $M1_NF] wf n1 n2
 set u [list [list XMq1 sg13_lv_nmos $MQ_W $MQ_L 1 g1 vss vss] \
-            [list DM0 sg13_lv_nmos $wf $M1_L $NDUM vss vss vss] \
-            [list XM1a sg13_lv_nmos $wf $M1_L $n1 inp g1 sp] \
-            [list XM2a sg13_lv_nmos $wf $M1_L $n2 inn g2 sn] \
-            [list XM2b sg13_lv_nmos $wf $M1_L $n1 inn g2 sn] \
-            [list XM1b sg13_lv_nmos $wf $M1_L $n2 inp g1 sp] \
-            [list DM1 sg13_lv_nmos $wf $M1_L $NDUM vss vss vss] \
-            [list XMq2 sg13_lv_nmos $MQ_W $MQ_L 1 vss vss g2]]
+            [list DM0 $M1_DEV $wf $M1_L $NDUM vss vss vss] \
+            [list XM1a $M1_DEV $wf $M1_L $n1 {*}[sgd sp g1 inp $n1] r] \
+            [list XM2a $M1_DEV $wf $M1_L $n2 sn g2 inn l] \
+            [list XM2b $M1_DEV $wf $M1_L $n1 sn g2 inn r] \
+            [list XM1b $M1_DEV $wf $M1_L $n2 {*}[sgd sp g1 inp $n2] l] \
+            [list DM1 $M1_DEV $wf $M1_L $NDUM vss vss vss] \
+            [list XMq2 sg13_lv_nmos $MQ_W $MQ_L 1 g2 vss vss]]
 set yNIC $y
-set y [expr {[mosrow $y $u {vss sp sn} {g2 inp vss inn g1} 0] + $ROWGAP}]
+set y [expr {[mosrow NIC $y $u {vss sp sn} {g2 inp vss inn g1} 0 1] + $ROWGAP + 2.0}]
 
-# row RES: Rb1 and Rb2 mirrored about Rz in the middle, Rk and Rs outside them on the side of
-# their port's trunk (inn left, inp right), whose tracks are lowest: no other end crosses them
-set r [list [list XRs2 rhigh $RS_W $RS_L $RS_NSEG inn cms] \
-            [list XRk2 rhigh $RK_W $RK_L $RK_NSEG inn vcm] \
-            [list XRb1 rhigh $RB_W $RB_L $RB_NSEG g1 vgt] \
-            [list XRz rppd $RZ_W $RZ_L $RZ_NSEG vdd ccz] \
-            [list XRb2 rhigh $RB_W $RB_L $RB_NSEG vgt g2] \
-            [list XRk1 rhigh $RK_W $RK_L $RK_NSEG vcm inp] \
-            [list XRs1 rhigh $RS_W $RS_L $RS_NSEG cms inp]]
-set y [expr {[resrow $y $r {inn inp ccz vcm g1 vgt g2 vdd cms vss}] + $ROWGAP + 0.5}]
-set yRES $y
-
-# row PS: gate precharge switches at the ends, the OTA's PMOS between them
-set u [list [list XMp1 sg13_lv_pmos $MP_W $MP_L 1 g1 preb vdd] \
-            [list XM10 sg13_lv_pmos $M10_W $M10_L 1 n7 n7 vdd] \
-            [list XM11 sg13_lv_pmos $M10_W $M10_L 1 pgo n7 vdd] \
-            [list XM12 sg13_lv_pmos $M12_W $M12_L 1 pgo en vdd] \
-            [list XMp2 sg13_lv_pmos $MP_W $MP_L 1 g2 preb vdd]]
-set y [expr {[mosrow $y $u {vdd} {g1 preb n7 pgo en g2} 1] + $ROWGAP + 0.6}]
-
-# row NS: CMFB OTA
-set u [list [list XM7 sg13_lv_nmos $M7_W $M7_L 1 n7 cms nt] \
-            [list XM8 sg13_lv_nmos $M7_W $M7_L 1 pgo vcm nt] \
-            [list XM9 sg13_lv_nmos $M9_W $M9_L 1 nt vbota vss]]
-set y [expr {[mosrow $y $u {vss nt} {n7 cms vcm pgo vbota} 0] + $ROWGAP + 0.6}]
-
-# row P1: M5a/M6a (vbp) and M5b/M6b (pgi) onto inp/inn, nested about x = 0; vdd as D takes the
-# outer strips, and inp, inn are the lowest tracks (vdd between them), so that their drain
-# risers pass under no gate track
+# row P1: M5a/M6a (vbp) and M5b/M6b (pgi) onto inp/inn, nested about x = 0, right above the NIC
+# row, so that the port trunks run only from the NIC row's tracks to this row's (and on to the
+# resistors' ends just above); vdd as D takes the outer strips, and inp, inn are the lowest
+# tracks (vdd between them), so that their drain risers pass under no gate track. (Drains led
+# down beside vdd's risers to the tap gave each port 14 to 23 fF more to vdd.)
 lassign [half $M5A_W $M5A_NF] wfa a1 a2
 lassign [half $M5B_W $M5B_NF] wfb b1 b2
 if {abs($wfa - $wfb) > 1e-6} { puts stderr "note: M5a and M5b finger widths differ; they share one row" }
@@ -401,29 +567,82 @@ set u [list [list DP0 sg13_lv_pmos $wfb $M5B_L $NDUM vdd vdd vdd] \
             [list XM5bb sg13_lv_pmos $wfb $M5B_L $b2 vdd pgi inp] \
             [list DP1 sg13_lv_pmos $wfb $M5B_L $NDUM vdd vdd vdd]]
 set yP1 $y
-set y [mosrow $y $u {vdd} {inp vdd inn vbp pgi} 1]
+set y [expr {[mosrow P1 $y $u {vdd} {inp vdd inn vbp pgi} 1] + $ROWGAP + 0.6}]
+
+# row RES: Rb1 and Rb2 mirrored about Rz in the middle, Rk and Rs outside them on the side of
+# their port's trunk (inn left, inp right), whose tracks are lowest: no other end crosses them
+set r [list [list XRs2 rhigh $RS_W $RS_L $RS_NSEG inn cms] \
+            [list XRk2 rhigh $RK_W $RK_L $RK_NSEG inn vcm] \
+            [list XRb1 rhigh $RB_W $RB_L $RB_NSEG g1 vgt] \
+            [list XRz rppd $RZ_W $RZ_L $RZ_NSEG vdd ccz] \
+            [list XRb2 rhigh $RB_W $RB_L $RB_NSEG vgt g2] \
+            [list XRk1 rhigh $RK_W $RK_L $RK_NSEG vcm inp] \
+            [list XRs1 rhigh $RS_W $RS_L $RS_NSEG cms inp]]
+set yRES0 $y
+set y [expr {[resrow RES $y $r {inn inp ccz vcm g1 vgt g2 vdd cms vss}] + $ROWGAP + 0.5}]
+set yRES $y
+
+# row PS: gate precharge switches at the ends, the OTA's PMOS between them
+set u [list [list XMp1 sg13_lv_pmos $MP_W $MP_L 1 g1 preb vdd] \
+            [list XM10 sg13_lv_pmos $M10_W $M10_L 1 n7 n7 vdd] \
+            [list XM11 sg13_lv_pmos $M10_W $M10_L 1 pgo n7 vdd] \
+            [list XM12 sg13_lv_pmos $M12_W $M12_L 1 pgo en vdd] \
+            [list XMp2 sg13_lv_pmos $MP_W $MP_L 1 g2 preb vdd]]
+set y [expr {[mosrow PS $y $u {vdd} {g1 preb n7 pgo en g2} 1] + $ROWGAP + 0.6}]
+
+# row NS: CMFB OTA
+set u [list [list XM7 sg13_lv_nmos $M7_W $M7_L 1 n7 cms nt] \
+            [list XM8 sg13_lv_nmos $M7_W $M7_L 1 pgo vcm nt] \
+            [list XM9 sg13_lv_nmos $M9_W $M9_L 1 nt vbota vss]]
+set y [mosrow NS $y $u {vss nt} {n7 cms vcm pgo vbota} 0]
 set yTop $y
-puts "rows: NIC $yNIC RES $yRES P1 $yP1 top $yTop"
+puts "rows: MS $yMS MC $yMC NIC $yNIC P1 $yP1 RES $yRES0 top $yTop"
+set ROW ""
 
 # ---------------------------------------------------------------- capacitors
+# The via stack from a strap down onto a trunk at (x, y): the strap is h tall there. Bottom plate
+# (Metal5 strap): via4 array onto the Metal4 trunk. Top plate (TopMetal1 strap): a Metal5 pad
+# with a TopVia1 array, then the via4 array. Returns {via4-cuts topvia1-cuts}.
+proc stack {n x y h top} {
+    set k [expr {[wk $n $y] / 2.0}]
+    set hh [expr {$h / 2.0}]
+    set t1 0
+    if {$top} {
+        # Metal5 pad 2 um wide; TopVia1 centres 0.31 inside it and 0.63 inside the TopMetal1 strap
+        rect metal5 [expr {$x - 1.0}] [expr {$y - $hh}] [expr {$x + 1.0}] [expr {$y + $hh}]
+        set t1 [cuts 5 [expr {$x - 0.69}] [expr {$y - $hh + 0.63}] [expr {$x + 0.69}] [expr {$y + $hh - 0.63}] 0 0]
+    }
+    set c4 [cuts 4 [expr {$x - $k}] [expr {$y - $hh}] [expr {$x + $k}] [expr {$y + $hh}]]
+    return [list $c4 $t1]
+}
 # cap: centre (x, y); top plate (TopMetal1) to net T, bottom plate (Metal5) to net B. Each plate
 # reaches its trunk by a strap (TopMetal1 / Metal5) along y = yt / yb, down to Metal4 there.
-proc capstrap {x y w l T B yt yb} {
-    global TX CAPY
-    # bottom plate: Metal5 strap from the plate edge to the trunk, via4 on the trunk
-    set xe [expr {$TX($B) > $x ? $x + $w / 2.0 : $x - $w / 2.0}]
-    hw metal5 $yb $xe $TX($B) 1.0
-    via 4 $TX($B) $yb
-    lappend CAPY($B) $yb
-    # top plate: TopMetal1 strap out over the plate edge to the trunk, TopVia1, Metal5, via4
-    set xe [expr {$TX($T) > $x ? $x + $w / 2.0 - 1.0 : $x - $w / 2.0 + 1.0}]
+proc capstrap {inst x y w l T B yt yb} {
+    global TX CAPY CSW CAPS
+    # bottom plate: Metal5 strap from the plate edge to the trunk, via4 array on the trunk
+    set sb [expr {[isarr $B] ? $CSW : 1.0}]
+    set sgn [expr {$TX($B) > $x ? 1 : -1}]
+    set xe [expr {$x + $sgn * ($w / 2.0 + 0.6)}]
+    set xf [expr {$TX($B) + $sgn * [wk $B $yb] / 2.0}]
+    hw metal5 $yb [expr {$x + $sgn * $w / 2.0}] $xf $sb
+    set c [stack $B $TX($B) $yb $sb 0]
+    lappend CAPY($B) [list $yb [expr {$sb / 2.0}] [wk $B $yb]]
+    set CAPS($inst,B) [list $B [expr {abs($TX($B) - $xe)}] $sb [lindex $c 0]]
+    # top plate: TopMetal1 strap out over the plate edge to the trunk, TopVia1 array, Metal5, via4
+    set st [expr {[isarr $T] ? $CSW : 1.8}]
+    set sgn [expr {$TX($T) > $x ? 1 : -1}]
+    set xe [expr {$x + $sgn * ($w / 2.0 - 1.0)}]
     # a small plate (CL): the strap starts at the plate's far edge (its TopMetal1 sits 0.2 inside
-    # the MIM), else strap and plate leave a notch narrower than TopMetal1's 1.64 um width rule
-    if {$w < 4.0} { set xe [expr {$TX($T) > $x ? $x - $w / 2.0 + 0.2 : $x + $w / 2.0 - 0.2}] }
-    hw metal6 $yt $xe $TX($T) 1.8
-    tvia $TX($T) $yt
-    via 4 $TX($T) $yt
-    lappend CAPY($T) $yt
+    # the MIM) and is no wider than the plate's TopMetal1, else strap and plate leave a notch
+    # narrower than TopMetal1's 1.64 um width rule
+    if {$w < 4.0} {
+        set xe [expr {$x - $sgn * ($w / 2.0 - 0.2)}]
+        set st [expr {min($st, $l - 0.4)}]
+    }
+    hw metal6 $yt $xe [expr {$TX($T) + $sgn * 1.2}] $st
+    set c [stack $T $TX($T) $yt $st 1]
+    lappend CAPY($T) [list $yt [expr {$st / 2.0}] [wk $T $yt]]
+    set CAPS($inst,T) [list $T [expr {abs($TX($T) - $xe)}] $st [lindex $c 0] [lindex $c 1]]
 }
 proc cap {inst w l x y} {
     # the generator's cell is the MIM plus 0.6 um of Metal5 all round, centred on its origin
@@ -457,55 +676,87 @@ proc halfw {y1 y2} {
         lassign $r ra rb hw
         if {$rb > $y1 - 1.0 && $ra < $y2 + 1.0} { set h [expr {max($h, $hw)}] }
     }
-    foreach n [array names TX] { set h [expr {max($h, abs($TX($n)) + 1.0)}] }
+    foreach n [array names TX] {
+        set w [expr {[info exists ::WK($n)] ? $::WK($n) : $::KW}]
+        set h [expr {max($h, abs($TX($n)) + $w / 2.0 + 1.0)}]
+    }
     return $h
 }
 
-# Cc1 (inn over g1) left of the NIC and resistor rows, Cc2 (inp over g2) its mirror on the right.
+# Cc1 (inn over g1) left of the NIC row and the sinks, Cc2 (inp over g2) its mirror on the right,
+# their tops just above the NIC row's gate tracks (below the wide P1 row). Each bottom-plate strap
+# runs at its gate track's height, straight onto the gate's trunk and track; the top-plate strap
+# CSP below it, to the port's trunk.
+set yg1 $ROWTRK(NIC,g1) ; set yg2 $ROWTRK(NIC,g2)
 set hc [expr {($CC_L + 1.2) / 2.0}]
-set yCc [expr {max($yNIC + $hc, ($yNIC + $yRES) / 2.0)}]
-set xCc [expr {-([halfw [expr {$yCc - $hc}] [expr {$yCc + $hc}]] + 2.0 + ($CC_W + 1.2) / 2.0)}]
+set yCc [expr {max($yg1, $yg2) + $CSW / 2.0 + 0.5 - $hc}]
+set xCc [expr {-([halfw [expr {$yCc - $hc + 1.0}] [expr {$yCc + $hc - 1.0}]] + 2.0 + ($CC_W + 1.2) / 2.0)}]
+if {$CC_L < $CSP + $CSW + 1.0} { puts stderr "error: Cc is too short for its two straps" }
+set WSPAN(g1) [list $yg1 $yg1] ; set WSPAN(g2) [list $yg2 $yg2]
+set WSPAN(inn) [list [expr {min($yg1, $ROWTRK(NIC,inn))}] [expr {max($yg1, $ROWTRK(NIC,inn))}]]
+set WSPAN(inp) [list [expr {min($yg2, $ROWTRK(NIC,inp))}] [expr {max($yg2, $ROWTRK(NIC,inp))}]]
 cap XCc1 $CC_W $CC_L $xCc $yCc
 cap XCc2 $CC_W $CC_L [expr {-$xCc}] $yCc
-capstrap $xCc $yCc $CC_W $CC_L inn g1 [expr {$yCc + 0.25 * $CC_L}] [expr {$yCc - 0.25 * $CC_L}]
-capstrap [expr {-$xCc}] $yCc $CC_W $CC_L inp g2 [expr {$yCc + 0.25 * $CC_L}] [expr {$yCc - 0.25 * $CC_L}]
+capstrap XCc1 $xCc $yCc $CC_W $CC_L inn g1 $yg1 $yg1
+capstrap XCc2 [expr {-$xCc}] $yCc $CC_W $CC_L inp g2 $yg2 $yg2
 
-# CL (sp over sn) centred below the sink rows, between the sp and sn trunks
-if {$CL_W / 2.0 + 0.6 + 0.21 + 0.5 > $TX(sn)} { puts stderr "error: CL is wider than the gap between the sp and sn trunks" }
+# CL (sp over sn) centred below the sink rows, between the sp and sn trunks; its straps leave on
+# opposite sides, at its centre's height
+if {$CL_W / 2.0 + 0.6 + 0.4 + 1.0 > $TX(sn) + 1e-6} { puts stderr "error: CL is wider than the gap between the sp and sn trunks" }
 set yCLc [expr {($CL_L + 1.2) / 2.0}]
 cap XCL $CL_W $CL_L 0 $yCLc
-capstrap 0 $yCLc $CL_W $CL_L sp sn [expr {$yCLc + 1.5}] [expr {$yCLc - 1.5}]
+capstrap XCL 0 $yCLc $CL_W $CL_L sp sn $yCLc $yCLc
 
-# CMFB capacitor (ccz over pgo) left of the PMOS rows, its top level with the top row, and clear
+# CMFB capacitor (ccz over pgo) left of the upper rows, its top level with the top row, and clear
 # of Cc1
 set hm [expr {($CCM_L + 1.2) / 2.0}]
 set yCm [expr {$yTop - $hm}]
 set xCm [expr {-([halfw [expr {$yCm - $hm}] [expr {$yCm + $hm}]] + 2.0 + ($CCM_W + 1.2) / 2.0)}]
-if {$yCm - $hm < $yCc + $hc + 2.0} { set xCm [expr {min($xCm, $xCc - $hc - $hm - 2.0)}] }
+if {$yCm - $hm < $yCc + $hc + 2.0} { set xCm [expr {min($xCm, $xCc - ($CC_W + 1.2) / 2.0 - ($CCM_W + 1.2) / 2.0 - 2.0)}] }
 cap XCcm $CCM_W $CCM_L $xCm $yCm
-capstrap $xCm $yCm $CCM_W $CCM_L ccz pgo [expr {$yCm + 0.25 * $CCM_L}] [expr {$yCm - 0.25 * $CCM_L}]
+capstrap XCcm $xCm $yCm $CCM_W $CCM_L ccz pgo [expr {$yCm + 0.25 * $CCM_L}] [expr {$yCm - 0.25 * $CCM_L}]
 
 # ---------------------------------------------------------------- trunks (Metal4) and ports
+# each trunk runs between its outermost tracks and straps, KW wide, and wide (its WK) at each
+# junction in a signal row and along WSPAN; a via3 array wherever a track crosses it
 foreach n [lsort -unique [concat [array names TRK] [array names CAPY]]] {
     if {$n eq "" || ![info exists TX($n)]} continue
-    set ys {}
-    if {[info exists TRK($n)]} { set ys $TRK($n) }
-    set ya $ys
-    if {[info exists CAPY($n)]} { set ya [concat $ya $CAPY($n)] }
-    set ya [lsort -real $ya]
+    set js {}
+    if {[info exists TRK($n)]} { set js $TRK($n) }
+    set ja $js
+    if {[info exists CAPY($n)]} { set ja [concat $ja $CAPY($n)] }
+    set lo 1e9 ; set hi -1e9
+    foreach j $ja {
+        lassign $j yy hh
+        set lo [expr {min($lo, $yy - $hh - 0.1)}] ; set hi [expr {max($hi, $yy + $hh + 0.1)}]
+    }
     set xs [list $TX($n)]
     if {[info exists TX2($n)]} { lappend xs $TX2($n) }
     foreach xt $xs {
-        vw metal4 $xt [expr {[lindex $ya 0] - 0.3}] [expr {[lindex $ya end] + 0.3}] 0.4
-        foreach yy $ys { rect via3 [expr {$xt-0.1}] [expr {$yy-0.1}] [expr {$xt+0.1}] [expr {$yy+0.1}] }
+        set w0 [expr {[lsearch {sp sn} $n] >= 0 ? [wk $n] : $KW}]
+        vw metal4 $xt $lo $hi $w0
+        if {[info exists WSPAN($n)]} {
+            lassign $WSPAN($n) a b
+            vw metal4 $xt $a $b [wk $n $a]
+        }
+        foreach j $ja {
+            lassign $j yy hh kw
+            if {$kw > $w0} { vw metal4 $xt [expr {$yy - $hh - 0.1}] [expr {$yy + $hh + 0.1}] $kw }
+        }
+        foreach j $js {
+            lassign $j yy hh kw
+            set k [expr {$kw / 2.0}]
+            set C3($n,$yy) [cuts 3 [expr {$xt - $k}] [expr {$yy - $hh}] [expr {$xt + $k}] [expr {$yy + $hh}]]
+        }
     }
 }
-# the ports of core, in the subcircuit's order, labelled on their trunks
+# the ports of core, in the subcircuit's order, labelled on their trunks at their lowest track
 set ports {inp inn vgt vbn vbc vcm vbp vbota trp trn en vdd vss pgo pgi preb}
 set idx 1
+proc lowest {n} { return [lindex [lsort -real -index 0 $::TRK($n)] 0 0] }
 foreach n $ports {
     if {![info exists TRK($n)]} { puts stderr "error: port $n has no wire" ; continue }
-    set yy [lindex [lsort -real $TRK($n)] 0]
+    set yy [lowest $n]
     box values [g [expr {$TX($n)-0.2}]] [g [expr {$yy-0.2}]] [g [expr {$TX($n)+0.2}]] [g [expr {$yy+0.2}]]
     label $n c metal4
     port make $idx
@@ -516,15 +767,151 @@ foreach n $ports {
 
 # the core-level nets that benches probe (nic's sp, sn, g1, g2), labelled on their trunks too
 foreach n {sp sn g1 g2} {
-    set yy [lindex [lsort -real $TRK($n)] 0]
+    set yy [lowest $n]
     box values [g [expr {$TX($n)-0.2}]] [g [expr {$yy-0.2}]] [g [expr {$TX($n)+0.2}]] [g [expr {$yy+0.2}]]
     label $n c metal4
 }
 
-# ---------------------------------------------------------------- output
-select top cell
+# ---------------------------------------------------------------- the drawn path table
+# One line per segment of each NIC path, from the numbers drawn above (paths.tcl format: path,
+# terminal, layer, squares = length / width for a wire, cuts in parallel for a cut array).
 set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/layout/core_magic.gds"}]
 file mkdir [file dirname $out]
+set pf [open [file join [file dirname $out] core_paths.txt] w]
+proc row {path term layer sq n} { puts $::pf [format "%-6s  %-6s  %-9s  %8.3f  %5d" $path $term $layer $sq $n] }
+proc note {s} { puts $::pf "# $s" }
+# a track fed at its trunk (xt) and tapped at xa and xb: two branches in parallel, written as the
+# squares of the equivalent series track (exact where the branches beyond the taps are equal)
+proc parsq {xt xa xb w} {
+    set a [expr {abs($xt - $xa) / $w}] ; set b [expr {abs($xt - $xb) / $w}]
+    if {$a + $b == 0} { return 0 }
+    return [expr {$a * $b / ($a + $b)}]
+}
+# the strips of net n in units us: {count via1-cuts via2-cuts riser-squares/strip centroid-x per unit}
+proc stripsum {us n} {
+    global UNIT RISE
+    set ns 0 ; set c1 0 ; set c2 0 ; set rsq 0.0 ; set cx {}
+    foreach u $us {
+        set sx 0.0 ; set k 0
+        foreach s $UNIT($u,strips) {
+            lassign $s kk net xs nv
+            if {$net ne $n} continue
+            incr ns ; incr c1 $nv ; incr k ; set sx [expr {$sx + $xs}]
+        }
+        lappend cx [expr {$k ? $sx / $k : [lindex $UNIT($u) 0]}]
+    }
+    return [list $ns $c1 $cx]
+}
+puts $pf "# Vescel core: the drawn NIC paths, written by layout/core.tcl from its own drawing (make layout)."
+puts $pf "# M1/M2 drawn as $M1_DEV, [expr {$M1_NF}] fingers of [format %.3g [expr {double($M1_W) / $M1_NF}]] um (two units each)."
+puts $pf "# Squares = length / width along the current (wires); cuts = cuts in parallel (arrays). Where a"
+puts $pf "# path runs in parallel branches (a track fed at its trunk and tapped on both sides, two units,"
+puts $pf "# many strips), the squares are those of the equivalent series path, as each line's note says."
+puts $pf "# path  terminal  layer      squares  cuts"
+
+# the gates: Cc's bottom-plate strap (Metal5), its via4 array onto the trunk, the via3 array onto
+# the gate track (no Metal4 between: the strap runs at the track's height), the track to the two
+# units' taps, each tap's via2 array, riser, via1 array, and the Metal1 strap along the fingers
+foreach {path term cc dev units} {g1 M1.g XCc1 M1 {XM1a XM1b} g2 M2.g XCc2 M2 {XM2a XM2b}} {
+    lassign $CAPS($cc,B) net len sw c4
+    set yt $ROWTRK(NIC,$path)
+    set xt $TX($path)
+    lassign $UNIT([lindex $units 0],gate) xa c1a sla gsh
+    lassign $UNIT([lindex $units 1],gate) xb c1b slb
+    set ra {} ; set rb {}
+    foreach r $RISE(NIC,$path) {
+        lassign $r xs len2 c2 w
+        if {abs($xs - $xa) < 1e-3} { set ra $r } elseif {abs($xs - $xb) < 1e-3} { set rb $r }
+    }
+    lassign $ra - la c2a wa ; lassign $rb - lb c2b wb
+    lassign [lindex $UNIT([lindex $units 0])] xc nf wf l p
+    note "$path: Cc's bottom plate to $dev's gate contacts ($cc strap, trunk x [g $xt], taps at x [g $xa] and [g $xb])"
+    row $path $term Metal5 [expr {$len / $sw}] 0
+    row $path $term Via4 0 $c4
+    row $path $term Via3 0 $C3($path,$yt)
+    note "Metal3: the track from the trunk to the two taps, [format %.2f [expr {abs($xt-$xa)}]] and [format %.2f [expr {abs($xt-$xb)}]] um at [wt $path] um, in parallel"
+    row $path $term Metal3 [parsq $xt $xa $xb [wt $path]] 0
+    row $path $term Via2 0 [expr {$c2a + $c2b}]
+    note "Metal2: the two taps' risers ([format %.2f $la] um at $wa um each) in parallel"
+    row $path $term Metal2 [expr {($la / $wa + $lb / $wb) / 4.0}] 0
+    row $path $term Via1 0 [expr {$c1a + $c1b}]
+    note "Metal1: each unit's gate strap ($gsh um) from its pad to the last finger ([format %.2f $sla] um), every finger drawing"
+    note "the same current, so a third of its length counts; the two units in parallel"
+    row $path $term Metal1 [expr {(($sla / $gsh) / 3.0 + ($slb / $gsh) / 3.0) / 4.0}] 0
+    note "GatPoly and the gate contacts (Cont, one a finger end, $nf fingers a unit, contacted at both ends):"
+    note "in the RF model (rfmode = 1: rshg, rgo, ngcon = 2), so not rows here"
+}
+
+# the drains: from the core's pin (the label on the port's trunk at the NIC row's track) through
+# the via3 array, the track to both units' drain strips, and each strip's via2, riser and via1
+foreach {path term dev units} {inp M1.d M1 {XM1a XM1b} inn M2.d M2 {XM2a XM2b}} {
+    set yt $ROWTRK(NIC,$path)
+    set xt $TX($path)
+    lassign [stripsum $units $path] ns c1 cx
+    set c2 0 ; set rsq 0.0
+    foreach r $RISE(NIC,$path) {
+        lassign $r xs len2 c w
+        incr c2 $c ; set rsq [expr {$rsq + 1.0 / ($len2 / $w)}]
+    }
+    lassign [lindex $UNIT([lindex $units 0])] xc nf wf l p
+    note "$path: the pin (trunk x [g $xt], NIC row track) to $dev's drain contacts, $ns strips"
+    row $path $term Via3 0 $C3($path,$yt)
+    note "Metal3: the track from the trunk to each unit's strips (their centroids, x [g [lindex $cx 0]] and [g [lindex $cx 1]]), in parallel"
+    row $path $term Metal3 [parsq $xt [lindex $cx 0] [lindex $cx 1] [wt $path]] 0
+    row $path $term Via2 0 $c2
+    note "Metal2: the $ns strips' risers in parallel"
+    row $path $term Metal2 [expr {1.0 / $rsq}] 0
+    row $path $term Via1 0 $c1
+    set mw 0.26 ; set ml [expr {$wf - 0.14}]
+    note "Metal1: each strip ($mw um wide, [format %.2f $ml] um long) fed at one end and drawing along its length: a third counts"
+    row $path $term Metal1 [expr {($ml / $mw) / 3.0 / $ns}] 0
+    set nc [expr {1 + int(floor(($wf - 0.3) / 0.34 + 1e-6))}]
+    row $path $term Cont 0 [expr {$ns * $nc}]
+}
+
+# the sources: from M1's source contacts through each strip's via1, riser and via2, the track to
+# the trunk, and the trunk down to CL's plate strap (the cascodes' track meets it on the way)
+foreach {path term dev units} {sp M1.s M1 {XM1a XM1b} sn M2.s M2 {XM2a XM2b}} {
+    set yt $ROWTRK(NIC,$path)
+    set xt $TX($path)
+    lassign [stripsum $units $path] ns c1 cx
+    set c2 0 ; set rsq 0.0
+    foreach r $RISE(NIC,$path) {
+        lassign $r xs len2 c w
+        incr c2 $c ; set rsq [expr {$rsq + 1.0 / ($len2 / $w)}]
+        set rl $len2
+    }
+    lassign [lindex $UNIT([lindex $units 0])] xc nf wf l p
+    set nc [expr {1 + int(floor(($wf - 0.3) / 0.34 + 1e-6))}]
+    set mw 0.26 ; set ml [expr {$wf - 0.14}]
+    note "$path: $dev's source contacts ($ns strips) to CL's [expr {$path eq "sp" ? "top" : "bottom"}] plate"
+    row $path $term Cont 0 [expr {$ns * $nc}]
+    note "Metal1: each strip fed at one end and drawing along its length: a third counts; the strips in parallel"
+    row $path $term Metal1 [expr {($ml / $mw) / 3.0 / $ns}] 0
+    row $path $term Via1 0 $c1
+    note "Metal2: the $ns strips' risers ([format %.2f $rl] um at 0.2 um) in parallel"
+    row $path $term Metal2 [expr {1.0 / $rsq}] 0
+    row $path $term Via2 0 $c2
+    note "Metal3: the track from each unit's strips (centroids x [g [lindex $cx 0]] and [g [lindex $cx 1]]) to the trunk, in parallel"
+    row $path $term Metal3 [parsq $xt [lindex $cx 0] [lindex $cx 1] [wt $path]] 0
+    row $path $term Via3 0 $C3($path,$yt)
+    if {$path eq "sp"} { lassign $CAPS(XCL,T) net len sw c4 t1 } else { lassign $CAPS(XCL,B) net len sw c4 ; set t1 0 }
+    set ycl $yCLc
+    note "Metal4: the trunk from the NIC row's track down to CL's strap ([format %.2f [expr {$yt - $ycl}]] um at [wk $path] um);"
+    note "the cascodes' track meets it [format %.2f [expr {$yt - $ROWTRK(MC,$path)}]] um below the NIC row's track"
+    row $path $term Metal4 [expr {($yt - $ycl) / [wk $path]}] 0
+    row $path $term Via4 0 $c4
+    if {$path eq "sp"} {
+        row $path $term TopVia1 0 $t1
+        row $path $term TopMetal1 [expr {$len / $sw}] 0
+    } else {
+        row $path $term Metal5 [expr {$len / $sw}] 0
+    }
+}
+close $pf
+
+# ---------------------------------------------------------------- output
+select top cell
 if {[info exists env(CORE_DRC)]} {
     drc check
     drc catchup
