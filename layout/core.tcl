@@ -7,7 +7,7 @@
 # build/layout/core.gds. With CORE_DRC set, Magic's own DRC count is printed first (the sign-off
 # DRC is the kit's KLayout deck).
 #
-# Plan (architecture.md section 7): a stack of device rows, each with a channel of Metal3 tracks
+# Plan (Vescel architecture, section 7, Layout): a stack of device rows, each with a channel of Metal3 tracks
 # below the devices (sources, taps) and one above (drains, gates); every net that leaves a row runs
 # on a vertical Metal4 trunk, the differential nets' trunks mirrored about x = 0.
 #   row MS  : sinks Ms1/Ms2            D Ms1 Ms2 Ms2 Ms1 D   common centroid, dummies at both ends,
@@ -32,7 +32,8 @@
 # bottom-plate strap comes straight in at its gate track's height.
 # The NIC row's upper tracks are g2 inp vss inn g1: each gate beside the port its Cc ties it to
 # (g1 follows inn), inp and inn apart with vss between, and g1 and g2 at the two ends, since g1-g2
-# and g1-inp coupling both sit across the port.
+# and g1-inp coupling both sit across the port. The price: g1's risers are longer than g2's (the
+# path table shows the difference, about 0.3 Ohm at today's sizes).
 # Cc1 left and Cc2 right of the NIC row and the sinks (mirror images), CL centred below the sinks
 # between the sp and sn trunks, the CMFB capacitor beside the upper rows.
 # Every size below is a named parameter: a re-size is an edit of numbers, and the placement follows.
@@ -93,8 +94,9 @@ set GRW  1.4     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
 set GPH  1.9     ;# that pad's height (its via1 array: 3 x 4 cuts)
 set GSH  0.485   ;# height of the Metal1 gate strap over the fingers' contacted ends
 set RG   0.5     ;# from the devices to a substrate tap ring (0.4 um of pSD, 0.3 um of Metal1)
+set RGG  1.5     ;# from a gate strap or tap of an ARR gate to the ring: the straps run the row's
+                 ;# width, and at 0.5 um the ring put about 3.5 fF on each gate (half across the port)
 set CSW  4.0     ;# width of the capacitors' plate straps (Metal5, TopMetal1) on ARR nets
-set CSP  4.5     ;# centre distance of a capacitor's two straps where they leave on the same side
 
 # track width of net n in the row being drawn (ROW), and trunk width: wide in the rows where the
 # net carries its signal (WROW), and on the trunk between that row's track and its capacitor
@@ -116,16 +118,22 @@ proc wk {n {y ""}} {
     }
     return $KW
 }
+# the Metal4 pad where an ARR net's track meets its trunk in a signal row (its via3 array)
+proc jw {n} {
+    global ROW WROW WK
+    if {![info exists WK($n)] || [lsearch $WROW($n) $ROW] < 0} { return [wk $n] }
+    return [expr {max($WK($n), 1.6)}]
+}
 set ROW ""
-set WT(dummy) 0
 proc isarr {n} { return [expr {[lsearch $::ARR $n] >= 0}] }
 
 # Metal4 trunk x for each net that leaves its row, the differential pairs mirrored about x = 0
-# (the M1/Cc1 side on the left), the gate bias vgt between g1 and g2; sp/sn outside CL's plate,
-# which sits between their trunks. vss and vdd have a trunk on each side, next outside sp/sn (one
+# (the M1/Cc1 side on the left), the gate bias vgt in the middle; the ports next but one (4.5 um
+# apart: at 2.5 um, with only vgt between, they had 0.3 fF more between them), each gate next out
+# beside the port its Cc ties it to; sp/sn outside CL's plate, which sits between their trunks. vss and vdd have a trunk on each side, next outside sp/sn (one
 # trunk on one side gave sp 6.7 fF more wiring capacitance than sn), then the other nets
 # alternately left and right. Trunks stand KS apart, edge to edge.
-set pairs {{inn inp} {g1 g2} {trp trn}}
+set pairs {{trp trn} {inn inp} {g1 g2}}
 set singles {vbn vbc vcm cms vbp vbota pgi pgo ccz en n7 preb}
 set supplies {vss vdd}   ;# a trunk on each side, mirrored, so that both halves see the same ground
 set TX(vgt) 0.0
@@ -249,11 +257,11 @@ proc track {n y x1 x2} {
     foreach a {TX TX2} {
         upvar 0 $a T
         if {[info exists T($n)]} {
-            set x1 [expr {min($x1, $T($n) - [wk $n] / 2.0 - 0.3)}]
-            set x2 [expr {max($x2, $T($n) + [wk $n] / 2.0 + 0.3)}]
+            set x1 [expr {min($x1, $T($n) - [jw $n] / 2.0 - 0.3)}]
+            set x2 [expr {max($x2, $T($n) + [jw $n] / 2.0 + 0.3)}]
         }
     }
-    if {[info exists TX($n)]} { lappend TRK($n) [list $y [expr {[wt $n] / 2.0}] [wk $n]] }
+    if {[info exists TX($n)]} { lappend TRK($n) [list $y [expr {[wt $n] / 2.0}] [jw $n]] }
     hw metal3 $y $x1 $x2 [wt $n]
     set ::TRKX($n,$y) [list $x1 $x2]
 }
@@ -288,7 +296,7 @@ proc tapring {x1 y1 x2 y2} {
 # arrays. ring 1: a substrate tap ring round the devices, reached by the strips of the first net
 # of st; else a tap strip (pSD, or nSD for PMOS) under the lower channel.
 proc mosrow {name y0 units st ut pmos {ring 0}} {
-    global GAP RG GRW GPH GSH NCS UNIT GPG
+    global GAP RG RGG GRW GPH GSH NCS UNIT GPG
     set ::ROW $name
     set t0 [lindex $st 0]
     set ytap [expr {$y0 + 0.3}]
@@ -296,7 +304,9 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
     set yct [expr {$ty([lindex $st end]) + [wt [lindex $st end]] / 2.0}]
     if {$ring} {
         set yrb [expr {$yct + 0.6 + 0.2}]
-        set ydev [expr {$yrb + 0.2 + $RG}]
+        set rgb $RG
+        foreach u $units { if {[isarr [lindex $u 6]]} { set rgb $RGG } }
+        set ydev [expr {$yrb + 0.2 + $rgb}]
     } else {
         set ydev [expr {$yct + 0.8}]
     }
@@ -410,7 +420,7 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
     }
     # the ring's top side, then the upper tracks
     if {$ring} {
-        set yrt [expr {$ytop + $RG + 0.2}]
+        set yrt [expr {$ytop + $rgb + 0.2}]
         set rx1 [expr {$dx1 - $RG - 0.2}] ; set rx2 [expr {$dx2 + $RG + 0.2}]
         tapring $rx1 $yrb $rx2 $yrt
         set ytop [expr {$yrt + 0.2}]
@@ -685,13 +695,14 @@ proc halfw {y1 y2} {
 
 # Cc1 (inn over g1) left of the NIC row and the sinks, Cc2 (inp over g2) its mirror on the right,
 # their tops just above the NIC row's gate tracks (below the wide P1 row). Each bottom-plate strap
-# runs at its gate track's height, straight onto the gate's trunk and track; the top-plate strap
-# CSP below it, to the port's trunk.
+# (Metal5) runs at its gate track's height, straight onto the gate's trunk and track; the
+# top-plate strap (TopMetal1) runs over it, to the port's trunk inside (the gate's strap ends at
+# the gate's trunk, outside the port's): every strap's neighbour is its own Cc's other plate.
 set yg1 $ROWTRK(NIC,g1) ; set yg2 $ROWTRK(NIC,g2)
 set hc [expr {($CC_L + 1.2) / 2.0}]
 set yCc [expr {max($yg1, $yg2) + $CSW / 2.0 + 0.5 - $hc}]
 set xCc [expr {-([halfw [expr {$yCc - $hc + 1.0}] [expr {$yCc + $hc - 1.0}]] + 2.0 + ($CC_W + 1.2) / 2.0)}]
-if {$CC_L < $CSP + $CSW + 1.0} { puts stderr "error: Cc is too short for its two straps" }
+if {$CC_L + 1.2 < abs($yg1 - $yg2) + $CSW + 0.5} { puts stderr "error: Cc is too short for its straps" }
 set WSPAN(g1) [list $yg1 $yg1] ; set WSPAN(g2) [list $yg2 $yg2]
 set WSPAN(inn) [list [expr {min($yg1, $ROWTRK(NIC,inn))}] [expr {max($yg1, $ROWTRK(NIC,inn))}]]
 set WSPAN(inp) [list [expr {min($yg2, $ROWTRK(NIC,inp))}] [expr {max($yg2, $ROWTRK(NIC,inp))}]]
@@ -773,10 +784,11 @@ foreach n {sp sn g1 g2} {
 }
 
 # ---------------------------------------------------------------- the drawn path table
-# One line per segment of each NIC path, from the numbers drawn above (paths.tcl format: path,
+# One line per segment of each NIC path, from the numbers drawn above (the drawn path table: path,
 # terminal, layer, squares = length / width for a wire, cuts in parallel for a cut array).
 set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/layout/core_magic.gds"}]
 file mkdir [file dirname $out]
+set ROW NIC   ;# the widths below are those drawn in the NIC row
 set pf [open [file join [file dirname $out] core_paths.txt] w]
 proc row {path term layer sq n} { puts $::pf [format "%-6s  %-6s  %-9s  %8.3f  %5d" $path $term $layer $sq $n] }
 proc note {s} { puts $::pf "# $s" }
