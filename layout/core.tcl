@@ -41,14 +41,14 @@
 # ---------------------------------------------------------------- sizes (xschem/nic.sch, cmfb.sch)
 # Each transistor: total width W (um), length L, fingers NF. Common-centroid devices are drawn in
 # two units of floor(NF/2) and NF - floor(NF/2) fingers.
-set M1_W   144 ; set M1_L  0.13 ; set M1_NF  18   ;# NIC pair M1, M2
+set M1_W   128 ; set M1_L  0.13 ; set M1_NF  16   ;# NIC pair M1, M2
 set M1_DEV sg13_lv_rfnmos  ;# M1, M2 and their dummies: the kit's RF generator (gate ring, gates
                            ;# contacted at both ends); sg13_lv_nmos draws the standard device
 set MC_W   240 ; set MC_L  0.13 ; set MC_NF  32   ;# sink cascodes Mc1, Mc2
 set MS_W   720 ; set MS_L  0.3  ; set MS_NF  40   ;# sinks Ms1, Ms2
-set MK_W   96  ; set MK_L  0.2  ; set MK_NF  12   ;# MOS capacitors Mk1, Mk2 (gate on sp, sn)
-set M5A_W  180 ; set M5A_L 0.3  ; set M5A_NF 45   ;# PMOS sources M5a, M6a
-set M5B_W  48  ; set M5B_L 0.3  ; set M5B_NF 12   ;# CMFB-driven PMOS sources M5b, M6b
+set MK_W   72  ; set MK_L  0.2  ; set MK_NF  18   ;# MOS capacitors Mk1, Mk2 (gate on sp, sn)
+set M5A_W  148 ; set M5A_L 0.13 ; set M5A_NF 36   ;# PMOS sources M5a, M6a
+set M5B_W  40  ; set M5B_L 0.13 ; set M5B_NF 10   ;# CMFB-driven PMOS sources M5b, M6b
 set MP_W   4   ; set MP_L  0.13                   ;# gate precharge switches Mp1, Mp2
 set M7_W   2   ; set M7_L  0.5                    ;# CMFB OTA input pair M7, M8
 set M9_W   2   ; set M9_L  1.0                    ;# CMFB OTA tail
@@ -60,7 +60,7 @@ set MQ_W   0.5 ; set MQ_L  0.13                   ;# gate clamps Mq1, Mq2 (off N
 set CC_W   48  ; set CC_L  48                     ;# coupling capacitors Cc1, Cc2
 set CL_W   2.4 ; set CL_L  2.4                    ;# load capacitor CL between sp and sn
 set CCM_W  45  ; set CCM_L 45                     ;# CMFB compensation capacitor
-set RB_W   0.5 ; set RB_L  1000 ; set RB_NSEG 20  ;# gate bias resistors Rb1, Rb2 (rhigh)
+set RB_W   0.5 ; set RB_L  600  ; set RB_NSEG 12  ;# gate bias resistors Rb1, Rb2 (rhigh)
 set RS_W   0.5 ; set RS_L  10.2 ; set RS_NSEG 2   ;# CMFB sense resistors Rs1, Rs2 (rhigh)
 set RK_W   0.5 ; set RK_L  10.2 ; set RK_NSEG 2   ;# CMFB vcm resistors Rk1, Rk2 (rhigh)
 set RZ_W   1.0 ; set RZ_L  19   ; set RZ_NSEG 2   ;# CMFB zero resistor Rz (rppd)
