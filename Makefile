@@ -56,19 +56,19 @@ tt: all
 records: testmode headroom testmode-mc power-blocks eye
 testmode: all
 	@mkdir -p build/records
-	signoff sim records/records.toml testmode --corner tt,ss_cold,ss_hot,ff_cold --out build/records/testmode 2>&1 | tee build/records/testmode.log
+	signoff sim records/records.toml testmode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/records/testmode 2>&1 | tee build/records/testmode.log
 testmode-mc: all
 	@mkdir -p build/records
 	signoff sim records/records.toml testmode --corner tt --samples 30 --out build/records/testmode_mc 2>&1 | tee build/records/testmode_mc.log
 pinseq: all
 	@mkdir -p build/records
-	signoff sim signoff/vescel.toml pinseq --corner tt,ss_cold,ss_hot,ff_cold --out build/records/pinseq 2>&1 | tee build/records/pinseq.log
+	signoff sim signoff/vescel.toml pinseq --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/records/pinseq 2>&1 | tee build/records/pinseq.log
 power-blocks: all
 	@mkdir -p build/records
-	signoff sim records/records.toml power_blocks --corner tt,ss_cold,ss_hot,ff_cold --out build/records/power_blocks 2>&1 | tee build/records/power_blocks.log
+	signoff sim records/records.toml power_blocks --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/records/power_blocks 2>&1 | tee build/records/power_blocks.log
 headroom: all
 	@mkdir -p build/records
-	signoff sim records/records.toml headroom --corner tt,ss_cold,ss_hot,ff_cold --out build/records/headroom 2>&1 | tee build/records/headroom.log
+	signoff sim records/records.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/records/headroom 2>&1 | tee build/records/headroom.log
 
 # The datasheet's plots (docs/img): C_neg(f), the node's response, the model against the
 # transistors and the test-mode counts from a sign-off run's spec folder (PLOT_SPEC, default the last

@@ -199,10 +199,10 @@ C {lab_pin.sym} 3680 -100 0 0 {name=l915 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3720 -70 0 0 {name=l916 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 -100 0 0 {name=l917 sig_type=std_logic lab=vss}
 T {pulls vbsv to vss with en low} 3740 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=13.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 100 0 0 {name=Rx w=1e-6 l=13.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 70 0 0 {name=l920 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1600 130 0 0 {name=l921 sig_type=std_logic lab=vss}
-T {Rx ~3.9 kOhm: ~0.2 V at 50 uA, splitting the room at ss_hot between cascode and sink (+53 and +56 mV over Vdsat) and leaving the sink +50 mV at ff_hot (schematic)} 1620 60 0 0 0.2 0.2 {}
+T {Rx ~3.9 kOhm: ~0.2 V at 50 uA, splitting the room between the cascode at ss_hot and the sink at ff_hot (+50.3 and +50.2 mV over Vdsat, schematic, 1.08 V)} 1620 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -100 0 0 {name=Mcm l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 -130 0 0 {name=l2001 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3780 -100 0 0 {name=l2002 sig_type=std_logic lab=iref}
