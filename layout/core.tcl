@@ -84,14 +84,16 @@ set ROWGAP 1.0   ;# between rows
 set ARR {g1 g2 inp inn sp sn}
 foreach n {g1 g2}         { set WT($n) 2.0 ; set WK($n) 2.0 ; set WROW($n) {NIC} }
 foreach n {inp inn}       { set WT($n) 0.9 ; set WK($n) 0.9 ; set WROW($n) {NIC} }
-foreach n {sp sn}         { set WT($n) 0.9 ; set WK($n) 0.9 ; set WROW($n) {NIC MC} }
+foreach n {sp sn}         { set WT($n) 1.4 ; set WK($n) 3.0 ; set WROW($n) {NIC MC} }
 set TWA  0.8     ;# an ARR net's track in the other rows, where it carries no signal current: two
                  ;# via2 cuts on each riser; its trunk there is KW wide (two via3 cuts a track)
 set GPG  1.2     ;# more space between two facing gate taps (g1's and g2's, M1 | M2): g1-g2 sits
                  ;# across the port
-set NCS  2       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room)
-set GRW  1.4     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
-set GPH  1.9     ;# that pad's height (its via1 array: 3 x 4 cuts)
+set NCS  4       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room;
+                 ;# 4 of the 8 that fit a 8 um finger, so that a drain's and a source's Metal2 never
+                 ;# run side by side over the fingers)
+set GRW  1.9     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
+set GPH  2.9     ;# that pad's height (its via1 array: 4 x 6 cuts)
 set GSH  0.485   ;# height of the Metal1 gate strap over the fingers' contacted ends
 set RG   0.5     ;# from the devices to a substrate tap ring (0.4 um of pSD, 0.3 um of Metal1)
 set RGG  1.5     ;# from a gate strap or tap of an ARR gate to the ring: the straps run the row's
@@ -517,7 +519,7 @@ set u [list [list DMS0 sg13_lv_nmos $wf $MS_L $NDUM vss vss vss] \
             [list XMs2b sg13_lv_nmos $wf $MS_L $n1 vss vbn trn] \
             [list XMs1b sg13_lv_nmos $wf $MS_L $n2 vss vbn trp] \
             [list DMS1 sg13_lv_nmos $wf $MS_L $NDUM vss vss vss]]
-set y [expr {$CL_L + 1.2 + 2.0}]
+set y 1.0
 set yMS $y
 set y [expr {[mosrow MS $y $u {vss} {trp vss vbn trn} 0 1] + $ROWGAP}]
 
@@ -536,7 +538,14 @@ set u [list [list DMC0 sg13_lv_nmos $wf $MC_L $NDUM vss vss vss] \
             [list XMk1b sg13_lv_nmos $wk $MK_L $k2 vss sp vss] \
             [list DMC1 sg13_lv_nmos $wf $MC_L $NDUM vss vss vss]]
 set yMC $y
-set y [expr {[mosrow MC $y $u {vss trp trn} {sp vss vbc sn} 0] + $ROWGAP}]
+set y [mosrow MC $y $u {vss trp trn} {sp vss vbc sn} 0]
+
+# CL between the cascode row and the NIC row, centred between the sp and sn trunks: the source
+# path from M1's and M2's source tracks to CL is a few um of wide trunk (CL at the foot of the
+# sinks put 57 um of Metal4 trunk, 5.8 ohm, in series with each source), and the cascodes' drains
+# and the MOS capacitors (row MC) are as far again below it
+set yCLc [expr {$y + 0.5 + ($CL_L + 1.2) / 2.0}]
+set y [expr {$yCLc + ($CL_L + 1.2) / 2.0 + 0.2}]
 
 # row NIC: M1 (inp, g1, sp) and M2 (inn, g2, sn) in D M1 M2 M2 M1 D, the gate clamps Mq1 (g1) and
 # Mq2 (g2) at the ends, mirrored, in a tap ring. M1's units take their gates at their inner ends
@@ -613,14 +622,16 @@ set ROW ""
 # The via stack from a strap down onto a trunk at (x, y): the strap is h tall there. Bottom plate
 # (Metal5 strap): via4 array onto the Metal4 trunk. Top plate (TopMetal1 strap): a Metal5 pad
 # with a TopVia1 array, then the via4 array. Returns {via4-cuts topvia1-cuts}.
-proc stack {n x y h top} {
+proc stack {n x y h top {pw 2.0}} {
     set k [expr {[wk $n $y] / 2.0}]
     set hh [expr {$h / 2.0}]
     set t1 0
     if {$top} {
-        # Metal5 pad 2 um wide; TopVia1 centres 0.31 inside it and 0.63 inside the TopMetal1 strap
-        rect metal5 [expr {$x - 1.0}] [expr {$y - $hh}] [expr {$x + 1.0}] [expr {$y + $hh}]
-        set t1 [cuts 5 [expr {$x - 0.69}] [expr {$y - $hh + 0.63}] [expr {$x + 0.69}] [expr {$y + $hh - 0.63}] 0 0]
+        # Metal5 pad pw wide (2 um); TopVia1 centres 0.31 inside it and 0.63 inside the TopMetal1
+        # strap (or pad)
+        set hp [expr {$pw / 2.0}] ; set hc [expr {$pw > 2.0 ? $hp - 0.63 : 0.69}]
+        rect metal5 [expr {$x - $hp}] [expr {$y - $hh}] [expr {$x + $hp}] [expr {$y + $hh}]
+        set t1 [cuts 5 [expr {$x - $hc}] [expr {$y - $hh + 0.63}] [expr {$x + $hc}] [expr {$y + $hh - 0.63}] 0 0]
     }
     set c4 [cuts 4 [expr {$x - $k}] [expr {$y - $hh}] [expr {$x + $k}] [expr {$y + $hh}]]
     return [list $c4 $t1]
@@ -650,8 +661,18 @@ proc capstrap {inst x y w l T B yt yb} {
         set st [expr {min($st, $l - 0.4)}]
     }
     hw metal6 $yt $xe [expr {$TX($T) + $sgn * 1.2}] $st
-    set c [stack $T $TX($T) $yt $st 1]
-    lappend CAPY($T) [list $yt [expr {$st / 2.0}] [wk $T $yt]]
+    if {$w < 4.0 && [isarr $T]} {
+        # the narrow strap ends in a CSW square pad over the trunk: a TopVia1 and a via4 array
+        # of the pad's size (a 2 um pad held 2 TopVia1 cuts)
+        set pw [expr {max([wk $T $yt] + 1.0, $CSW)}]
+        rect metal6 [expr {$TX($T) - $pw / 2.0}] [expr {$yt - $CSW / 2.0}] [expr {$TX($T) + $pw / 2.0}] [expr {$yt + $CSW / 2.0}]
+        set c [stack $T $TX($T) $yt $CSW 1 $pw]
+        set sh $CSW
+    } else {
+        set c [stack $T $TX($T) $yt $st 1]
+        set sh $st
+    }
+    lappend CAPY($T) [list $yt [expr {$sh / 2.0}] [wk $T $yt]]
     set CAPS($inst,T) [list $T [expr {abs($TX($T) - $xe)}] $st [lindex $c 0] [lindex $c 1]]
 }
 proc cap {inst w l x y} {
@@ -711,10 +732,9 @@ cap XCc2 $CC_W $CC_L [expr {-$xCc}] $yCc
 capstrap XCc1 $xCc $yCc $CC_W $CC_L inn g1 $yg1 $yg1
 capstrap XCc2 [expr {-$xCc}] $yCc $CC_W $CC_L inp g2 $yg2 $yg2
 
-# CL (sp over sn) centred below the sink rows, between the sp and sn trunks; its straps leave on
-# opposite sides, at its centre's height
+# CL (sp over sn) between the cascode row and the NIC row (its height set with the rows), between
+# the sp and sn trunks; its straps leave on opposite sides, at its centre's height
 if {$CL_W / 2.0 + 0.6 + 0.4 + 1.0 > $TX(sn) + 1e-6} { puts stderr "error: CL is wider than the gap between the sp and sn trunks" }
-set yCLc [expr {($CL_L + 1.2) / 2.0}]
 cap XCL $CL_W $CL_L 0 $yCLc
 capstrap XCL 0 $yCLc $CL_W $CL_L sp sn $yCLc $yCLc
 
@@ -729,7 +749,14 @@ capstrap XCcm $xCm $yCm $CCM_W $CCM_L ccz pgo [expr {$yCm + 0.25 * $CCM_L}] [exp
 
 # ---------------------------------------------------------------- trunks (Metal4) and ports
 # each trunk runs between its outermost tracks and straps, KW wide, and wide (its WK) at each
-# junction in a signal row and along WSPAN; a via3 array wherever a track crosses it
+# junction in a signal row and along WSPAN; a via3 array wherever a track crosses it (for the NIC
+# row's signal tracks, BARN, the junction bar below takes that array instead)
+set BARN {g1 g2 inp inn sp sn}
+set M4R {}
+proc m4 {n x y1 y2 w} {
+    vw metal4 $x $y1 $y2 $w
+    lappend ::M4R [list $n [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]]
+}
 foreach n [lsort -unique [concat [array names TRK] [array names CAPY]]] {
     if {$n eq "" || ![info exists TX($n)]} continue
     set js {}
@@ -745,22 +772,55 @@ foreach n [lsort -unique [concat [array names TRK] [array names CAPY]]] {
     if {[info exists TX2($n)]} { lappend xs $TX2($n) }
     foreach xt $xs {
         set w0 [expr {[lsearch {sp sn} $n] >= 0 ? [wk $n] : $KW}]
-        vw metal4 $xt $lo $hi $w0
+        m4 $n $xt $lo $hi $w0
         if {[info exists WSPAN($n)]} {
             lassign $WSPAN($n) a b
-            vw metal4 $xt $a $b [wk $n $a]
+            m4 $n $xt $a $b [wk $n $a]
         }
         foreach j $ja {
             lassign $j yy hh kw
-            if {$kw > $w0} { vw metal4 $xt [expr {$yy - $hh - 0.1}] [expr {$yy + $hh + 0.1}] $kw }
+            if {$kw > $w0} { m4 $n $xt [expr {$yy - $hh - 0.1}] [expr {$yy + $hh + 0.1}] $kw }
         }
         foreach j $js {
             lassign $j yy hh kw
+            if {[lsearch $BARN $n] >= 0 && abs($yy - $ROWTRK(NIC,$n)) < 1e-6} continue
             set k [expr {$kw / 2.0}]
             set C3($n,$yy) [cuts 3 [expr {$xt - $k}] [expr {$yy - $hh}] [expr {$xt + $k}] [expr {$yy + $hh}]]
         }
     }
 }
+# Junction bars (design review RV12): where a signal net's NIC-row track meets its trunk, a Metal4
+# bar runs along the track from the trunk, both ways, to 0.6 um short of the next Metal4 of another
+# net (or the track's end), with a via3 array all along it: the one array at the trunk (6 to 16
+# cuts) was most of the port and source paths' resistance at the kit's high-end 20 ohm a cut.
+# Under a gate's Cc strap (Metal5, at the gate track's height) the bar takes a via4 array as well.
+set ROW NIC
+foreach n $BARN {
+    set yy $ROWTRK(NIC,$n) ; set h [expr {[wt $n] / 2.0}]
+    set xt $TX($n) ; set k [expr {[jw $n] / 2.0}]
+    lassign $TRKX($n,$yy) xl xr
+    set xl [expr {$xl + 0.2}] ; set xr [expr {$xr - 0.2}]
+    foreach r $M4R {
+        lassign $r m x1 y1 x2 y2
+        if {$m eq $n || $y2 < $yy - $h - 0.6 || $y1 > $yy + $h + 0.6} continue
+        if {$x2 <= $xt} { set xl [expr {max($xl, $x2 + 0.6)}] } elseif {$x1 >= $xt} { set xr [expr {min($xr, $x1 - 0.6)}] }
+    }
+    set xl [expr {min($xl, $xt - $k)}] ; set xr [expr {max($xr, $xt + $k)}]
+    rect metal4 $xl [expr {$yy - $h}] $xr [expr {$yy + $h}]
+    lappend M4R [list $n $xl [expr {$yy - $h}] $xr [expr {$yy + $h}]]
+    set C3($n,$yy) [cuts 3 $xl [expr {$yy - $h}] $xr [expr {$yy + $h}]]
+    set BAR($n) [list $xl $xr]
+    set C4X($n) 0
+    if {[lsearch {g1 g2} $n] >= 0} {
+        # the Cc strap covers the bar on the Cc's side of the trunk (the trunk's own via4 array
+        # sits at the trunk: 0.25 um more between the two arrays)
+        set kk [expr {[wk $n $yy] / 2.0}]
+        if {$xt < 0} { set a $xl ; set b [expr {$xt - $kk - 0.25}] } else { set a [expr {$xt + $kk + 0.25}] ; set b $xr }
+        if {$b - $a > 0.3} { set C4X($n) [cuts 4 $a [expr {$yy - $h}] $b [expr {$yy + $h}]] }
+    }
+}
+set ROW ""
+
 # the ports of core, in the subcircuit's order, labelled on their trunks at their lowest track
 set ports {inp inn vgt vbn vbc vcm vbp vbota trp trn en vdd vss pgo pgi preb}
 set idx 1
@@ -839,9 +899,11 @@ foreach {path term cc dev units} {g1 M1.g XCc1 M1 {XM1a XM1b} g2 M2.g XCc2 M2 {X
     lassign [lindex $UNIT([lindex $units 0])] xc nf wf l p
     note "$path: Cc's bottom plate to $dev's gate contacts ($cc strap, trunk x [g $xt], taps at x [g $xa] and [g $xb])"
     row $path $term Metal5 [expr {$len / $sw}] 0
-    row $path $term Via4 0 $c4
+    note "Via4: the array at the trunk and the one on the junction bar under the strap"
+    row $path $term Via4 0 [expr {$c4 + $C4X($path)}]
+    note "Via3: the junction bar's array (x [g [lindex $BAR($path) 0]] to [g [lindex $BAR($path) 1]])"
     row $path $term Via3 0 $C3($path,$yt)
-    note "Metal3: the track from the trunk to the two taps, [format %.2f [expr {abs($xt-$xa)}]] and [format %.2f [expr {abs($xt-$xb)}]] um at [wt $path] um, in parallel"
+    note "Metal3: the track alone (the bar's Metal4 beside it not counted) from the trunk to the two taps, [format %.2f [expr {abs($xt-$xa)}]] and [format %.2f [expr {abs($xt-$xb)}]] um at [wt $path] um, in parallel"
     row $path $term Metal3 [parsq $xt $xa $xb [wt $path]] 0
     row $path $term Via2 0 [expr {$c2a + $c2b}]
     note "Metal2: the two taps' risers ([format %.2f $la] um at $wa um each) in parallel"
@@ -867,8 +929,9 @@ foreach {path term dev units} {inp M1.d M1 {XM1a XM1b} inn M2.d M2 {XM2a XM2b}} 
     }
     lassign [lindex $UNIT([lindex $units 0])] xc nf wf l p
     note "$path: the pin (trunk x [g $xt], NIC row track) to $dev's drain contacts, $ns strips"
+    note "Via3: the junction bar's array (x [g [lindex $BAR($path) 0]] to [g [lindex $BAR($path) 1]])"
     row $path $term Via3 0 $C3($path,$yt)
-    note "Metal3: the track from the trunk to each unit's strips (their centroids, x [g [lindex $cx 0]] and [g [lindex $cx 1]]), in parallel"
+    note "Metal3: the track alone (the bar's Metal4 beside it not counted) from the trunk to each unit's strips (their centroids, x [g [lindex $cx 0]] and [g [lindex $cx 1]]), in parallel"
     row $path $term Metal3 [parsq $xt [lindex $cx 0] [lindex $cx 1] [wt $path]] 0
     row $path $term Via2 0 $c2
     note "Metal2: the $ns strips' risers in parallel"
@@ -906,6 +969,7 @@ foreach {path term dev units} {sp M1.s M1 {XM1a XM1b} sn M2.s M2 {XM2a XM2b}} {
     row $path $term Via2 0 $c2
     note "Metal3: the track from each unit's strips (centroids x [g [lindex $cx 0]] and [g [lindex $cx 1]]) to the trunk, in parallel"
     row $path $term Metal3 [parsq $xt [lindex $cx 0] [lindex $cx 1] [wt $path]] 0
+    note "Via3: the junction bar's array (x [g [lindex $BAR($path) 0]] to [g [lindex $BAR($path) 1]]); the Metal3 above is the track alone"
     row $path $term Via3 0 $C3($path,$yt)
     if {$path eq "sp"} { lassign $CAPS(XCL,T) net len sw c4 t1 } else { lassign $CAPS(XCL,B) net len sw c4 ; set t1 0 }
     set ycl $yCLc
