@@ -82,9 +82,9 @@ set ROWGAP 1.0   ;# between rows
 # every level (two via1 cuts on each source/drain strip, arrays wherever a track meets a riser or
 # a trunk), wider tracks and trunks; the gates widest, since their path carries Cc's current.
 set ARR {g1 g2 inp inn sp sn}
-foreach n {g1 g2}         { set WT($n) 2.0 ; set WK($n) 2.0 ; set WROW($n) {NIC} }
-foreach n {inp inn}       { set WT($n) 0.9 ; set WK($n) 0.9 ; set WROW($n) {NIC} }
-foreach n {sp sn}         { set WT($n) 1.4 ; set WK($n) 3.0 ; set WROW($n) {NIC MC} }
+foreach n {g1 g2}         { set WT($n) 3.0 ; set WK($n) 2.0 ; set WROW($n) {NIC} }
+foreach n {inp inn}       { set WT($n) 1.9 ; set WK($n) 0.9 ; set WROW($n) {NIC} }
+foreach n {sp sn}         { set WT($n) 1.9 ; set WK($n) 3.0 ; set WROW($n) {NIC MC} }
 set TWA  0.8     ;# an ARR net's track in the other rows, where it carries no signal current: two
                  ;# via2 cuts on each riser; its trunk there is KW wide (two via3 cuts a track)
 set GPG  1.2     ;# more space between two facing gate taps (g1's and g2's, M1 | M2): g1-g2 sits
@@ -92,8 +92,8 @@ set GPG  1.2     ;# more space between two facing gate taps (g1's and g2's, M1 |
 set NCS  4       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room;
                  ;# 4 of the 8 that fit a 8 um finger, so that a drain's and a source's Metal2 never
                  ;# run side by side over the fingers)
-set GRW  1.9     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
-set GPH  2.9     ;# that pad's height (its via1 array: 4 x 6 cuts)
+set GRW  2.4     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
+set GPH  3.4     ;# that pad's height (its via1 array: 5 x 7 cuts)
 set GSH  0.485   ;# height of the Metal1 gate strap over the fingers' contacted ends
 set RG   0.5     ;# from the devices to a substrate tap ring (0.4 um of pSD, 0.3 um of Metal1)
 set RGG  1.5     ;# from a gate strap or tap of an ARR gate to the ring: the straps run the row's
@@ -268,13 +268,29 @@ proc track {n y x1 x2} {
     set ::TRKX($n,$y) [list $x1 $x2]
 }
 # a riser (Metal2, width w) at x from ya (where its via1 cuts end) to the track of net n at y, with
-# the via2 array there; returns {length via2-cuts}
-proc riser {n x ya y {w 0.2}} {
+# the via2 array there; returns {length via2-cuts}, the length being that of a riser of width w
+# with the same squares. With yw, the riser is RW wide from yw (past the device's edge) to the
+# track, and its via2 array two cuts wide.
+set RW 0.72   ;# a signal strip's riser beyond the device: its same-net neighbours are 1.02 um apart
+proc riser {n x ya y {w 0.2} {yw ""}} {
     set h [expr {[wt $n] / 2.0}]
     set ye [expr {$y > $ya ? $y + $h - 0.005 : $y - $h + 0.005}]
-    vw metal2 $x $ya $ye $w
-    set c [cuts 2 [expr {$x - $w / 2.0}] [expr {$y - $h}] [expr {$x + $w / 2.0}] [expr {$y + $h}] [expr {$w > 0.3 ? 0.15 : 0.1}] 0.15]
-    return [list [expr {abs($y - $ya)}] $c]
+    if {$yw eq "" || ($yw - $ya) * ($ye - $yw) <= 0} {
+        vw metal2 $x $ya $ye $w
+        set c [cuts 2 [expr {$x - $w / 2.0}] [expr {$y - $h}] [expr {$x + $w / 2.0}] [expr {$y + $h}] [expr {$w > 0.3 ? 0.15 : 0.1}] 0.15]
+        return [list [expr {abs($y - $ya)}] $c]
+    }
+    set ww $::RW
+    vw metal2 $x $ya $yw $w
+    vw metal2 $x $yw $ye $ww
+    set c [cuts 2 [expr {$x - $ww / 2.0}] [expr {$y - $h}] [expr {$x + $ww / 2.0}] [expr {$y + $h}] 0.11 0.15]
+    return [list [expr {$w * (abs($yw - $ya) / $w + abs($y - $yw) / $ww)}] $c]
+}
+# the rows in which net n's strips take wide risers (its signal rows; not the gates)
+proc wrise {n} {
+    global WROW ROW
+    if {![isarr $n] || [lsearch {g1 g2} $n] >= 0} { return 0 }
+    return [expr {[lsearch $WROW($n) $ROW] >= 0}]
 }
 # a substrate tap ring (pSD, its contacts and Metal1, 0.4 um wide) on the centre lines x1..x2, y1..y2
 proc tapring {x1 y1 x2 y2} {
@@ -369,16 +385,18 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
                     rect via1 [expr {$xs-0.1}] [expr {$yt-0.1}] [expr {$xs+0.1}] [expr {$yt+0.1}]
                     if {!$ring} { vw metal2 $xs $ya [expr {$ytap - 0.15}] }
                 }
-                lassign [riser $n $xs $ya $ty($n)] len c2
+                set yw [expr {[wrise $n] ? min($by1, $yc - $ht - 0.325) - 0.2 : ""}]
+                lassign [riser $n $xs $ya $ty($n) 0.2 $yw] len c2
                 lappend ::RISE($name,$n) [list $xs $len $c2 0.2]
-                lappend XS($n) [expr {$xs - 0.1}] [expr {$xs + 0.1}]
+                set hr [expr {$yw eq "" ? 0.1 : $::RW / 2.0}]
+                lappend XS($n) [expr {$xs - $hr}] [expr {$xs + $hr}]
             } else {
                 for {set i 0} {$i < $nv} {incr i} {
                     set yv [expr {$yvt - $i * 0.5}]
                     rect via1 [expr {$xs-0.1}] [expr {$yv-0.1}] [expr {$xs+0.1}] [expr {$yv+0.1}]
                 }
                 set ya [expr {$yvt - ($nv - 1) * 0.5 - 0.15}]
-                lappend ups [list $xs $ya $n 0.2]
+                lappend ups [list $xs $ya $n 0.2 [expr {[wrise $n] ? max($by2, $yc + $ht + 0.115 + $GSH) + 0.2 : ""}]]
                 set c2 ""
             }
             lappend strips [list $k $n $xs $nv]
@@ -430,9 +448,10 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
     }
     array set uy [heights $ut [expr {$ytop + 0.8}]]
     foreach r $ups {
-        lassign $r xs ys n w
-        lassign [riser $n $xs $ys $uy($n) $w] len c2
-        lappend XU($n) [expr {$xs - $w / 2.0}] [expr {$xs + $w / 2.0}]
+        lassign $r xs ys n w yw
+        lassign [riser $n $xs $ys $uy($n) $w $yw] len c2
+        set hr [expr {$yw eq "" ? $w / 2.0 : $::RW / 2.0}]
+        lappend XU($n) [expr {$xs - $hr}] [expr {$xs + $hr}]
         lappend ::RISE($name,$n) [list $xs $len $c2 $w]
     }
     foreach n $st { trackx $n $ty($n) [expr {$xl - 0.6}] [expr {$xr + 0.6}] XS }
