@@ -89,8 +89,8 @@ set TWA  0.8     ;# an ARR net's track in the other rows, where it carries no si
                  ;# via2 cuts on each riser; its trunk there is KW wide (two via3 cuts a track)
 set GPG  1.2     ;# more space between two facing gate taps (g1's and g2's, M1 | M2): g1-g2 sits
                  ;# across the port
-set NCS  4       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room;
-                 ;# 4 of the 8 that fit a 8 um finger, so that a drain's and a source's Metal2 never
+set NCS  6       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room;
+                 ;# 6 of the 8 that fit a 8 um finger, so that a drain's and a source's Metal2 never
                  ;# run side by side over the fingers)
 set GRW  2.4     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
 set GPH  3.4     ;# that pad's height (its via1 array: 5 x 7 cuts)
@@ -99,6 +99,8 @@ set RG   0.5     ;# from the devices to a substrate tap ring (0.4 um of pSD, 0.3
 set RGG  1.5     ;# from a gate strap or tap of an ARR gate to the ring: the straps run the row's
                  ;# width, and at 0.5 um the ring put about 3.5 fF on each gate (half across the port)
 set CSW  4.0     ;# width of the capacitors' plate straps (Metal5, TopMetal1) on ARR nets
+set CSWG 8.0     ;# a gate's Cc strap (Metal5) beyond the NIC row's edge, where nothing lies under it
+set PADH 6.0     ;# height of CL's pads on its trunks (TopVia1 and via4 arrays)
 
 # track width of net n in the row being drawn (ROW), and trunk width: wide in the rows where the
 # net carries its signal (WROW), and on the trunk between that row's track and its capacitor
@@ -658,16 +660,39 @@ proc stack {n x y h top {pw 2.0}} {
 # cap: centre (x, y); top plate (TopMetal1) to net T, bottom plate (Metal5) to net B. Each plate
 # reaches its trunk by a strap (TopMetal1 / Metal5) along y = yt / yb, down to Metal4 there.
 proc capstrap {inst x y w l T B yt yb} {
-    global TX CAPY CSW CAPS
+    global TX CAPY CSW CSWG PADH CAPS
     # bottom plate: Metal5 strap from the plate edge to the trunk, via4 array on the trunk
     set sb [expr {[isarr $B] ? $CSW : 1.0}]
     set sgn [expr {$TX($B) > $x ? 1 : -1}]
     set xe [expr {$x + $sgn * ($w / 2.0 + 0.6)}]
     set xf [expr {$TX($B) + $sgn * [wk $B $yb] / 2.0}]
     hw metal5 $yb [expr {$x + $sgn * $w / 2.0}] $xf $sb
-    set c [stack $B $TX($B) $yb $sb 0]
-    lappend CAPY($B) [list $yb [expr {$sb / 2.0}] [wk $B $yb]]
-    set CAPS($inst,B) [list $B [expr {abs($TX($B) - $xe)}] $sb [lindex $c 0]]
+    # the strap's squares, as a length at width sb
+    set len [expr {abs($TX($B) - $xe)}]
+    if {[lsearch {g1 g2} $B] >= 0} {
+        # a gate's strap is CSWG tall from the plate to 1 um short of the NIC row's edge, on the
+        # side of its track away from the row's other gate track (both straps the same size)
+        lassign [lindex $::ROWS [lsearch -index 0 -real $::ROWS $::yNIC]] r0 r1 rh
+        set xw [expr {-$sgn * ($rh + 1.0)}]
+        if {$sgn * ($xw - $xe) > 2.0} {
+            set up [expr {$yb >= max($::ROWTRK(NIC,g1), $::ROWTRK(NIC,g2)) - 1e-6}]
+            set ya [expr {$up ? $yb + $sb / 2.0 - $CSWG : $yb - $sb / 2.0}]
+            rect metal5 [expr {min($xe, $xw)}] $ya [expr {max($xe, $xw)}] [expr {$ya + $CSWG}]
+            if {$ya < $r0 || $ya + $CSWG > $r1 + $::ROWGAP} { puts stderr "error: $inst's wide strap leaves the NIC row's height" }
+            set len [expr {abs($TX($B) - $xw) + abs($xw - $xe) * $sb / $CSWG}]
+        }
+    }
+    if {$w < 4.0 && [isarr $B]} {
+        # a small plate (CL): a PADH tall Metal5 pad over the trunk for the via4 array
+        set pw [expr {[wk $B $yb] + 1.0}]
+        rect metal5 [expr {$TX($B) - $pw / 2.0}] [expr {$yb - $PADH / 2.0}] [expr {$TX($B) + $pw / 2.0}] [expr {$yb + $PADH / 2.0}]
+        set c [stack $B $TX($B) $yb $PADH 0]
+        lappend CAPY($B) [list $yb [expr {$PADH / 2.0}] [wk $B $yb]]
+    } else {
+        set c [stack $B $TX($B) $yb $sb 0]
+        lappend CAPY($B) [list $yb [expr {$sb / 2.0}] [wk $B $yb]]
+    }
+    set CAPS($inst,B) [list $B $len $sb [lindex $c 0]]
     # top plate: TopMetal1 strap out over the plate edge to the trunk, TopVia1 array, Metal5, via4
     set st [expr {[isarr $T] ? $CSW : 1.8}]
     set sgn [expr {$TX($T) > $x ? 1 : -1}]
@@ -681,12 +706,12 @@ proc capstrap {inst x y w l T B yt yb} {
     }
     hw metal6 $yt $xe [expr {$TX($T) + $sgn * 1.2}] $st
     if {$w < 4.0 && [isarr $T]} {
-        # the narrow strap ends in a CSW square pad over the trunk: a TopVia1 and a via4 array
+        # the narrow strap ends in a PADH tall pad over the trunk: a TopVia1 and a via4 array
         # of the pad's size (a 2 um pad held 2 TopVia1 cuts)
         set pw [expr {max([wk $T $yt] + 1.0, $CSW)}]
-        rect metal6 [expr {$TX($T) - $pw / 2.0}] [expr {$yt - $CSW / 2.0}] [expr {$TX($T) + $pw / 2.0}] [expr {$yt + $CSW / 2.0}]
-        set c [stack $T $TX($T) $yt $CSW 1 $pw]
-        set sh $CSW
+        rect metal6 [expr {$TX($T) - $pw / 2.0}] [expr {$yt - $PADH / 2.0}] [expr {$TX($T) + $pw / 2.0}] [expr {$yt + $PADH / 2.0}]
+        set c [stack $T $TX($T) $yt $PADH 1 $pw]
+        set sh $PADH
     } else {
         set c [stack $T $TX($T) $yt $st 1]
         set sh $st
