@@ -82,9 +82,9 @@ set ROWGAP 1.0   ;# between rows
 # every level (two via1 cuts on each source/drain strip, arrays wherever a track meets a riser or
 # a trunk), wider tracks and trunks; the gates widest, since their path carries Cc's current.
 set ARR {g1 g2 inp inn sp sn}
-foreach n {g1 g2}         { set WT($n) 3.0 ; set WK($n) 2.0 ; set WROW($n) {NIC} }
-foreach n {inp inn}       { set WT($n) 1.9 ; set WK($n) 0.9 ; set WROW($n) {NIC} }
-foreach n {sp sn}         { set WT($n) 1.9 ; set WK($n) 3.0 ; set WROW($n) {NIC MC} }
+foreach n {g1 g2}         { set WT($n) 2.0 ; set WK($n) 2.0 ; set WROW($n) {NIC} }
+foreach n {inp inn}       { set WT($n) 0.9 ; set WK($n) 0.9 ; set WROW($n) {NIC} }
+foreach n {sp sn}         { set WT($n) 1.9 ; set WK($n) 3.0 ; set WROW($n) {NIC} }
 set TWA  0.8     ;# an ARR net's track in the other rows, where it carries no signal current: two
                  ;# via2 cuts on each riser; its trunk there is KW wide (two via3 cuts a track)
 set GPG  1.2     ;# more space between two facing gate taps (g1's and g2's, M1 | M2): g1-g2 sits
@@ -92,8 +92,8 @@ set GPG  1.2     ;# more space between two facing gate taps (g1's and g2's, M1 |
 set NCS  6       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room;
                  ;# 6 of the 8 that fit a 8 um finger, so that a drain's and a source's Metal2 never
                  ;# run side by side over the fingers)
-set GRW  2.4     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
-set GPH  3.4     ;# that pad's height (its via1 array: 5 x 7 cuts)
+set GRW  1.9     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
+set GPH  2.9     ;# that pad's height (its via1 array: 5 x 7 cuts)
 set GSH  0.485   ;# height of the Metal1 gate strap over the fingers' contacted ends
 set RG   0.5     ;# from the devices to a substrate tap ring (0.4 um of pSD, 0.3 um of Metal1)
 set RGG  1.5     ;# from a gate strap or tap of an ARR gate to the ring: the straps run the row's
@@ -109,6 +109,9 @@ proc wt {n} {
     global WT TW TWA WROW ROW
     if {![info exists WT($n)]} { return $TW }
     if {[lsearch $WROW($n) $ROW] >= 0} { return $WT($n) }
+    # the ports' tracks in the PMOS and resistor rows carry the sources' DC current and little
+    # signal: narrow, for the least C_off
+    if {[lsearch {inp inn} $n] >= 0} { return $TW }
     return $TWA
 }
 proc wk {n {y ""}} {
@@ -388,6 +391,12 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
                     if {!$ring} { vw metal2 $xs $ya [expr {$ytap - 0.15}] }
                 }
                 set yw [expr {[wrise $n] ? min($by1, $yc - $ht - 0.325) - 0.2 : ""}]
+                # narrow across another net's track on the way (sp's risers under sn's track)
+                if {$yw ne ""} {
+                    foreach m $st {
+                        if {$m ne $n && $ty($m) > $ty($n)} { set yw [expr {min($yw, $ty($m) - [wt $m] / 2.0 - 0.3)}] }
+                    }
+                }
                 lassign [riser $n $xs $ya $ty($n) 0.2 $yw] len c2
                 lappend ::RISE($name,$n) [list $xs $len $c2 0.2]
                 set hr [expr {$yw eq "" ? 0.1 : $::RW / 2.0}]
@@ -451,6 +460,14 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
     array set uy [heights $ut [expr {$ytop + 0.8}]]
     foreach r $ups {
         lassign $r xs ys n w yw
+        # narrow across another net's track on the way (inn's risers under g2's, inp's and vss's),
+        # but for the gate that the net's own Cc ties to it (inp's over g2's: in parallel with Cc2)
+        if {$yw ne ""} {
+            foreach m $ut {
+                if {[lsearch {inp,g2 inn,g1} $n,$m] >= 0} continue
+                if {$m ne $n && $uy($m) < $uy($n)} { set yw [expr {max($yw, $uy($m) + [wt $m] / 2.0 + 0.3)}] }
+            }
+        }
         lassign [riser $n $xs $ys $uy($n) $w $yw] len c2
         set hr [expr {$yw eq "" ? $w / 2.0 : $::RW / 2.0}]
         lappend XU($n) [expr {$xs - $hr}] [expr {$xs + $hr}]
