@@ -360,6 +360,29 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
         set BB($inst) [moveto $inst [expr {[lindex $BB($inst) 0] + $sh}] $ydev]
     }
     set xl [expr {$xl + $sh}] ; set xr [expr {$xr + $sh}]
+    # each net's track extent in this row (its strips, its gate taps, its trunk), for the wide
+    # risers, which stay narrow only where they cross another net's track
+    foreach u $units {
+        lassign $u inst dev wf l nf D G S
+        lassign $BB($inst) bx1 by1 bx2 by2
+        set xc [expr {($bx1 + $bx2) / 2.0}] ; set p [expr {$l + 0.38}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$xc + ($k - $nf / 2.0) * $p}]
+            set n [expr {($xc > 0 ? $nf - $k : $k) % 2 ? $S : $D}]
+            lappend EXT($n) $xs
+        }
+        if {[isarr $G]} {
+            if {$TAP($inst) eq "l"} { lappend EXT($G) [expr {$bx1 - 0.25 - $GRW}] } else { lappend EXT($G) [expr {$bx2 + 0.25 + $GRW}] }
+        }
+    }
+    foreach n [array names EXT] {
+        set e [lsort -real $EXT($n)]
+        set a [expr {[lindex $e 0] - 0.4}] ; set b [expr {[lindex $e end] + 0.4}]
+        if {[info exists ::TX($n)]} {
+            set a [expr {min($a, $::TX($n) - [jw $n] / 2.0 - 0.3)}] ; set b [expr {max($b, $::TX($n) + [jw $n] / 2.0 + 0.3)}]
+        }
+        set EXT($n) [list [expr {$a - $::RW / 2.0 - 0.3}] [expr {$b + $::RW / 2.0 + 0.3}]]
+    }
     # wire each unit
     set ytop $ydev ; set dx1 $xl ; set dx2 $xr
     set ups {}
@@ -394,7 +417,9 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
                 # narrow across another net's track on the way (sp's risers under sn's track)
                 if {$yw ne ""} {
                     foreach m $st {
-                        if {$m ne $n && $ty($m) > $ty($n)} { set yw [expr {min($yw, $ty($m) - [wt $m] / 2.0 - 0.3)}] }
+                        if {$m eq $n || $ty($m) < $ty($n) || ![info exists EXT($m)]} continue
+                        lassign $EXT($m) ea eb
+                        if {$xs > $ea && $xs < $eb} { set yw [expr {min($yw, $ty($m) - [wt $m] / 2.0 - 0.3)}] }
                     }
                 }
                 lassign [riser $n $xs $ya $ty($n) 0.2 $yw] len c2
@@ -465,7 +490,9 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
         if {$yw ne ""} {
             foreach m $ut {
                 if {[lsearch {inp,g2 inn,g1} $n,$m] >= 0} continue
-                if {$m ne $n && $uy($m) < $uy($n)} { set yw [expr {max($yw, $uy($m) + [wt $m] / 2.0 + 0.3)}] }
+                if {$m eq $n || $uy($m) > $uy($n)} continue
+                if {[info exists EXT($m)]} { lassign $EXT($m) ea eb } else { set ea -1e9 ; set eb 1e9 }
+                if {$xs > $ea && $xs < $eb} { set yw [expr {max($yw, $uy($m) + [wt $m] / 2.0 + 0.3)}] }
             }
         }
         lassign [riser $n $xs $ys $uy($n) $w $yw] len c2
@@ -798,6 +825,34 @@ capstrap XCc2 [expr {-$xCc}] $yCc $CC_W $CC_L inp g2 $yg2 $yg2
 if {$CL_W / 2.0 + 0.6 + 0.4 + 1.0 > $TX(sn) + 1e-6} { puts stderr "error: CL is wider than the gap between the sp and sn trunks" }
 cap XCL $CL_W $CL_L 0 $yCLc
 capstrap XCL 0 $yCLc $CL_W $CL_L sp sn $yCLc $yCLc
+# CL's wings: each trunk widened inwards, towards CL, to CLI from x = 0 (sp's from CL's pad up
+# to sp's NIC-row track, where it meets sp's junction bar; sn's up to 0.6 um below that bar), and
+# CL's pads on them widened with it (more via4 and TopVia1 cuts): the source paths' trunks and
+# via stacks were most of what the kit's high-end values put between M1's sources and CL
+set CLI [expr {$CL_W / 2.0 + 0.6 + 0.7}]
+foreach {n sgn top} {sp -1 1 sn 1 0} {
+    set kt [expr {[wk $n] / 2.0}]
+    set xin [expr {$TX($n) - $sgn * $kt}]
+    set xi [expr {$sgn * $CLI}]
+    set ys [expr {$ROWTRK(NIC,sp) - ($n eq "sp" ? 0 : $WT(sp) / 2.0 + 0.6)}]
+    set yb [expr {$yCLc - $PADH / 2.0}]
+    rect metal4 [expr {min($xi, $xin)}] $yb [expr {max($xi, $xin)}] $ys
+    set CLW($n,w) [expr {abs($xin - $xi)}] ; set CLW($n,y) $ys
+    set xo [expr {$TX($n) + $sgn * ($kt + 0.5)}]
+    rect metal5 [expr {min($xi, $xo)}] $yb [expr {max($xi, $xo)}] [expr {$yb + $PADH}]
+    # 0.25 um more between this array and the trunk's own (stack above)
+    set a [expr {$xin - $sgn * 0.25}]
+    set CLW($n,c4) [cuts 4 [expr {min($a, $xi)}] $yb [expr {max($a, $xi)}] [expr {$yb + $PADH}]]
+    set CLW($n,t1) 0
+    if {$top} {
+        rect metal6 [expr {min($xi, $xo)}] $yb [expr {max($xi, $xo)}] [expr {$yb + $PADH}]
+        # TopVia1 centres 0.63 inside the pad's inner edge, and 0.45 um clear of the trunk's own
+        # array (its centres within 1.37 of the trunk's centre)
+        set a [expr {$TX($n) - $sgn * (1.37 + 0.21 + 0.45 + 0.21)}]
+        set b [expr {$xi + $sgn * 0.63}]
+        set CLW($n,t1) [cuts 5 [expr {min($a, $b)}] [expr {$yb + 0.63}] [expr {max($a, $b)}] [expr {$yb + $PADH - 0.63}] 0 0]
+    }
+}
 
 # CMFB capacitor (ccz over pgo) left of the upper rows, its top level with the top row, and clear
 # of Cc1
@@ -1034,10 +1089,13 @@ foreach {path term dev units} {sp M1.s M1 {XM1a XM1b} sn M2.s M2 {XM2a XM2b}} {
     row $path $term Via3 0 $C3($path,$yt)
     if {$path eq "sp"} { lassign $CAPS(XCL,T) net len sw c4 t1 } else { lassign $CAPS(XCL,B) net len sw c4 ; set t1 0 }
     set ycl $yCLc
-    note "Metal4: the trunk from the NIC row's track down to CL's strap ([format %.2f [expr {$yt - $ycl}]] um at [wk $path] um);"
-    note "the cascodes' track meets it [format %.2f [expr {$yt - $ROWTRK(MC,$path)}]] um below the NIC row's track"
-    row $path $term Metal4 [expr {($yt - $ycl) / [wk $path]}] 0
-    row $path $term Via4 0 $c4
+    set w2 [expr {[wk $path] + $CLW($path,w)}] ; set l2 [expr {min($yt, $CLW($path,y)) - $ycl}]
+    note "Metal4: the trunk from the NIC row's track down to CL's strap ([format %.2f [expr {$yt - $ycl}]] um at [wk $path] um, of which"
+    note "[format %.2f $l2] um with its wing at [format %.2f $w2] um); the cascodes' track meets it [format %.2f [expr {$yt - $ROWTRK(MC,$path)}]] um below"
+    row $path $term Metal4 [expr {($yt - $ycl - $l2) / [wk $path] + $l2 / $w2}] 0
+    note "Via4 (and TopVia1): CL's pad on the trunk and on its wing"
+    row $path $term Via4 0 [expr {$c4 + $CLW($path,c4)}]
+    set t1 [expr {$t1 + $CLW($path,t1)}]
     if {$path eq "sp"} {
         row $path $term TopVia1 0 $t1
         row $path $term TopMetal1 [expr {$len / $sw}] 0
