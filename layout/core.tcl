@@ -92,8 +92,10 @@ set GPG  1.2     ;# more space between two facing gate taps (g1's and g2's, M1 |
 set NCS  6       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room;
                  ;# 6 of the 8 that fit a 8 um finger, so that a drain's and a source's Metal2 never
                  ;# run side by side over the fingers)
-set GRW  1.9     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
-set GPH  2.9     ;# that pad's height (its via1 array: 5 x 7 cuts)
+set NCD  4       ;# the same on a strip that leaves upwards (the drains, inp and inn): fewer, since
+                 ;# each drain's Metal2 over the fingers beside the source strips is port capacitance
+set GRW  1.4     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap (1.9 x 2.9 took 0.3 ohm
+set GPH  1.9     ;# off the gate path and put 1.2 fF on C_off); the pad's height (via1 array 3 x 4)
 set GSH  0.485   ;# height of the Metal1 gate strap over the fingers' contacted ends
 set RG   0.5     ;# from the devices to a substrate tap ring (0.4 um of pSD, 0.3 um of Metal1)
 set RGG  1.5     ;# from a gate strap or tap of an ARR gate to the ring: the straps run the row's
@@ -427,6 +429,7 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
                 set hr [expr {$yw eq "" ? 0.1 : $::RW / 2.0}]
                 lappend XS($n) [expr {$xs - $hr}] [expr {$xs + $hr}]
             } else {
+                if {$nv > 1} { set nv [expr {min($::NCD, $nv)}] }
                 for {set i 0} {$i < $nv} {incr i} {
                     set yv [expr {$yvt - $i * 0.5}]
                     rect via1 [expr {$xs-0.1}] [expr {$yv-0.1}] [expr {$xs+0.1}] [expr {$yv+0.1}]
