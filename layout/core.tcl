@@ -34,7 +34,7 @@
 # (g1 follows inn), inp and inn apart with vss between, and g1 and g2 at the two ends, since g1-g2
 # and g1-inp coupling both sit across the port. The price: g1's risers are longer than g2's (the
 # path table shows the difference, about 0.3 Ohm at today's sizes).
-# Cc1 left and Cc2 right of the NIC row and the sinks (mirror images), CL centred below the sinks
+# Cc1 left and Cc2 right of the NIC row and the sinks (mirror images), CL centred between the cascode row and the NIC row
 # between the sp and sn trunks, the CMFB capacitor beside the upper rows.
 # Every size below is a named parameter: a re-size is an edit of numbers, and the placement follows.
 
@@ -106,7 +106,7 @@ set PADH 6.0     ;# height of CL's pads on its trunks (TopVia1 and via4 arrays)
 
 # track width of net n in the row being drawn (ROW), and trunk width: wide in the rows where the
 # net carries its signal (WROW), and on the trunk between that row's track and its capacitor
-# strap (WSPAN, set once both are drawn; sp and sn wide all along, since CL hangs at the end)
+# strap (WSPAN, set once both are drawn; sp and sn wide all along: CL and the cascodes hang on them)
 proc wt {n} {
     global WT TW TWA WROW ROW
     if {![info exists WT($n)]} { return $TW }
@@ -158,7 +158,7 @@ foreach p $pairs {
     if {[lindex $p 0] eq "inn"} { set edge [expr {$edge + 0.4}] }
 }
 set ROW ""
-# sp's trunk carries CL's top-plate via stack (a 2 um Metal5 pad): clear of CL's Metal5 plate
+# sp's trunk carries CL's top-plate via stack (a PADH tall Metal5 pad): clear of CL's Metal5 plate
 set w [wk sp]
 set x [expr {max($edge + $KS + $w / 2.0, $CL_W / 2.0 + 0.6 + 0.4 + 1.0)}]
 set TX(sp) [expr {-$x}] ; set TX(sn) $x
