@@ -34,7 +34,7 @@
 # (g1 follows inn), inp and inn apart with vss between, and g1 and g2 at the two ends, since g1-g2
 # and g1-inp coupling both sit across the port. The price: g1's risers are longer than g2's (the
 # path table shows the difference, about 0.3 Ohm at today's sizes).
-# Cc1 left and Cc2 right of the NIC row and the sinks (mirror images), CL centred below the sinks
+# Cc1 left and Cc2 right of the NIC row and the sinks (mirror images), CL centred between the cascode row and the NIC row
 # between the sp and sn trunks, the CMFB capacitor beside the upper rows.
 # Every size below is a named parameter: a re-size is an edit of numbers, and the placement follows.
 
@@ -84,27 +84,36 @@ set ROWGAP 1.0   ;# between rows
 set ARR {g1 g2 inp inn sp sn}
 foreach n {g1 g2}         { set WT($n) 2.0 ; set WK($n) 2.0 ; set WROW($n) {NIC} }
 foreach n {inp inn}       { set WT($n) 0.9 ; set WK($n) 0.9 ; set WROW($n) {NIC} }
-foreach n {sp sn}         { set WT($n) 0.9 ; set WK($n) 0.9 ; set WROW($n) {NIC MC} }
+foreach n {sp sn}         { set WT($n) 1.9 ; set WK($n) 3.0 ; set WROW($n) {NIC} }
 set TWA  0.8     ;# an ARR net's track in the other rows, where it carries no signal current: two
                  ;# via2 cuts on each riser; its trunk there is KW wide (two via3 cuts a track)
 set GPG  1.2     ;# more space between two facing gate taps (g1's and g2's, M1 | M2): g1-g2 sits
                  ;# across the port
-set NCS  2       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room)
-set GRW  1.4     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap
-set GPH  1.9     ;# that pad's height (its via1 array: 3 x 4 cuts)
+set NCS  6       ;# via1 cuts on each source/drain strip of an ARR net (where the strip has room;
+                 ;# 6 of the 8 that fit a 8 um finger, so that a drain's and a source's Metal2 never
+                 ;# run side by side over the fingers)
+set NCD  4       ;# the same on a strip that leaves upwards (the drains, inp and inn): fewer, since
+                 ;# each drain's Metal2 over the fingers beside the source strips is port capacitance
+set GRW  1.4     ;# Metal1 pad and Metal2 riser width of an ARR gate's tap (1.9 x 2.9 took 0.3 ohm
+set GPH  1.9     ;# off the gate path and put 1.2 fF on C_off); the pad's height (via1 array 3 x 4)
 set GSH  0.485   ;# height of the Metal1 gate strap over the fingers' contacted ends
 set RG   0.5     ;# from the devices to a substrate tap ring (0.4 um of pSD, 0.3 um of Metal1)
 set RGG  1.5     ;# from a gate strap or tap of an ARR gate to the ring: the straps run the row's
                  ;# width, and at 0.5 um the ring put about 3.5 fF on each gate (half across the port)
 set CSW  4.0     ;# width of the capacitors' plate straps (Metal5, TopMetal1) on ARR nets
+set CSWG 8.0     ;# a gate's Cc strap (Metal5) beyond the NIC row's edge, where nothing lies under it
+set PADH 6.0     ;# height of CL's pads on its trunks (TopVia1 and via4 arrays)
 
 # track width of net n in the row being drawn (ROW), and trunk width: wide in the rows where the
 # net carries its signal (WROW), and on the trunk between that row's track and its capacitor
-# strap (WSPAN, set once both are drawn; sp and sn wide all along, since CL hangs at the end)
+# strap (WSPAN, set once both are drawn; sp and sn wide all along: CL and the cascodes hang on them)
 proc wt {n} {
     global WT TW TWA WROW ROW
     if {![info exists WT($n)]} { return $TW }
     if {[lsearch $WROW($n) $ROW] >= 0} { return $WT($n) }
+    # the ports' tracks in the PMOS and resistor rows carry the sources' DC current and little
+    # signal: narrow, for the least C_off
+    if {[lsearch {inp inn} $n] >= 0} { return $TW }
     return $TWA
 }
 proc wk {n {y ""}} {
@@ -149,7 +158,7 @@ foreach p $pairs {
     if {[lindex $p 0] eq "inn"} { set edge [expr {$edge + 0.4}] }
 }
 set ROW ""
-# sp's trunk carries CL's top-plate via stack (a 2 um Metal5 pad): clear of CL's Metal5 plate
+# sp's trunk carries CL's top-plate via stack (a PADH tall Metal5 pad): clear of CL's Metal5 plate
 set w [wk sp]
 set x [expr {max($edge + $KS + $w / 2.0, $CL_W / 2.0 + 0.6 + 0.4 + 1.0)}]
 set TX(sp) [expr {-$x}] ; set TX(sn) $x
@@ -266,13 +275,29 @@ proc track {n y x1 x2} {
     set ::TRKX($n,$y) [list $x1 $x2]
 }
 # a riser (Metal2, width w) at x from ya (where its via1 cuts end) to the track of net n at y, with
-# the via2 array there; returns {length via2-cuts}
-proc riser {n x ya y {w 0.2}} {
+# the via2 array there; returns {length via2-cuts}, the length being that of a riser of width w
+# with the same squares. With yw, the riser is RW wide from yw (past the device's edge) to the
+# track, and its via2 array two cuts wide.
+set RW 0.72   ;# a signal strip's riser beyond the device: its same-net neighbours are 1.02 um apart
+proc riser {n x ya y {w 0.2} {yw ""}} {
     set h [expr {[wt $n] / 2.0}]
     set ye [expr {$y > $ya ? $y + $h - 0.005 : $y - $h + 0.005}]
-    vw metal2 $x $ya $ye $w
-    set c [cuts 2 [expr {$x - $w / 2.0}] [expr {$y - $h}] [expr {$x + $w / 2.0}] [expr {$y + $h}] [expr {$w > 0.3 ? 0.15 : 0.1}] 0.15]
-    return [list [expr {abs($y - $ya)}] $c]
+    if {$yw eq "" || ($yw - $ya) * ($ye - $yw) <= 0} {
+        vw metal2 $x $ya $ye $w
+        set c [cuts 2 [expr {$x - $w / 2.0}] [expr {$y - $h}] [expr {$x + $w / 2.0}] [expr {$y + $h}] [expr {$w > 0.3 ? 0.15 : 0.1}] 0.15]
+        return [list [expr {abs($y - $ya)}] $c]
+    }
+    set ww $::RW
+    vw metal2 $x $ya $yw $w
+    vw metal2 $x $yw $ye $ww
+    set c [cuts 2 [expr {$x - $ww / 2.0}] [expr {$y - $h}] [expr {$x + $ww / 2.0}] [expr {$y + $h}] 0.11 0.15]
+    return [list [expr {$w * (abs($yw - $ya) / $w + abs($y - $yw) / $ww)}] $c]
+}
+# the rows in which net n's strips take wide risers (its signal rows; not the gates)
+proc wrise {n} {
+    global WROW ROW
+    if {![isarr $n] || [lsearch {g1 g2} $n] >= 0} { return 0 }
+    return [expr {[lsearch $WROW($n) $ROW] >= 0}]
 }
 # a substrate tap ring (pSD, its contacts and Metal1, 0.4 um wide) on the centre lines x1..x2, y1..y2
 proc tapring {x1 y1 x2 y2} {
@@ -337,6 +362,29 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
         set BB($inst) [moveto $inst [expr {[lindex $BB($inst) 0] + $sh}] $ydev]
     }
     set xl [expr {$xl + $sh}] ; set xr [expr {$xr + $sh}]
+    # each net's track extent in this row (its strips, its gate taps, its trunk), for the wide
+    # risers, which stay narrow only where they cross another net's track
+    foreach u $units {
+        lassign $u inst dev wf l nf D G S
+        lassign $BB($inst) bx1 by1 bx2 by2
+        set xc [expr {($bx1 + $bx2) / 2.0}] ; set p [expr {$l + 0.38}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$xc + ($k - $nf / 2.0) * $p}]
+            set n [expr {($xc > 0 ? $nf - $k : $k) % 2 ? $S : $D}]
+            lappend EXT($n) $xs
+        }
+        if {[isarr $G]} {
+            if {$TAP($inst) eq "l"} { lappend EXT($G) [expr {$bx1 - 0.25 - $GRW}] } else { lappend EXT($G) [expr {$bx2 + 0.25 + $GRW}] }
+        }
+    }
+    foreach n [array names EXT] {
+        set e [lsort -real $EXT($n)]
+        set a [expr {[lindex $e 0] - 0.4}] ; set b [expr {[lindex $e end] + 0.4}]
+        if {[info exists ::TX($n)]} {
+            set a [expr {min($a, $::TX($n) - [jw $n] / 2.0 - 0.3)}] ; set b [expr {max($b, $::TX($n) + [jw $n] / 2.0 + 0.3)}]
+        }
+        set EXT($n) [list [expr {$a - $::RW / 2.0 - 0.3}] [expr {$b + $::RW / 2.0 + 0.3}]]
+    }
     # wire each unit
     set ytop $ydev ; set dx1 $xl ; set dx2 $xr
     set ups {}
@@ -367,16 +415,27 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
                     rect via1 [expr {$xs-0.1}] [expr {$yt-0.1}] [expr {$xs+0.1}] [expr {$yt+0.1}]
                     if {!$ring} { vw metal2 $xs $ya [expr {$ytap - 0.15}] }
                 }
-                lassign [riser $n $xs $ya $ty($n)] len c2
+                set yw [expr {[wrise $n] ? min($by1, $yc - $ht - 0.325) - 0.2 : ""}]
+                # narrow across another net's track on the way (sp's risers under sn's track)
+                if {$yw ne ""} {
+                    foreach m $st {
+                        if {$m eq $n || $ty($m) < $ty($n) || ![info exists EXT($m)]} continue
+                        lassign $EXT($m) ea eb
+                        if {$xs > $ea && $xs < $eb} { set yw [expr {min($yw, $ty($m) - [wt $m] / 2.0 - 0.3)}] }
+                    }
+                }
+                lassign [riser $n $xs $ya $ty($n) 0.2 $yw] len c2
                 lappend ::RISE($name,$n) [list $xs $len $c2 0.2]
-                lappend XS($n) [expr {$xs - 0.1}] [expr {$xs + 0.1}]
+                set hr [expr {$yw eq "" ? 0.1 : $::RW / 2.0}]
+                lappend XS($n) [expr {$xs - $hr}] [expr {$xs + $hr}]
             } else {
+                if {$nv > 1} { set nv [expr {min($::NCD, $nv)}] }
                 for {set i 0} {$i < $nv} {incr i} {
                     set yv [expr {$yvt - $i * 0.5}]
                     rect via1 [expr {$xs-0.1}] [expr {$yv-0.1}] [expr {$xs+0.1}] [expr {$yv+0.1}]
                 }
                 set ya [expr {$yvt - ($nv - 1) * 0.5 - 0.15}]
-                lappend ups [list $xs $ya $n 0.2]
+                lappend ups [list $xs $ya $n 0.2 [expr {[wrise $n] ? max($by2, $yc + $ht + 0.115 + $GSH) + 0.2 : ""}]]
                 set c2 ""
             }
             lappend strips [list $k $n $xs $nv]
@@ -428,9 +487,20 @@ proc mosrow {name y0 units st ut pmos {ring 0}} {
     }
     array set uy [heights $ut [expr {$ytop + 0.8}]]
     foreach r $ups {
-        lassign $r xs ys n w
-        lassign [riser $n $xs $ys $uy($n) $w] len c2
-        lappend XU($n) [expr {$xs - $w / 2.0}] [expr {$xs + $w / 2.0}]
+        lassign $r xs ys n w yw
+        # narrow across another net's track on the way (inn's risers under g2's, inp's and vss's),
+        # but for the gate that the net's own Cc ties to it (inp's over g2's: in parallel with Cc2)
+        if {$yw ne ""} {
+            foreach m $ut {
+                if {[lsearch {inp,g2 inn,g1} $n,$m] >= 0} continue
+                if {$m eq $n || $uy($m) > $uy($n)} continue
+                if {[info exists EXT($m)]} { lassign $EXT($m) ea eb } else { set ea -1e9 ; set eb 1e9 }
+                if {$xs > $ea && $xs < $eb} { set yw [expr {max($yw, $uy($m) + [wt $m] / 2.0 + 0.3)}] }
+            }
+        }
+        lassign [riser $n $xs $ys $uy($n) $w $yw] len c2
+        set hr [expr {$yw eq "" ? $w / 2.0 : $::RW / 2.0}]
+        lappend XU($n) [expr {$xs - $hr}] [expr {$xs + $hr}]
         lappend ::RISE($name,$n) [list $xs $len $c2 $w]
     }
     foreach n $st { trackx $n $ty($n) [expr {$xl - 0.6}] [expr {$xr + 0.6}] XS }
@@ -517,7 +587,7 @@ set u [list [list DMS0 sg13_lv_nmos $wf $MS_L $NDUM vss vss vss] \
             [list XMs2b sg13_lv_nmos $wf $MS_L $n1 vss vbn trn] \
             [list XMs1b sg13_lv_nmos $wf $MS_L $n2 vss vbn trp] \
             [list DMS1 sg13_lv_nmos $wf $MS_L $NDUM vss vss vss]]
-set y [expr {$CL_L + 1.2 + 2.0}]
+set y 1.0
 set yMS $y
 set y [expr {[mosrow MS $y $u {vss} {trp vss vbn trn} 0 1] + $ROWGAP}]
 
@@ -536,7 +606,14 @@ set u [list [list DMC0 sg13_lv_nmos $wf $MC_L $NDUM vss vss vss] \
             [list XMk1b sg13_lv_nmos $wk $MK_L $k2 vss sp vss] \
             [list DMC1 sg13_lv_nmos $wf $MC_L $NDUM vss vss vss]]
 set yMC $y
-set y [expr {[mosrow MC $y $u {vss trp trn} {sp vss vbc sn} 0] + $ROWGAP}]
+set y [mosrow MC $y $u {vss trp trn} {sp vss vbc sn} 0]
+
+# CL between the cascode row and the NIC row, centred between the sp and sn trunks: the source
+# path from M1's and M2's source tracks to CL is a few um of wide trunk (CL at the foot of the
+# sinks put 57 um of Metal4 trunk, 5.8 ohm, in series with each source), and the cascodes' drains
+# and the MOS capacitors (row MC) are as far again below it
+set yCLc [expr {$y + 0.5 + ($CL_L + 1.2) / 2.0}]
+set y [expr {$yCLc + ($CL_L + 1.2) / 2.0 + 0.2}]
 
 # row NIC: M1 (inp, g1, sp) and M2 (inn, g2, sn) in D M1 M2 M2 M1 D, the gate clamps Mq1 (g1) and
 # Mq2 (g2) at the ends, mirrored, in a tap ring. M1's units take their gates at their inner ends
@@ -613,14 +690,16 @@ set ROW ""
 # The via stack from a strap down onto a trunk at (x, y): the strap is h tall there. Bottom plate
 # (Metal5 strap): via4 array onto the Metal4 trunk. Top plate (TopMetal1 strap): a Metal5 pad
 # with a TopVia1 array, then the via4 array. Returns {via4-cuts topvia1-cuts}.
-proc stack {n x y h top} {
+proc stack {n x y h top {pw 2.0}} {
     set k [expr {[wk $n $y] / 2.0}]
     set hh [expr {$h / 2.0}]
     set t1 0
     if {$top} {
-        # Metal5 pad 2 um wide; TopVia1 centres 0.31 inside it and 0.63 inside the TopMetal1 strap
-        rect metal5 [expr {$x - 1.0}] [expr {$y - $hh}] [expr {$x + 1.0}] [expr {$y + $hh}]
-        set t1 [cuts 5 [expr {$x - 0.69}] [expr {$y - $hh + 0.63}] [expr {$x + 0.69}] [expr {$y + $hh - 0.63}] 0 0]
+        # Metal5 pad pw wide (2 um); TopVia1 centres 0.31 inside it and 0.63 inside the TopMetal1
+        # strap (or pad)
+        set hp [expr {$pw / 2.0}] ; set hc [expr {$pw > 2.0 ? $hp - 0.63 : 0.69}]
+        rect metal5 [expr {$x - $hp}] [expr {$y - $hh}] [expr {$x + $hp}] [expr {$y + $hh}]
+        set t1 [cuts 5 [expr {$x - $hc}] [expr {$y - $hh + 0.63}] [expr {$x + $hc}] [expr {$y + $hh - 0.63}] 0 0]
     }
     set c4 [cuts 4 [expr {$x - $k}] [expr {$y - $hh}] [expr {$x + $k}] [expr {$y + $hh}]]
     return [list $c4 $t1]
@@ -628,16 +707,39 @@ proc stack {n x y h top} {
 # cap: centre (x, y); top plate (TopMetal1) to net T, bottom plate (Metal5) to net B. Each plate
 # reaches its trunk by a strap (TopMetal1 / Metal5) along y = yt / yb, down to Metal4 there.
 proc capstrap {inst x y w l T B yt yb} {
-    global TX CAPY CSW CAPS
+    global TX CAPY CSW CSWG PADH CAPS
     # bottom plate: Metal5 strap from the plate edge to the trunk, via4 array on the trunk
     set sb [expr {[isarr $B] ? $CSW : 1.0}]
     set sgn [expr {$TX($B) > $x ? 1 : -1}]
     set xe [expr {$x + $sgn * ($w / 2.0 + 0.6)}]
     set xf [expr {$TX($B) + $sgn * [wk $B $yb] / 2.0}]
     hw metal5 $yb [expr {$x + $sgn * $w / 2.0}] $xf $sb
-    set c [stack $B $TX($B) $yb $sb 0]
-    lappend CAPY($B) [list $yb [expr {$sb / 2.0}] [wk $B $yb]]
-    set CAPS($inst,B) [list $B [expr {abs($TX($B) - $xe)}] $sb [lindex $c 0]]
+    # the strap's squares, as a length at width sb
+    set len [expr {abs($TX($B) - $xe)}]
+    if {[lsearch {g1 g2} $B] >= 0} {
+        # a gate's strap is CSWG tall from the plate to 1 um short of the NIC row's edge, on the
+        # side of its track away from the row's other gate track (both straps the same size)
+        lassign [lindex $::ROWS [lsearch -index 0 -real $::ROWS $::yNIC]] r0 r1 rh
+        set xw [expr {-$sgn * ($rh + 1.0)}]
+        if {$sgn * ($xw - $xe) > 2.0} {
+            set up [expr {$yb >= max($::ROWTRK(NIC,g1), $::ROWTRK(NIC,g2)) - 1e-6}]
+            set ya [expr {$up ? $yb + $sb / 2.0 - $CSWG : $yb - $sb / 2.0}]
+            rect metal5 [expr {min($xe, $xw)}] $ya [expr {max($xe, $xw)}] [expr {$ya + $CSWG}]
+            if {$ya < $r0 || $ya + $CSWG > $r1 + $::ROWGAP} { puts stderr "error: $inst's wide strap leaves the NIC row's height" }
+            set len [expr {abs($TX($B) - $xw) + abs($xw - $xe) * $sb / $CSWG}]
+        }
+    }
+    if {$w < 4.0 && [isarr $B]} {
+        # a small plate (CL): a PADH tall Metal5 pad over the trunk for the via4 array
+        set pw [expr {[wk $B $yb] + 1.0}]
+        rect metal5 [expr {$TX($B) - $pw / 2.0}] [expr {$yb - $PADH / 2.0}] [expr {$TX($B) + $pw / 2.0}] [expr {$yb + $PADH / 2.0}]
+        set c [stack $B $TX($B) $yb $PADH 0]
+        lappend CAPY($B) [list $yb [expr {$PADH / 2.0}] [wk $B $yb]]
+    } else {
+        set c [stack $B $TX($B) $yb $sb 0]
+        lappend CAPY($B) [list $yb [expr {$sb / 2.0}] [wk $B $yb]]
+    }
+    set CAPS($inst,B) [list $B $len $sb [lindex $c 0]]
     # top plate: TopMetal1 strap out over the plate edge to the trunk, TopVia1 array, Metal5, via4
     set st [expr {[isarr $T] ? $CSW : 1.8}]
     set sgn [expr {$TX($T) > $x ? 1 : -1}]
@@ -650,8 +752,18 @@ proc capstrap {inst x y w l T B yt yb} {
         set st [expr {min($st, $l - 0.4)}]
     }
     hw metal6 $yt $xe [expr {$TX($T) + $sgn * 1.2}] $st
-    set c [stack $T $TX($T) $yt $st 1]
-    lappend CAPY($T) [list $yt [expr {$st / 2.0}] [wk $T $yt]]
+    if {$w < 4.0 && [isarr $T]} {
+        # the narrow strap ends in a PADH tall pad over the trunk: a TopVia1 and a via4 array
+        # of the pad's size (a 2 um pad held 2 TopVia1 cuts)
+        set pw [expr {max([wk $T $yt] + 1.0, $CSW)}]
+        rect metal6 [expr {$TX($T) - $pw / 2.0}] [expr {$yt - $PADH / 2.0}] [expr {$TX($T) + $pw / 2.0}] [expr {$yt + $PADH / 2.0}]
+        set c [stack $T $TX($T) $yt $PADH 1 $pw]
+        set sh $PADH
+    } else {
+        set c [stack $T $TX($T) $yt $st 1]
+        set sh $st
+    }
+    lappend CAPY($T) [list $yt [expr {$sh / 2.0}] [wk $T $yt]]
     set CAPS($inst,T) [list $T [expr {abs($TX($T) - $xe)}] $st [lindex $c 0] [lindex $c 1]]
 }
 proc cap {inst w l x y} {
@@ -711,12 +823,39 @@ cap XCc2 $CC_W $CC_L [expr {-$xCc}] $yCc
 capstrap XCc1 $xCc $yCc $CC_W $CC_L inn g1 $yg1 $yg1
 capstrap XCc2 [expr {-$xCc}] $yCc $CC_W $CC_L inp g2 $yg2 $yg2
 
-# CL (sp over sn) centred below the sink rows, between the sp and sn trunks; its straps leave on
-# opposite sides, at its centre's height
+# CL (sp over sn) between the cascode row and the NIC row (its height set with the rows), between
+# the sp and sn trunks; its straps leave on opposite sides, at its centre's height
 if {$CL_W / 2.0 + 0.6 + 0.4 + 1.0 > $TX(sn) + 1e-6} { puts stderr "error: CL is wider than the gap between the sp and sn trunks" }
-set yCLc [expr {($CL_L + 1.2) / 2.0}]
 cap XCL $CL_W $CL_L 0 $yCLc
 capstrap XCL 0 $yCLc $CL_W $CL_L sp sn $yCLc $yCLc
+# CL's wings: each trunk widened inwards, towards CL, to CLI from x = 0 (sp's from CL's pad up
+# to sp's NIC-row track, where it meets sp's junction bar; sn's up to 0.6 um below that bar), and
+# CL's pads on them widened with it (more via4 and TopVia1 cuts): the source paths' trunks and
+# via stacks were most of what the kit's high-end values put between M1's sources and CL
+set CLI [expr {$CL_W / 2.0 + 0.6 + 0.7}]
+foreach {n sgn top} {sp -1 1 sn 1 0} {
+    set kt [expr {[wk $n] / 2.0}]
+    set xin [expr {$TX($n) - $sgn * $kt}]
+    set xi [expr {$sgn * $CLI}]
+    set ys [expr {$ROWTRK(NIC,sp) - ($n eq "sp" ? 0 : $WT(sp) / 2.0 + 0.6)}]
+    set yb [expr {$yCLc - $PADH / 2.0}]
+    rect metal4 [expr {min($xi, $xin)}] $yb [expr {max($xi, $xin)}] $ys
+    set CLW($n,w) [expr {abs($xin - $xi)}] ; set CLW($n,y) $ys
+    set xo [expr {$TX($n) + $sgn * ($kt + 0.5)}]
+    rect metal5 [expr {min($xi, $xo)}] $yb [expr {max($xi, $xo)}] [expr {$yb + $PADH}]
+    # 0.25 um more between this array and the trunk's own (stack above)
+    set a [expr {$xin - $sgn * 0.25}]
+    set CLW($n,c4) [cuts 4 [expr {min($a, $xi)}] $yb [expr {max($a, $xi)}] [expr {$yb + $PADH}]]
+    set CLW($n,t1) 0
+    if {$top} {
+        rect metal6 [expr {min($xi, $xo)}] $yb [expr {max($xi, $xo)}] [expr {$yb + $PADH}]
+        # TopVia1 centres 0.63 inside the pad's inner edge, and 0.45 um clear of the trunk's own
+        # array (its centres within 1.37 of the trunk's centre)
+        set a [expr {$TX($n) - $sgn * (1.37 + 0.21 + 0.45 + 0.21)}]
+        set b [expr {$xi + $sgn * 0.63}]
+        set CLW($n,t1) [cuts 5 [expr {min($a, $b)}] [expr {$yb + 0.63}] [expr {max($a, $b)}] [expr {$yb + $PADH - 0.63}] 0 0]
+    }
+}
 
 # CMFB capacitor (ccz over pgo) left of the upper rows, its top level with the top row, and clear
 # of Cc1
@@ -729,7 +868,14 @@ capstrap XCcm $xCm $yCm $CCM_W $CCM_L ccz pgo [expr {$yCm + 0.25 * $CCM_L}] [exp
 
 # ---------------------------------------------------------------- trunks (Metal4) and ports
 # each trunk runs between its outermost tracks and straps, KW wide, and wide (its WK) at each
-# junction in a signal row and along WSPAN; a via3 array wherever a track crosses it
+# junction in a signal row and along WSPAN; a via3 array wherever a track crosses it (for the NIC
+# row's signal tracks, BARN, the junction bar below takes that array instead)
+set BARN {g1 g2 inp inn sp sn}
+set M4R {}
+proc m4 {n x y1 y2 w} {
+    vw metal4 $x $y1 $y2 $w
+    lappend ::M4R [list $n [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]]
+}
 foreach n [lsort -unique [concat [array names TRK] [array names CAPY]]] {
     if {$n eq "" || ![info exists TX($n)]} continue
     set js {}
@@ -745,22 +891,55 @@ foreach n [lsort -unique [concat [array names TRK] [array names CAPY]]] {
     if {[info exists TX2($n)]} { lappend xs $TX2($n) }
     foreach xt $xs {
         set w0 [expr {[lsearch {sp sn} $n] >= 0 ? [wk $n] : $KW}]
-        vw metal4 $xt $lo $hi $w0
+        m4 $n $xt $lo $hi $w0
         if {[info exists WSPAN($n)]} {
             lassign $WSPAN($n) a b
-            vw metal4 $xt $a $b [wk $n $a]
+            m4 $n $xt $a $b [wk $n $a]
         }
         foreach j $ja {
             lassign $j yy hh kw
-            if {$kw > $w0} { vw metal4 $xt [expr {$yy - $hh - 0.1}] [expr {$yy + $hh + 0.1}] $kw }
+            if {$kw > $w0} { m4 $n $xt [expr {$yy - $hh - 0.1}] [expr {$yy + $hh + 0.1}] $kw }
         }
         foreach j $js {
             lassign $j yy hh kw
+            if {[lsearch $BARN $n] >= 0 && abs($yy - $ROWTRK(NIC,$n)) < 1e-6} continue
             set k [expr {$kw / 2.0}]
             set C3($n,$yy) [cuts 3 [expr {$xt - $k}] [expr {$yy - $hh}] [expr {$xt + $k}] [expr {$yy + $hh}]]
         }
     }
 }
+# Junction bars (design review RV12): where a signal net's NIC-row track meets its trunk, a Metal4
+# bar runs along the track from the trunk, both ways, to 0.6 um short of the next Metal4 of another
+# net (or the track's end), with a via3 array all along it: the one array at the trunk (6 to 16
+# cuts) was most of the port and source paths' resistance at the kit's high-end 20 ohm a cut.
+# Under a gate's Cc strap (Metal5, at the gate track's height) the bar takes a via4 array as well.
+set ROW NIC
+foreach n $BARN {
+    set yy $ROWTRK(NIC,$n) ; set h [expr {[wt $n] / 2.0}]
+    set xt $TX($n) ; set k [expr {[jw $n] / 2.0}]
+    lassign $TRKX($n,$yy) xl xr
+    set xl [expr {$xl + 0.2}] ; set xr [expr {$xr - 0.2}]
+    foreach r $M4R {
+        lassign $r m x1 y1 x2 y2
+        if {$m eq $n || $y2 < $yy - $h - 0.6 || $y1 > $yy + $h + 0.6} continue
+        if {$x2 <= $xt} { set xl [expr {max($xl, $x2 + 0.6)}] } elseif {$x1 >= $xt} { set xr [expr {min($xr, $x1 - 0.6)}] }
+    }
+    set xl [expr {min($xl, $xt - $k)}] ; set xr [expr {max($xr, $xt + $k)}]
+    rect metal4 $xl [expr {$yy - $h}] $xr [expr {$yy + $h}]
+    lappend M4R [list $n $xl [expr {$yy - $h}] $xr [expr {$yy + $h}]]
+    set C3($n,$yy) [cuts 3 $xl [expr {$yy - $h}] $xr [expr {$yy + $h}]]
+    set BAR($n) [list $xl $xr]
+    set C4X($n) 0
+    if {[lsearch {g1 g2} $n] >= 0} {
+        # the Cc strap covers the bar on the Cc's side of the trunk (the trunk's own via4 array
+        # sits at the trunk: 0.25 um more between the two arrays)
+        set kk [expr {[wk $n $yy] / 2.0}]
+        if {$xt < 0} { set a $xl ; set b [expr {$xt - $kk - 0.25}] } else { set a [expr {$xt + $kk + 0.25}] ; set b $xr }
+        if {$b - $a > 0.3} { set C4X($n) [cuts 4 $a [expr {$yy - $h}] $b [expr {$yy + $h}]] }
+    }
+}
+set ROW ""
+
 # the ports of core, in the subcircuit's order, labelled on their trunks at their lowest track
 set ports {inp inn vgt vbn vbc vcm vbp vbota trp trn en vdd vss pgo pgi preb}
 set idx 1
@@ -839,9 +1018,11 @@ foreach {path term cc dev units} {g1 M1.g XCc1 M1 {XM1a XM1b} g2 M2.g XCc2 M2 {X
     lassign [lindex $UNIT([lindex $units 0])] xc nf wf l p
     note "$path: Cc's bottom plate to $dev's gate contacts ($cc strap, trunk x [g $xt], taps at x [g $xa] and [g $xb])"
     row $path $term Metal5 [expr {$len / $sw}] 0
-    row $path $term Via4 0 $c4
+    note "Via4: the array at the trunk and the one on the junction bar under the strap"
+    row $path $term Via4 0 [expr {$c4 + $C4X($path)}]
+    note "Via3: the junction bar's array (x [g [lindex $BAR($path) 0]] to [g [lindex $BAR($path) 1]])"
     row $path $term Via3 0 $C3($path,$yt)
-    note "Metal3: the track from the trunk to the two taps, [format %.2f [expr {abs($xt-$xa)}]] and [format %.2f [expr {abs($xt-$xb)}]] um at [wt $path] um, in parallel"
+    note "Metal3: the track alone (the bar's Metal4 beside it not counted) from the trunk to the two taps, [format %.2f [expr {abs($xt-$xa)}]] and [format %.2f [expr {abs($xt-$xb)}]] um at [wt $path] um, in parallel"
     row $path $term Metal3 [parsq $xt $xa $xb [wt $path]] 0
     row $path $term Via2 0 [expr {$c2a + $c2b}]
     note "Metal2: the two taps' risers ([format %.2f $la] um at $wa um each) in parallel"
@@ -867,8 +1048,9 @@ foreach {path term dev units} {inp M1.d M1 {XM1a XM1b} inn M2.d M2 {XM2a XM2b}} 
     }
     lassign [lindex $UNIT([lindex $units 0])] xc nf wf l p
     note "$path: the pin (trunk x [g $xt], NIC row track) to $dev's drain contacts, $ns strips"
+    note "Via3: the junction bar's array (x [g [lindex $BAR($path) 0]] to [g [lindex $BAR($path) 1]])"
     row $path $term Via3 0 $C3($path,$yt)
-    note "Metal3: the track from the trunk to each unit's strips (their centroids, x [g [lindex $cx 0]] and [g [lindex $cx 1]]), in parallel"
+    note "Metal3: the track alone (the bar's Metal4 beside it not counted) from the trunk to each unit's strips (their centroids, x [g [lindex $cx 0]] and [g [lindex $cx 1]]), in parallel"
     row $path $term Metal3 [parsq $xt [lindex $cx 0] [lindex $cx 1] [wt $path]] 0
     row $path $term Via2 0 $c2
     note "Metal2: the $ns strips' risers in parallel"
@@ -906,13 +1088,17 @@ foreach {path term dev units} {sp M1.s M1 {XM1a XM1b} sn M2.s M2 {XM2a XM2b}} {
     row $path $term Via2 0 $c2
     note "Metal3: the track from each unit's strips (centroids x [g [lindex $cx 0]] and [g [lindex $cx 1]]) to the trunk, in parallel"
     row $path $term Metal3 [parsq $xt [lindex $cx 0] [lindex $cx 1] [wt $path]] 0
+    note "Via3: the junction bar's array (x [g [lindex $BAR($path) 0]] to [g [lindex $BAR($path) 1]]); the Metal3 above is the track alone"
     row $path $term Via3 0 $C3($path,$yt)
     if {$path eq "sp"} { lassign $CAPS(XCL,T) net len sw c4 t1 } else { lassign $CAPS(XCL,B) net len sw c4 ; set t1 0 }
     set ycl $yCLc
-    note "Metal4: the trunk from the NIC row's track down to CL's strap ([format %.2f [expr {$yt - $ycl}]] um at [wk $path] um);"
-    note "the cascodes' track meets it [format %.2f [expr {$yt - $ROWTRK(MC,$path)}]] um below the NIC row's track"
-    row $path $term Metal4 [expr {($yt - $ycl) / [wk $path]}] 0
-    row $path $term Via4 0 $c4
+    set w2 [expr {[wk $path] + $CLW($path,w)}] ; set l2 [expr {min($yt, $CLW($path,y)) - $ycl}]
+    note "Metal4: the trunk from the NIC row's track down to CL's strap ([format %.2f [expr {$yt - $ycl}]] um at [wk $path] um, of which"
+    note "[format %.2f $l2] um with its wing at [format %.2f $w2] um); the cascodes' track meets it [format %.2f [expr {$yt - $ROWTRK(MC,$path)}]] um below"
+    row $path $term Metal4 [expr {($yt - $ycl - $l2) / [wk $path] + $l2 / $w2}] 0
+    note "Via4 (and TopVia1): CL's pad on the trunk and on its wing"
+    row $path $term Via4 0 [expr {$c4 + $CLW($path,c4)}]
+    set t1 [expr {$t1 + $CLW($path,t1)}]
     if {$path eq "sp"} {
         row $path $term TopVia1 0 $t1
         row $path $term TopMetal1 [expr {$len / $sw}] 0
