@@ -46,7 +46,7 @@ set M1_DEV sg13_lv_rfnmos  ;# M1, M2 and their dummies: the kit's RF generator (
                            ;# contacted at both ends); sg13_lv_nmos draws the standard device
 set MC_W   240 ; set MC_L  0.13 ; set MC_NF  32   ;# sink cascodes Mc1, Mc2
 set MS_W   720 ; set MS_L  0.3  ; set MS_NF  40   ;# sinks Ms1, Ms2
-set MK_W   72  ; set MK_L  0.2  ; set MK_NF  18   ;# MOS capacitors Mk1, Mk2 (gate on sp, sn)
+set MK_W   64  ; set MK_L  0.2  ; set MK_NF  16   ;# MOS capacitors Mk1, Mk2 (gate on sp, sn)
 set M5A_W  148 ; set M5A_L 0.13 ; set M5A_NF 36   ;# PMOS sources M5a, M6a
 set M5B_W  40  ; set M5B_L 0.13 ; set M5B_NF 10   ;# CMFB-driven PMOS sources M5b, M6b
 set MP_W   4   ; set MP_L  0.13                   ;# gate precharge switches Mp1, Mp2

@@ -90,13 +90,13 @@ C {lab_pin.sym} 1480 -250 0 0 {name=l806 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 1520 -280 0 0 {name=l807 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -250 0 0 {name=l808 sig_type=std_logic lab=vdd}
 T {as Mp1} 1540 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=Mk1 l=0.2u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=Mk1 l=0.2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 0 {name=l901 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 450 0 0 {name=l902 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 320 480 0 0 {name=l903 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 450 0 0 {name=l904 sig_type=std_logic lab=vss}
 T {threshold-tracking capacitor, gate on sp: V(sp) = VDD - VGS1 sits near its threshold, so it is nearly off at ss_cold (high Vth, low sp) and inverted at ff_cold; it moves the opposite way to cap_cmim (+-10%) and the junctions: C_neg -162.8 to -165.3 fF over the corners, extracted (-124 to -176 fF without it, first revision). L 0.2u: its channel RC stays above the band} 340 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=Mk2 l=0.2u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=Mk2 l=0.2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 420 0 0 {name=l905 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 450 0 0 {name=l906 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 920 480 0 0 {name=l907 sig_type=std_logic lab=vss}

@@ -384,6 +384,48 @@ own `mm_ok=0` skips a draw and so changes every later device's).
   NIC's C_neg is held at -164 fF by its tracking capacitor and its real part is -6.1 mS
   (signoff/pending, `test_port_g`).
 
+### Issue 13: the port side re-sized (RV9, RV11, RV14)
+
+Scratch decks on the schematic netlists (the zin bench's harness with device lines replaced, five
+corners at 1.08 V and 1.32 V), then `signoff sim signoff/vescel.toml zin` with the core extracted,
+23 Dec 2026.
+- **The kit's RF model on one 144u device: R_neg -222 ohm, flatness 22.5 % at tt (schematic; 28.2 %
+  at ff_hot).** The model puts `rgo` = 40 ohm on every device instance whatever its finger count
+  (an operating-point read-out of one device: 42 ohm for 144u in 18 fingers, 43 for 72u in 36).
+  Fix: M1/M2 as four devices in parallel (m = 4), 10 ohm.
+- **Two fingers a device cost 2.5 % of flatness** (16u in 2 fingers x 8, 17.8 -> 20.3 % at ss_hot):
+  the RF model adds a charge length to devices of fewer than three fingers. Fix: four fingers a
+  device (32u, 4 x 8u).
+- **Short fingers raise VGS1.** Narrow fingers carry less current per um (72u at VGS 0.55 V,
+  tt: 0.82 mA in 2u fingers, 0.97 in 4u, 1.21 in 9u); 4u fingers (32 a side) took the sink cascode
+  to +37 mV at ss_hot. Fix: 8u fingers.
+- **A narrower pair starves the sinks.** 96u and 64u cut C_off by 30 and 60 fF (schematic) but
+  raise VGS1, so sp = VDD - VGS1 falls: the sink cascode at ss_hot +16 mV (96u), -34 mV (64u); the
+  flatness does not improve (gm and Cgs fall together). Not taken: 128u.
+- **The threshold-tracking MOS capacitors replaced by a MIM CL:** flatness +3 to +5 % (a 96u pair
+  with a MIM CL 21.2 % at tt and 25.8 % at ss_hot, against 18.3 and 20.6 % for a 112u pair with
+  Mk), and no smaller C_neg spread. Not taken: Mk stays, 72u (96u gave
+  -188 fF at ss_cold, 1.32 V, extracted, outside the -180 fF window).
+- **Rb at 150 um of rhigh: the node's capacitance -1.1 pF at 1 MHz** (`cnode_positive`): the Rb-Cc
+  corner at ~110 kHz turns the sinks' conductance into negative capacitance (RV2). 300 um: -0.27 pF;
+  500 um: +73 fF. Fix: 600 um (C_off -9 fF against 1000 um).
+- **Gates below VDD from an M1 replica (RV11):** a diode-connected 4u finger of M1's current density
+  on a resistor sets vgt = V_x + VGS1; where V_x + VGS1 exceeds VDD its PMOS source falls out of
+  saturation and vgt settles 80 to 150 mV below VDD instead of at it, so sp fell by as much and
+  the sink cascode went to -12 to -137 mV at 1.08 V (two sizings, four corners). Not taken: the gates
+  stay at VDD; M1 and its PMOS source share VGS1, and the PMOS source at L 0.13u (148u) with vcm
+  0.33 V below VDD leaves them +51 and +52 mV at ff_hot.
+- **Wider sinks and cascodes for Vdsat (x2):** trp's capacitance lowers the cascodes' impedance at
+  GHz: flatness 20.3 -> 26.0 % at ss_hot and C_neg +10 fF. Not taken.
+- **2.0 mA with a 96u to 112u pair:** C_off 191 to 206 fF (schematic) but flatness 22 % at ss_hot
+  (gm 19 to 20 mS). Not taken: 2.4 mA with 128u.
+- **The PMOS sources at L 0.13u (taken) give R_neg at 3 GHz above -30 ohm at the ff corners**
+  (-19 to +5 ohm, extracted) and Re Y_nic ~0.8 to 1.2 mS: their output conductance sits in
+  parallel with the NIC. At L 0.2u (200u/52u) R_neg is -72 to -130 ohm but C_off +14 fF and the
+  PMOS source at ff_hot +32 mV; at 0.16u, C_off +0 and ff_hot +42 mV (M1 +45). The larger
+  conductance also takes the test-mode ratio at tt from 5.3 % to 58 % (extracted): N2's port
+  conductance against N0's and N1's, RV10's mechanism, the next issue's.
+
 ## flow (the counter through the stock ORFS flow: flow/, mk/flow.mk)
 
 - **Reset into the osc domain at -0.740 ns (slow) and -0.310 ns (fast) on the first routed run.**
