@@ -16,11 +16,13 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 EXTRA = {
     "zin": ["port_cm_v", "v_vcm", "v_sp", "v_trp", "re_ynic_100m_us", "coff_100m_ff",
-            "rneg_3g_ohm", "cneg_1g_ff"],
-    "node": ["bw_on_ghz", "bw_off_ghz"],
+            "rneg_3g_ohm", "cneg_1g_ff", "cnet_100m_ff"],
+    "zin_paths": ["gate_route_g1_ohm", "gate_route_g2_ohm", "gate_fingers_g1_ohm", "path_inp_ohm",
+                  "path_sp_ohm", "rneg_3g_ohm"],
+    "node": ["bw_on_ghz", "bw_off_ghz", "bw_bare_ghz"],
     "cmfb": ["gain_dc_db", "ugf_hz", "cm_step_overshoot_pct"],
     "servo": ["gain_dc_db", "ugf_hz", "port_vdiff_mv"],
     "kick": ["kick_mv_0", "residual_pct_0", "kick_mv_1", "residual_pct_1"],
@@ -45,6 +47,22 @@ def limits() -> dict:
     return out
 
 
+def run_dirs(bench_dir: Path, corner: str) -> list[Path]:
+    """A bench's run folders at one corner: CORNER, or CORNER_vdd_V for each supply it ran at."""
+    if (bench_dir / corner).is_dir():
+        return [bench_dir / corner]
+    return sorted(bench_dir.glob(f"{corner}_vdd_*"))
+
+
+def printed_all(bench_dir: Path, corner: str) -> dict:
+    """name -> the values printed at that corner, one a supply, joined by ' / '."""
+    out = {}
+    for d in run_dirs(bench_dir, corner):
+        for n, v in printed(d).items():
+            out.setdefault(n, []).append(f"{v:.4g}")
+    return {n: " / ".join(v) for n, v in out.items()}
+
+
 def printed(folder: Path) -> dict:
     vals = {}
     for name in ("run.log", "post.log", "command.log"):
@@ -67,14 +85,14 @@ def main(spec: Path, run: str, records: Path | None = None) -> str:
            "every other cell from its schematic; the design-review headroom figures, which need "
            "device probes, come from the schematic (records/records.toml, bench headroom).", "",
            "Margin: the worst value's distance from the limit, positive when the row is met "
-           "(a stretch row says so).", "",
+           "(a stretch row says so). A row run at both supply ends gives 1.08 V / 1.32 V.", "",
            "| row | unit | limit | " + " | ".join(CORNERS) + " | margin |",
            "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     lims = limits()
     for (row, unit), where in rows.items():
         cells = []
         for c in CORNERS:
-            vs = [v for w, v in where if w == c or w.startswith(c + ",")]
+            vs = [v for w, v in where if w == c or w.startswith(c + ",") or w.startswith(c + " ")]
             cells.append(" / ".join(f"{v:.4g}" for v in vs) if vs else "")
         lo, hi, stretch = lims.get(row, (None, None, False))
         lim = (f"{lo:g} to {hi:g}" if lo is not None and hi is not None else
@@ -88,9 +106,9 @@ def main(spec: Path, run: str, records: Path | None = None) -> str:
     out += ["", "Printed, not locked (design-review figures):", "",
             "| bench.figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for bench, names in EXTRA.items():
-        per = {c: printed(spec / bench / c) for c in CORNERS}
+        per = {c: printed_all(spec / bench, c) for c in CORNERS}
         for n in names:
-            cells = [f"{per[c][n]:.4g}" if n in per[c] else "" for c in CORNERS]
+            cells = [per[c].get(n, "") for c in CORNERS]
             if any(cells):
                 out.append(f"| {bench}.{n} | " + " | ".join(cells) + " |")
     if records is not None:
@@ -107,9 +125,12 @@ def main(spec: Path, run: str, records: Path | None = None) -> str:
                 for r in csv.DictReader(fh):
                     sch[(r["row"], r["unit"])][r["where"]] = float(r["value"])
             for (row, unit), per in sch.items():
-                out.append(f"| {row} | {unit} | " + " | ".join(
-                    f"{ext[(row, c)]:.4g} / {per[c]:.4g}" if (row, c) in ext and c in per else ""
-                    for c in CORNERS) + " |")
+                cells = []
+                for c in CORNERS:
+                    ws = [w for w in per if w == c or w.startswith(c + " ")]
+                    cells.append(", ".join(f"{ext[(row, w)]:.4g} / {per[w]:.4g}" for w in ws
+                                           if (row, w) in ext))
+                out.append(f"| {row} | {unit} | " + " | ".join(cells) + " |")
         for bench, title in (("power_blocks", "Supply power by block, NIC on, normal mode, operating "
                               "point on the schematic (bench power_blocks of records/records.toml, same run)"),
                              ("headroom", "Headroom (Vds - Vdsat, budget +50 mV), Vds and Vdsat of each "

@@ -21,22 +21,27 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from vescel.wrdata import read_complex  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 
 def main(run: Path, name: str, out: Path) -> None:
     out.mkdir(parents=True, exist_ok=True)
     note = f"{name}; core extracted from its layout, other cells schematic"
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    drawn = 0
     for c in CORNERS:
-        d = run / "zin" / c
-        if not (d / "zin_on.dat").exists():
-            continue
-        f, yon = read_complex(d / "zin_on.dat")
-        _, yoff = read_complex(d / "zin_off.dat")
-        cneg = (yon - yoff).imag / (2 * np.pi * f) * 1e15
-        m = f >= 1e7
-        ax.semilogx(f[m], cneg[m], label=c)
+        for vdd, style in (("1.08", "-"), ("1.32", "--")):
+            d = run / "zin" / f"{c}_vdd_{vdd}"
+            if not (d / "zin_on.dat").exists():
+                continue
+            f, yon = read_complex(d / "zin_on.dat")
+            _, yoff = read_complex(d / "zin_off.dat")
+            cneg = (yon - yoff).imag / (2 * np.pi * f) * 1e15
+            m = f >= 1e7
+            ax.semilogx(f[m], cneg[m], style, lw=0.9, label=f"{c} {vdd} V")
+            drawn += 1
+    if drawn == 0:
+        raise SystemExit(f"plots: no zin data under {run}")
     ax.axhspan(-180, -120, color="0.9", label="C_neg limit at 100 MHz")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("C_neg (fF), parallel form")
@@ -50,6 +55,7 @@ def main(run: Path, name: str, out: Path) -> None:
     plt.close(fig)
 
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    bare_file = None
     for c in CORNERS:
         d = run / "node" / c
         if not (d / "node_on.dat").exists():
@@ -60,6 +66,13 @@ def main(run: Path, name: str, out: Path) -> None:
         (line,) = ax.semilogx(f[m], 20 * np.log10(abs(zon[m])), label=f"{c} NIC on")
         ax.semilogx(f[m], 20 * np.log10(abs(zoff[m])), "--", color=line.get_color(), lw=0.8,
                     label=f"{c} powered down")
+        bare_file = d / "node_bare.dat"
+    if bare_file is None:
+        raise SystemExit(f"plots: no node data under {run}")
+    fb, zb = read_complex(bare_file)          # the bare node: the same at every corner
+    mb = fb >= 1e7
+    ax.semilogx(fb[mb], 20 * np.log10(abs(zb[mb])), ":", color="k", lw=1.2,
+                label="bare node, no cell")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("|Z_node| (dB ohm)")
     ax.set_ylim(20, 50)

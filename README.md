@@ -35,51 +35,60 @@ test_sel─┘ decode,  └────┬─────┘ vbota ────�
 One block a file: `xschem/nic.sch`, `cmfb.sch`, `core.sch` (nic + cmfb), `bias.sch`,
 `servo.sch`, `osc.sch`, `tgate.sch`, `ctrl.sch`, netlisted by `make netlist`; `spice/vescel.spice`
 is the level above them (ports `inp inn iref nic_en osc_en test_sel clk vdd vss`). The core's
-layout is `layout/core.tcl` (Magic; `make layout` writes build/layout/core.gds and
-docs/img/core_layout.png); its own sign-off configuration is `signoff/vescel_core.toml` (DRC, LVS,
+layout is `layout/core.tcl` (Magic; `make layout` writes build/layout/core.gds, the drawn path
+table build/layout/core_paths.txt and docs/img/core_layout.png, and checks the drawn matching
+from the GDS with `layout/match.py`); its own sign-off configuration is `signoff/vescel_core.toml` (DRC, LVS,
 C_neg extracted). The counter is `rtl/vescel_counter.sv`; the figures are computed by the Python
 package in `python/vescel/`.
 
 ## Results
 
 From `spec/table.md` of `signoff run signoff/vescel.toml` as `.ci/run` ran it on a clean clone of
-7b45677 with an empty HOME (23 Dec 2026, 15:53 UTC, 22 minutes in all; verdict SIGNOFF OPEN, and
-SIGNOFF PASS for `signoff/vescel_core.toml`: DRC, LVS and C_neg of the drawn core at every corner).
-The core is simulated extracted from its layout and every other cell from its schematic (the
-tool's status column says "on the schematic" for that reason). What is not met is in
-`signoff/pending`: the test-mode ratio at ss_cold, the port's conductance at the top of the band
-at ff_cold (test_port_g), and the test mode over mismatch; per-corner values, limits and margins, the
-extracted rows beside their schematic values and the design-review figures are in
-docs/datasheet_table.md.
+afd3683 with an empty HOME (23 Dec 2026, 23:50 UTC start, 40 minutes in all; verdict SIGNOFF OPEN,
+and SIGNOFF PASS for `signoff/vescel_core.toml`: DRC, LVS and C_neg of the drawn core at five
+corners and both supply ends). The core is simulated extracted from its layout and every other
+cell from its schematic (the tool's status column says "on the schematic" for that reason). What
+is not met is in `signoff/pending`: the cell still adds net capacitance to the node (C_off, the
+net capacitance and the bandwidth against the bare node, project rows), the drawn gate path and
+R_neg with the drawn paths (project rows), the test-mode ratio (the next revision's), and the test
+mode over mismatch; per-corner values, limits and margins, the extracted rows beside their
+schematic values and the design-review figures are in docs/datasheet_table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| C_neg at 100 MHz, on extracted transistors | at least -180, at most -120 | -165.28 | fF | tt | -165.28 | -162.82 | met on the schematic |
-| largest deviation of \|C_neg\| from its 100 MHz value, 100 MHz to 3 GHz, on extracted transistors | at most 20 | 17.572 | % | ss_hot | 12.644 | 17.572 | met on the schematic |
-| bench node -3 dB bandwidth, NIC enabled over powered down, core extracted | at least 1.5 | 1.6059 |  | ss_cold | 1.6059 | 1.6965 | met on the schematic |
+| C_neg at 100 MHz, on extracted transistors | at least -180, at most -120 | -135.08 | fF | ff_hot vdd=1.32 | -162.07 | -135.08 | met on the schematic |
+| largest deviation of \|C_neg\| from its 100 MHz value, 100 MHz to 3 GHz, on extracted transistors | at most 20 | 17.727 | % | ss_hot vdd=1.08 | 12.142 | 17.727 | met on the schematic |
+| bench node -3 dB bandwidth, NIC enabled over powered down, core extracted | at least 1.5 | 1.7939 |  | ss_hot | 1.7939 | 1.9197 | met on the schematic |
 | bench node response peaking with the NIC enabled, core extracted | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| smallest total node capacitance, 1 MHz to 10 GHz, NIC enabled, on transistors | at least 0 | 418.16 | fF | ff_cold | 418.16 | 428.07 | met on the schematic |
-| 10 mV differential kick: largest deviation of the port voltage from its value before the kick, 15 to 20 ns later, as a share of the kick; normal and (1,0,1) states | at most 10 | 0.16745 | % | ff_cold | 0.078937 | 0.16745 | met on the schematic |
-| common-mode feedback loop phase margin, on transistors | at least 55 | 104.54 | deg | ff_cold | 104.54 | 108.91 | met on the schematic |
-| test-mode offset servo loop phase margin, on transistors | at least 55 | 76.767 | deg | ss_cold | 76.767 | 91.753 | met on the schematic |
-| test-mode ratio C_neg/C_test from three counts against the .ac ratio, on transistors | at most 15 | 20.057 | % | ss_cold | 4.3945 | 20.057 | missed on the schematic |
-| oscillator's peak-to-peak differential port swing in test mode | at most 100 | 52.364 | mV | ff_cold | 48.31 | 52.364 | met on the schematic |
-| fewest oscillator cycles gated in one window, over the three counts | at least 100 | 201 |  | ss_cold | 201 | 312 | met on the schematic |
-| differential DC offset at the port, NIC enabled, fixed-seed mismatch | at least -15, at most 15 | 5.3616 | mV | tt, 3sigma of 30 samples | -4.9361 | 5.3616 | met on the schematic |
-| supply power, NIC enabled, test mode off | at most 11 | 7.1192 | mW | tt | 7.1192 | 7.1192 | met on the schematic |
-| stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.6059 |  | ss_cold | 1.6059 | 1.6965 | missed on the schematic (stretch) |
-| stretch: differential short-circuit port noise current at 1 GHz, from .noise | at most 20 | 21.511 | pA/rtHz | ss_hot | 19.672 | 21.511 | missed on the schematic (stretch) |
-| whole circuit from power-up: port step 10-90% rise time, powered down over enabled | at least 1.5 | 1.7105 |  | tt | 1.7105 | 1.7105 | met on the schematic |
-| the same, at every corner | at least 1.5 | 1.6352 |  | ss_cold | 1.6352 | 1.75 | met on the schematic |
-| model's C_neg at 1 GHz against the transistors' at the same corner | at most 10 | 0.028625 | % | ss_hot | 0.013519 | 0.028625 | met on the schematic |
+| smallest total node capacitance, 1 MHz to 10 GHz, NIC enabled, on transistors | at least 0 | 262.06 | fF | ff_hot | 262.06 | 361.88 | met on the schematic |
+| 10 mV differential kick: largest deviation of the port voltage from its value before the kick, 15 to 20 ns later, as a share of the kick; normal and (1,0,1) states | at most 10 | 0.04546 | % | ff_cold | 0.021694 | 0.04546 | met on the schematic |
+| common-mode feedback loop phase margin, on transistors | at least 55 | 114.93 | deg | ff_hot | 114.93 | 128.28 | met on the schematic |
+| test-mode offset servo loop phase margin, on transistors | at least 55 | 92.666 | deg | ss_cold | 92.666 | 101.95 | met on the schematic |
+| test-mode ratio C_neg/C_test from three counts against the .ac ratio, on transistors | at most 15 | 142.8 | % | ss_cold | 9.8615 | 142.8 | missed on the schematic |
+| oscillator's peak-to-peak differential port swing in test mode | at most 100 | 53.023 | mV | ff_cold | 37.723 | 53.023 | met on the schematic |
+| fewest oscillator cycles gated in one window, over the three counts | at least 100 | 234 |  | ss_cold | 234 | 371 | met on the schematic |
+| differential DC offset at the port, NIC enabled, fixed-seed mismatch | at least -15, at most 15 | -6.6691 | mV | tt, 3sigma of 30 samples | -6.6691 | 5.2129 | met on the schematic |
+| supply power, NIC enabled, test mode off | at most 11 | 6.686 | mW | tt | 6.686 | 6.686 | met on the schematic |
+| stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.7939 |  | ss_hot | 1.7939 | 1.9197 | missed on the schematic (stretch) |
+| stretch: differential short-circuit port noise current at 1 GHz, from .noise | at most 20 | 23.912 | pA/rtHz | ff_hot | 20.703 | 23.912 | missed on the schematic (stretch) |
+| whole circuit from power-up: port step 10-90% rise time, powered down over enabled | at least 1.5 | 1.9152 |  | tt | 1.9152 | 1.9152 | met on the schematic |
+| the same, at every corner | at least 1.5 | 1.8293 |  | ff_hot | 1.8293 | 1.9565 | met on the schematic |
+| model's C_neg at 1 GHz against the transistors' at the same corner | at most 10 | 0.030383 | % | ff_hot | 0.0168 | 0.030383 | met on the schematic |
 | failed checks of the self-checking counter bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow corner | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
 | worst setup or hold slack at the fast corner | at least 0 | 0.111 | ns | tt | 0.111 | 0.111 | met |
+| net capacitance the cell adds to the node, C_off + C_neg at 100 MHz, extracted core; project row | at most 0 | 126.01 | fF | ff_hot vdd=1.08 | 99.062 | 126.01 | missed on the schematic |
+| -3 dB bandwidth with the NIC on over the bare bench node's (no cell on the port); project row | at least 1 | 0.87772 |  | ss_hot | 0.87772 | 0.95367 | missed on the schematic |
+| C_off, the port's capacitance powered down, extracted (architecture section 10); project row | at most 150 | 265.78 | fF | ss_hot vdd=1.08 | 259.5 | 265.78 | missed on the schematic |
+| larger drawn gate path, Cc plate to M1's or M2's gates, with the fingers' own gate resistance in parallel; kit sheet values at the corner's resistor setting; project row | at most 5 | 8.3816 | ohm | ss_cold vdd=1.08 | 6.0714 | 8.3816 | missed on the schematic |
+| difference of the two drawn gate paths with the fingers' share; project row | at most 1 | 0.44939 | ohm | ss_cold vdd=1.08 | 0.3185 | 0.44939 | met on the schematic |
+| largest deviation of \|C_neg\| from its 100 MHz value, 100 MHz to 3 GHz, extracted core with the drawn paths' resistance; project row | at most 20 | 19.524 | % | ss_hot vdd=1.08 | 12.837 | 19.524 | met on the schematic |
+| R_neg = Re(1/Y_nic) at 3 GHz, extracted core with the drawn paths' resistance; project row | at least -150, at most -30 | 11.885 | ohm | ff_hot vdd=1.32 | -88.321 | 11.885 | missed on the schematic |
 | states of the pin sequence (power-up, N0, N1, N2 from N1 and from N0, (1,0,1), normal mode and back) that end latched or at a rail; project row | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | states of the pin sequence with osc_en high and no oscillation at their end; project row | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| smallest real part of the port's differential admittance in (1,0,1), servo held, 1 kHz to 10 GHz; project row | at least 0 | -722.47 | uS | ff_cold | -722.47 | 292.03 | missed on the schematic |
+| smallest real part of the port's differential admittance in (1,0,1), servo held, 1 kHz to 10 GHz; project row | at least 0 | 262.43 | uS | ff_cold | 262.43 | 910.34 | met on the schematic |
 
 ## Use
 

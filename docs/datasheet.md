@@ -1,37 +1,48 @@
 # Vescel datasheet
 
 Floating negative-capacitance cell for the differential input node of a 10 Gb/s-class optical
-receiver, IHP SG13G2, 1.08 to 1.32 V, -20 to 85 C: it cancels about 160 fF of the node's
-capacitance (pads, ESD, the receiver's input), so that the node's bandwidth grows 1.6 to 1.7 times,
-and it measures its own C_neg on chip in a test mode (an oscillator on the port and a counter).
+receiver, IHP SG13G2, 1.08 to 1.32 V, -20 to 85 C: a negative capacitance of -135 to -162 fF on the
+node (pads, ESD, the receiver's input), and a test mode that measures it on chip (an oscillator on
+the port and a counter). In this revision the cell's own capacitance powered down (C_off, 260 to
+266 fF) is larger than the C_neg it adds: with the NIC on, the node holds about 100 to 126 fF more
+than with no cell at all and reaches 0.88 to 0.95 of the bare node's bandwidth; the ratio to the
+cell powered down (1.79 to 1.92) is met because powered down is slower still (summary below;
+signoff/pending).
 
-Every figure here comes from one run: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 7b45677 with an empty HOME (23 Dec 2026, 15:53 UTC, 22 minutes in all; SIGNOFF OPEN), unless a line names another. The core (NIC, sinks,
+Every figure here comes from one run: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of afd3683 with an empty HOME (23 Dec 2026, 23:50 UTC start, 40 minutes in all; SIGNOFF OPEN; `signoff/vescel_core.toml` SIGNOFF PASS), unless a line names another. The core (NIC, sinks,
 CMFB, load capacitor) is drawn (`layout/core.tcl`) and simulated extracted from that layout
-(capacitance only); the other cells (bias, servo, oscillator, switches, control) from their
+(capacitance only; the drawn paths' resistance added by the `zin_paths` bench); the other cells (bias, servo, oscillator, switches, control) from their
 schematics. The per-corner table with limits and margins, the extracted rows beside their
 schematic values, the power by block and the headroom table are generated from that run
 (docs/datasheet_table.md, by scripts/datasheet_table.py); the plots from the same run's data
 (docs/img, by `make plots`: scripts/plots.py, scripts/eye_plot.py for the eye record, layout/png.py for the layout). What is not met is listed in `signoff/pending`.
 
-## Summary (worst corner, extracted core)
+## Summary (extracted core; C_neg rows at 1.08 V / 1.32 V)
 
-| figure | value | limit |
-|---|---|---|
-| C_neg at 100 MHz | -162.8 to -165.3 fF | -180 to -120 fF |
-| C_neg flatness, 100 MHz to 3 GHz | 17.6 % (ss_hot) | <= 20 % |
-| bench-node bandwidth, NIC on / powered down | 1.61 (ss_cold) to 1.70 (1.606 to 1.697) | >= 1.5 (stretch 1.8: missed) |
-| rise-time ratio from power-up, whole circuit | 1.64 (ss_cold) to 1.75 | >= 1.5 |
-| port offset, 30 fixed-seed mismatch samples, 3 sigma | -4.9 / +5.4 mV | +-15 mV |
-| supply power, NIC on, tt | 7.12 mW | <= 11 mW |
-| port noise current at 1 GHz | 19.7 to 21.5 pA/rtHz | stretch <= 20: missed at three corners |
-| test-mode ratio against .ac | 5.3 % (tt), 4.4 % (ss_hot), 13.5 % (ff_cold), 20.1 % (ss_cold) | <= 15 %: missed at ss_cold |
-| drawn core area | 32,313 um2 (`signoff run signoff/vescel_core.toml` in the same CI run, figure core.area_um2) | |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| C_neg at 100 MHz, fF | -153.0 / -151.6 | -152.1 / -162.1 | -153.5 / -152.8 | -153.0 / -150.2 | -138.4 / -135.1 | -180 to -120 |
+| C_off, powered down, fF | 264.2 / 260.8 | 264.5 / 261.1 | 265.8 / 262.5 | 263.2 / 259.5 | 264.4 / 260.9 | <= 150 (project row): missed |
+| net capacitance the cell adds, C_off + C_neg, fF | +111.3 / +109.2 | +112.4 / +99.1 | +112.3 / +109.7 | +110.2 / +109.3 | +126.0 / +125.8 | <= 0 (project row): missed |
+| bandwidth with the NIC on over the bare node's (3.18 GHz) | 0.919 | 0.893 | 0.878 | 0.954 | 0.886 | >= 1 (project row): missed |
+| bandwidth, NIC on over powered down | 1.864 | 1.825 | 1.794 | 1.920 | 1.794 | >= 1.5 (stretch 1.8: 1.794 at ss_hot and ff_hot) |
+| C_neg flatness, 100 MHz to 3 GHz, % | 15.2 / 13.6 | 13.5 / 12.6 | 17.7 / 15.6 | 13.5 / 12.1 | 16.3 / 14.5 | <= 20 |
+| the same with the drawn paths' resistance, % | 16.3 / 14.6 | 15.0 / 14.1 | 19.5 / 17.3 | 14.3 / 12.8 | 17.2 / 15.4 | <= 20 (project row) |
+| rise-time ratio from power-up, whole circuit | 1.915 | 1.861 | 1.846 | 1.957 | 1.829 | >= 1.5 |
+| port noise current at 1 GHz, pA/rtHz | 22.6 | 20.7 | 22.8 | 22.3 | 23.9 | stretch <= 20: missed |
+| test-mode ratio against .ac, % | 62.3 | 142.8 | 39.9 | 133.2 | 9.9 | <= 15: missed at four corners (the next revision's) |
+
+Over the five corners and both supply ends C_neg spans -135.1 to -162.1 fF (27 fF); the figures
+above are what those ten points show, no more. Port offset over 30 fixed-seed mismatch samples at
+tt: -6.7 / +5.2 mV (3 sigma, limit +-15 mV). Supply power, NIC on, tt: 6.69 mW (limit 11 mW).
+Drawn core area: 34,421 um2 (`signoff run signoff/vescel_core.toml` in the same CI run, figure
+core.area_um2).
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | analog | the port: the receiver's differential input node; common mode held at VDD - 0.36 V |
+| inp, inn | analog | the port: the receiver's differential input node; common mode held at VDD - 0.33 V |
 | iref | in | 50 uA reference current, sourced into the pin |
 | nic_en, osc_en, test_sel | in, static CMOS | mode pins (Modes, below) |
 | clk | out, CMOS | the test oscillator's clock, to the counter (`rtl/vescel_counter.sv`) |
@@ -63,18 +74,20 @@ back at every corner, and no state latches or fails to oscillate. Timing:
 
 ## How it works
 
-M1 and M2 (`sg13_lv_nmos` 144u/0.13u, 2.7 mA each at tt) are cross-coupled through 3.5 pF MIM
-coupling capacitors. Their gates sit at VDD through 3 MOhm of rhigh (from `vgt`, a CMOS driver that
-is VDD with the NIC on and vss with it off), so each source settles at VDD - VGS1 with no bias node
-that has to reach the supply. A 2.4 um MIM load CL joins the sources; each source has a cascoded
-NMOS sink (2.6 mA; sink 720u/0.3u and cascode 240u/0.13u, sized for Vdsat so that each of the
-four stacked devices keeps 50 mV over it at 1.08 V and 85 C; output resistance 3.7 to 5.5 kOhm) and
-a threshold-tracking MOS capacitor on it, whose capacitance rises where the MIM's and the
-junctions' fall, so that C_neg holds within 3 fF over the corners (-162.8 to -165.3 fF extracted).
-PMOS sources (no cascode), most of the current fixed and the rest set by a 5-transistor OTA, hold
-the port's common mode at VDD - 0.36 V (CMFB); 28 kOhm keepers hold it with the NIC off. When the NIC turns
-on, a one-shot in the bias closes PMOS switches from VDD to the gates for about 1 us, so the gates
-start at their bias and the 10 us Rb-Cc time constant costs no settling.
+M1 and M2 (the kit's RF NMOS, `sg13_lv_rf_nmos` with rfmode = 1: four devices of 4 fingers x 8u
+each, 128u/0.13u, 2.4 mA each at tt) are cross-coupled through 3.5 pF MIM coupling capacitors.
+Their gates sit at VDD through 1.8 MOhm of rhigh (600 um, from `vgt`, a CMOS driver that is VDD
+with the NIC on and vss with it off), so each source settles at VDD - VGS1 with no bias node that
+has to reach the supply. A 2.4 um MIM load CL joins the sources; each source has a cascoded NMOS
+sink (2.4 mA; sink 720u/0.3u and cascode 240u/0.13u, sized for Vdsat so that each of the four
+stacked devices keeps 50 mV over it at 1.08 V; output resistance 3.9 to 5.8 kOhm) and a
+threshold-tracking MOS capacitor (64u/0.2u) on it. PMOS sources at L 0.13u (no cascode; 148u fixed
+from a bias diode, 40u set by a 5-transistor OTA) hold the port's common mode at VDD - 0.33 V
+(CMFB); 28 kOhm keepers hold it with the NIC off. When the NIC turns on, a one-shot in the bias
+closes PMOS switches from VDD to the gates for about 1 us, so the gates start at their bias and the
+~6.5 us Rb-Cc time constant costs no settling. The drawn core has cut arrays on the gate, port and
+source paths, tap rings round the pair and the sinks, and every matched pair on one centroid
+(`make layout` checks it from the GDS).
 
 In the test states a slow offset servo steers a trim current difference into the sink cascodes'
 sources; `ctrl` lets it settle (about 1 us at tt, 0.75 to 1.6 us over the corners) before the oscillator starts whenever N2 is
@@ -90,20 +103,20 @@ its far plates.
 | supply | 1.08 to 1.32 V |
 | temperature | -20 to 85 C |
 | reference | 50 uA into `iref` |
-| port common mode | VDD - 0.36 V (the CMFB holds it 7 to 12 mV below vcm) |
+| port common mode | VDD - 0.33 V (the CMFB holds it 12 to 15 mV below vcm) |
 | port load in normal mode | the receiver's node (the bench: 200 ohm in parallel with 250 fF) |
-| supply power, NIC on | 7.12 mW at tt; 5.7 (ss_cold) to 8.5 mW (ff_cold) |
+| supply power, NIC on | 6.69 mW at tt; 5.34 (ss_cold) to 8.02 mW (ff_cold) |
 
 Power by block (operating point, NIC on, normal mode; `signoff sim records/records.toml
-power_blocks` in the same CI run, schematic), at tt: core (NIC, sinks, CMFB) 6.41 mW, bias 0.41 mW,
+power_blocks` in the same CI run, schematic), at tt: core (NIC, sinks, CMFB) 5.98 mW, bias 0.40 mW,
 servo 0.24 mW, reference current 0.06 mW, oscillator, switches and ctrl under 1 uW (all corners:
 docs/datasheet_table.md).
 
 ## Mismatch
 
 The port's differential offset over 30 fixed-seed mismatch samples at tt (row `offset`, NIC on,
-normal mode): 3 sigma -4.9 / +5.4 mV against +-15 mV. The test mode over 30 fixed-seed samples at
-tt (schematic, `make testmode-mc`, 23 Dec 2026, 15:13 UTC; Long records): all 30 samples gave
+normal mode): 3 sigma -6.7 / +5.2 mV against +-15 mV. The test mode over 30 fixed-seed samples at
+tt, on the previous revision (schematic, `make testmode-mc`, 23 Dec 2026, 15:13 UTC; Long records; not rerun on this one, whose ratio misses without mismatch): all 30 samples gave
 counts, and 11 of them read the ratio more than 15 % off (mean 19.6 %, sigma 24.6 %, worst 92.2 %)
 while the .ac ratio moved +-2 %; swing (46.9 to 53.6 mV) and window (>= 271 counts) held in all.
 The cause is the comparator's offset against the held servo's rest point, which unbalances the
@@ -114,12 +127,12 @@ read the three counts with care where N2 and N1 differ by only a few counts.
 
 - With `nic_en` high in normal mode the receiver's node must be on the port: nothing in the IP can
   see it, and without a load the port's capacitance is C_off + C_neg.
-- The port's conductance with the NIC on is +0.39 to +0.62 mS at 100 MHz (the PMOS sources' output
-  conductance; `zin.re_ynic_100m_us`): about a tenth of the bench node's 5 mS. In (1,0,1) with the
-  servo held the port's real admittance is positive from 1 kHz to 10 GHz at tt, ss_cold and ss_hot;
-  at ff_cold it turns negative above 4.5 GHz, where the port is strongly capacitive and the test
-  capacitor's series resistance, the state's only damping there, cannot match the NIC
-  (signoff/pending, `test_port_g`).
+- The port's conductance with the NIC on is +0.81 to +1.19 mS at 100 MHz (the PMOS sources'
+  output conductance at L 0.13u; `zin.re_ynic_100m_us`): about a fifth of the bench node's 5 mS.
+  In (1,0,1) with the servo held the port's real admittance is positive from 1 kHz to 10 GHz at
+  every corner (least +262 uS, ff_cold; row `test_port_g`).
+- The cell is not yet a net gain to the node: with the NIC on the node holds 99 to 126 fF more than
+  with no cell, so a receiver sees it as added capacitance that it partly cancels (summary).
 - Measuring C_neg on a chip: run N0 (0,1,0), N1 (0,1,1) and N2 (1,1,1), each with a reset edge on
   the counter and its window opened after the state has settled, read the three counts and take
 
@@ -131,8 +144,9 @@ read the three counts with care where N2 and N1 differ by only a few counts.
   oscillator's Cosc and the port's C_off against C_neg), so one count in ~300 is ~2.4 % of the ratio
   and 1 % of N2's period ~7 %; the port CM of the three states is held within 8 to 13 mV (~0.7 %/mV
   of the ratio); C_test's own spread enters C_neg directly. Against the .ac ratio the counts read
-  5.3 % (tt), 4.4 % (ss_hot), 13.5 % (ff_cold) and 20.1 % (ss_cold) off: met at three corners, missed
-  at ss_cold (signoff/pending).
+  62.3 % (tt), 142.8 % (ss_cold), 39.9 % (ss_hot), 133.2 % (ff_cold) and 9.9 % (ff_hot) off in
+  this revision: the PMOS sources' larger conductance in N2 against N0 and N1 (design review RV10)
+  makes the counts unusable at four corners until the next revision (signoff/pending).
 
 ## Figures
 
