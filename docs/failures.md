@@ -426,6 +426,38 @@ corners at 1.08 V and 1.32 V), then `signoff sim signoff/vescel.toml zin` with t
   conductance also takes the test-mode ratio at tt from 5.3 % to 58 % (extracted): N2's port
   conductance against N0's and N1's, RV10's mechanism, the next issue's.
 
+### Issue 13 (core layout, layout/core.tcl, and its checks)
+
+`make layout`, `signoff run signoff/vescel_core.toml --only drc,lvs` and `signoff sim
+signoff/vescel.toml zin | zin_paths --corner tt` in working copies, 23 Dec 2026.
+- **M5a/M6a off one centroid by 1.014 um (the matching check's first run).** 45 fingers drawn as
+  units of 22 and 23 in a repeating row: no two-unit order puts the centroids together. Fix: an
+  even finger count (36 at the new size).
+- **The PMOS drains led downwards put 14 to 23 fF more on each port pin to vdd.** Reverted; the
+  reason stands as a comment in the script.
+- **The first path-table code stopped on the planted LVS fault's miswired unit**, so the fault
+  would have shown as a build failure. Fix: the table's code no longer stops on it, and the fault
+  builds write the netlists and GDS only (signoff/*.toml).
+- **Via2 end-cap violations (M3.c1) at track ends** after the risers were widened: the track
+  lengths were taken from the narrow riser edges. Fix: the wide riser's edges recorded.
+- **LVS: CL lost, sp shorted to sn.** A TopVia1 array on CL's sp wing was placed with the wrong
+  sign and landed on CL's Metal5 bottom plate (sn). Fixed.
+- **C_off +9 fF for 0.2 % of flatness** from wider port tracks (1.9 um), gate tracks (3 um) and
+  gate pads: taken back to 0.9 um, 2 um and 1.4 x 1.9 um.
+- **sp-sn coupling +4 fF** (C_neg -160.9 fF) from wide risers crossing the other source's track:
+  narrow where they cross.
+- **The source path: 11.2 ohm at tt, 17.5 at ss_hot, most of it a 58 um Metal4 trunk down to CL**
+  (flatness with the drawn paths 22 % at tt, 29 % at ss_hot). Fix: CL moved between the cascode and
+  NIC rows, 3 um source trunks, Metal4 bars with via3 arrays along the NIC row: 1.2 / 1.9 ohm,
+  flatness 16.3 / 19.5 %.
+- **The gate path stays above its 5 ohm** (6.1 to 8.4 ohm): the RF model's rgo of 40 ohm on each of
+  the 16 extracted fingers is 4.3 ohm of it with their poly, and the drawn route is 2.5 ohm (Cc's
+  37 um Metal5 strap, g1's riser). Open (signoff/pending, `gate_path`).
+- **The planted faults no longer applied to the re-drawn script** (cc_decimal, cc_own_drain,
+  nic_order_swap); a 4.8 um Cc no longer reaches both gate tracks and the script stops on it. Fix:
+  re-made on the script; cc_decimal now enters Cc 4.8 um wide (C_neg -97 to -112 fF), cc_own_drain
+  ties each Cc to its own drain (C_neg +167 fF).
+
 ## flow (the counter through the stock ORFS flow: flow/, mk/flow.mk)
 
 - **Reset into the osc domain at -0.740 ns (slow) and -0.310 ns (fast) on the first routed run.**
