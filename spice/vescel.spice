@@ -40,7 +40,7 @@ xtgn outn inn osc_on osc_onb vdd vss tgate m=4
 * plates sit at vss, where the tgate's PMOS half has no drive and only adds junction and overlap
 * capacitance on ta/tb, which the port sees through C_test with the switch open (RV9: 19 fF of
 * C_off): the switch is the tgate's NMOS half alone (12u, Vgs = VDD), which takes
-* the branch's share of C_off down by ~3 fF (schematic) at the same path resistance.
+* the branch's share of C_off down by 8.4 fF (schematic, tt) at the same NMOS width.
 * Weak pull-downs hold ta/tb when the switch is open.
 xct1 inp ta cap_cmim w=16.33u l=16.33u m=1
 xct2 inn tb cap_cmim w=16.33u l=16.33u m=1
@@ -50,9 +50,13 @@ xts tas tsw tbs vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
 xrpa ta vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
 xrpb tb vss vss rhigh w=0.5e-6 l=67.6e-6 m=1 b=0
 * wire-load estimates: port wiring to the oscillator switches and the test capacitor, the test
-* capacitor's bottom plates (about 2% of 400 fF to substrate), and the long bias nets
-xwp inp vss cparasitic c=3f
-xwn inn vss cparasitic c=3f
+* capacitor's bottom plates (about 2% of 400 fF to substrate), and the long bias nets. The drawn
+* core's own port wiring (~100 fF a pin: the PMOS sources' strips, sp, vss and the gate tracks
+* beside it) is in its extraction; outside it, each pin runs ~75 um of 1 um Metal4 from the core's
+* edge (a 185 um square) to C_test and the oscillator's switches: 8.9 aF/um^2 of area and
+* 2 x 29 aF/um of fringe to substrate (the kit's Magic extraction tech) give ~5 fF a pin.
+xwp inp vss cparasitic c=5f
+xwn inn vss cparasitic c=5f
 xwta ta vss cparasitic c=8f
 xwtb tb vss cparasitic c=8f
 xwop outp vss cparasitic c=3f

@@ -37,7 +37,7 @@ T {matched to M1 (common-centroid in layout)} 640 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=Cc1 model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l9 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 -220 0 0 {name=l10 sig_type=std_logic lab=g1}
-T {Cc ~3.5 pF >= 10 x Cgg of M1 (~250 fF): gate divider alpha ~ 0.93; top plate on the port, bottom plate on the gate} 20 -290 0 0 0.2 0.2 {}
+T {Cc ~3.5 pF >= 10 x Cgg of M1 (~200 fF at 128u): gate divider alpha ~ 0.94; top plate on the port, bottom plate on the gate} 20 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=Cc2 model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 600 -220 0 0 {name=l12 sig_type=std_logic lab=g2}
@@ -53,7 +53,7 @@ T {as Rb1} 420 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CL model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 300 130 0 0 {name=l18 sig_type=std_logic lab=sn}
-T {CL ~9 fF (2.4u square: the smallest whose TopMetal1 plate meets the 1.64 um width rule): the source nodes' own capacitance (M1 sources, the cascodes' 240u of drain, Mk and the drawn wiring) carries most of C_neg; CL trims it: C_neg -165 fF at tt extracted (-122 fF on the schematic, which has no wiring)} 320 60 0 0 0.2 0.2 {}
+T {CL ~9 fF (2.4u square: the smallest whose TopMetal1 plate meets the 1.64 um width rule), drawn beside the pair so that the source path stays ~1 Ohm: the source nodes' own capacitance (M1 sources, the cascodes' 240u of drain, Mk and the drawn wiring) carries most of C_neg; CL trims it: C_neg -153 fF at tt extracted (-116 fF on the schematic, which has no wiring)} 320 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mc1 l=0.13u w=240u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l19 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=vbc}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 320 420 0 0 {name=l901 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 450 0 0 {name=l902 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 320 480 0 0 {name=l903 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 450 0 0 {name=l904 sig_type=std_logic lab=vss}
-T {threshold-tracking capacitor, gate on sp: V(sp) = VDD - VGS1 sits near its threshold, so it is nearly off at ss_cold (high Vth, low sp) and inverted at ff_cold; it moves the opposite way to cap_cmim (+-10%) and the junctions: C_neg -162.8 to -165.3 fF over the corners, extracted (-124 to -176 fF without it, first revision). L 0.2u: its channel RC stays above the band} 340 410 0 0 0.2 0.2 {}
+T {threshold-tracking capacitor, gate on sp (64u/0.2u, 4u fingers): V(sp) = VDD - VGS1 sits near its threshold, so it is nearly off at ss_cold (high Vth, low sp) and inverted at ff_cold; it moves the opposite way to cap_cmim (+-10%) and the junctions, and a MIM CL in its place cost 3 to 5 % of flatness. 64u: C_neg -135 to -162 fF at five corners and both supply ends, extracted (96u: -188 fF at ss_cold, 1.32 V, outside the window; its supply dependence at ss_cold is this device's). L 0.2u: its channel RC stays above the band} 340 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=Mk2 l=0.2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 420 0 0 {name=l905 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 450 0 0 {name=l906 sig_type=std_logic lab=sn}
