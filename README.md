@@ -44,7 +44,7 @@ package in `python/vescel/`.
 ## Results
 
 From `spec/table.md` of `signoff run signoff/vescel.toml` as `.ci/run` ran it on a clean clone of
-afd3683 with an empty HOME (23 Dec 2026, 23:50 UTC start, 40 minutes in all; verdict SIGNOFF OPEN,
+b008f48 with an empty HOME (24 Dec 2026, 01:19 UTC start, 36 minutes in all; verdict SIGNOFF OPEN,
 and SIGNOFF PASS for `signoff/vescel_core.toml`: DRC, LVS and C_neg of the drawn core at five
 corners and both supply ends). The core is simulated extracted from its layout and every other
 cell from its schematic (the tool's status column says "on the schematic" for that reason). What
@@ -58,18 +58,18 @@ schematic values and the design-review figures are in docs/datasheet_table.md.
 |---|---|---|---|---|---|---|---|
 | C_neg at 100 MHz, on extracted transistors | at least -180, at most -120 | -135.08 | fF | ff_hot vdd=1.32 | -162.07 | -135.08 | met on the schematic |
 | largest deviation of \|C_neg\| from its 100 MHz value, 100 MHz to 3 GHz, on extracted transistors | at most 20 | 17.727 | % | ss_hot vdd=1.08 | 12.142 | 17.727 | met on the schematic |
-| bench node -3 dB bandwidth, NIC enabled over powered down, core extracted | at least 1.5 | 1.7939 |  | ss_hot | 1.7939 | 1.9197 | met on the schematic |
+| bench node -3 dB bandwidth, NIC enabled over powered down, core extracted | at least 1.5 | 1.7921 |  | ss_hot | 1.7921 | 1.918 | met on the schematic |
 | bench node response peaking with the NIC enabled, core extracted | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| smallest total node capacitance, 1 MHz to 10 GHz, NIC enabled, on transistors | at least 0 | 262.06 | fF | ff_hot | 262.06 | 361.88 | met on the schematic |
-| 10 mV differential kick: largest deviation of the port voltage from its value before the kick, 15 to 20 ns later, as a share of the kick; normal and (1,0,1) states | at most 10 | 0.04546 | % | ff_cold | 0.021694 | 0.04546 | met on the schematic |
+| smallest total node capacitance, 1 MHz to 10 GHz, NIC enabled, on transistors | at least 0 | 262.96 | fF | ff_hot | 262.96 | 362.98 | met on the schematic |
+| 10 mV differential kick: largest deviation of the port voltage from its value before the kick, 15 to 20 ns later, as a share of the kick; normal and (1,0,1) states | at most 10 | 0.04558 | % | ff_cold | 0.021763 | 0.04558 | met on the schematic |
 | common-mode feedback loop phase margin, on transistors | at least 55 | 114.93 | deg | ff_hot | 114.93 | 128.28 | met on the schematic |
 | test-mode offset servo loop phase margin, on transistors | at least 55 | 92.666 | deg | ss_cold | 92.666 | 101.95 | met on the schematic |
-| test-mode ratio C_neg/C_test from three counts against the .ac ratio, on transistors | at most 15 | 142.8 | % | ss_cold | 9.8615 | 142.8 | missed on the schematic |
-| oscillator's peak-to-peak differential port swing in test mode | at most 100 | 53.023 | mV | ff_cold | 37.723 | 53.023 | met on the schematic |
+| test-mode ratio C_neg/C_test from three counts against the .ac ratio, on transistors | at most 15 | 143.77 | % | ss_cold | 9.8614 | 143.77 | missed on the schematic |
+| oscillator's peak-to-peak differential port swing in test mode | at most 100 | 53.015 | mV | ff_cold | 37.707 | 53.015 | met on the schematic |
 | fewest oscillator cycles gated in one window, over the three counts | at least 100 | 234 |  | ss_cold | 234 | 371 | met on the schematic |
 | differential DC offset at the port, NIC enabled, fixed-seed mismatch | at least -15, at most 15 | -6.6691 | mV | tt, 3sigma of 30 samples | -6.6691 | 5.2129 | met on the schematic |
 | supply power, NIC enabled, test mode off | at most 11 | 6.686 | mW | tt | 6.686 | 6.686 | met on the schematic |
-| stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.7939 |  | ss_hot | 1.7939 | 1.9197 | missed on the schematic (stretch) |
+| stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.7921 |  | ss_hot | 1.7921 | 1.918 | missed on the schematic (stretch) |
 | stretch: differential short-circuit port noise current at 1 GHz, from .noise | at most 20 | 23.912 | pA/rtHz | ff_hot | 20.703 | 23.912 | missed on the schematic (stretch) |
 | whole circuit from power-up: port step 10-90% rise time, powered down over enabled | at least 1.5 | 1.9152 |  | tt | 1.9152 | 1.9152 | met on the schematic |
 | the same, at every corner | at least 1.5 | 1.8293 |  | ff_hot | 1.8293 | 1.9565 | met on the schematic |
@@ -79,9 +79,9 @@ schematic values and the design-review figures are in docs/datasheet_table.md.
 | routing DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow corner | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
 | worst setup or hold slack at the fast corner | at least 0 | 0.111 | ns | tt | 0.111 | 0.111 | met |
-| net capacitance the cell adds to the node, C_off + C_neg at 100 MHz, extracted core; project row | at most 0 | 126.01 | fF | ff_hot vdd=1.08 | 99.062 | 126.01 | missed on the schematic |
-| -3 dB bandwidth with the NIC on over the bare bench node's (no cell on the port); project row | at least 1 | 0.87772 |  | ss_hot | 0.87772 | 0.95367 | missed on the schematic |
-| C_off, the port's capacitance powered down, extracted (architecture section 10); project row | at most 150 | 265.78 | fF | ss_hot vdd=1.08 | 259.5 | 265.78 | missed on the schematic |
+| net capacitance the cell adds to the node, C_off + C_neg at 100 MHz, extracted core; project row | at most 0 | 126.91 | fF | ff_hot vdd=1.08 | 100.16 | 126.91 | missed on the schematic |
+| -3 dB bandwidth with the NIC on over the bare bench node's (no cell on the port); project row | at least 1 | 0.87497 |  | ss_hot | 0.87497 | 0.95111 | missed on the schematic |
+| C_off, the port's capacitance powered down, extracted (architecture section 10); project row | at most 150 | 266.88 | fF | ss_hot vdd=1.08 | 260.4 | 266.88 | missed on the schematic |
 | larger drawn gate path, Cc plate to M1's or M2's gates, with the fingers' own gate resistance in parallel; kit sheet values at the corner's resistor setting; project row | at most 5 | 8.3816 | ohm | ss_cold vdd=1.08 | 6.0714 | 8.3816 | missed on the schematic |
 | difference of the two drawn gate paths with the fingers' share; project row | at most 1 | 0.44939 | ohm | ss_cold vdd=1.08 | 0.3185 | 0.44939 | met on the schematic |
 | largest deviation of \|C_neg\| from its 100 MHz value, 100 MHz to 3 GHz, extracted core with the drawn paths' resistance; project row | at most 20 | 19.524 | % | ss_hot vdd=1.08 | 12.837 | 19.524 | met on the schematic |

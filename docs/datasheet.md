@@ -4,12 +4,12 @@ Floating negative-capacitance cell for the differential input node of a 10 Gb/s-
 receiver, IHP SG13G2, 1.08 to 1.32 V, -20 to 85 C: a negative capacitance of -135 to -162 fF on the
 node (pads, ESD, the receiver's input), and a test mode that measures it on chip (an oscillator on
 the port and a counter). In this revision the cell's own capacitance powered down (C_off, 260 to
-266 fF) is larger than the C_neg it adds: with the NIC on, the node holds about 100 to 126 fF more
+267 fF) is larger than the C_neg it adds: with the NIC on, the node holds about 100 to 127 fF more
 than with no cell at all and reaches 0.88 to 0.95 of the bare node's bandwidth; the ratio to the
 cell powered down (1.79 to 1.92) is met because powered down is slower still (summary below;
 signoff/pending).
 
-Every figure here comes from one run: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of afd3683 with an empty HOME (23 Dec 2026, 23:50 UTC start, 40 minutes in all; SIGNOFF OPEN; `signoff/vescel_core.toml` SIGNOFF PASS), unless a line names another. The core (NIC, sinks,
+Every figure here comes from one run: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of b008f48 with an empty HOME (24 Dec 2026, 01:19 UTC start, 36 minutes in all; SIGNOFF OPEN; `signoff/vescel_core.toml` SIGNOFF PASS), unless a line names another. The core (NIC, sinks,
 CMFB, load capacitor) is drawn (`layout/core.tcl`) and simulated extracted from that layout
 (capacitance only; the drawn paths' resistance added by the `zin_paths` bench); the other cells (bias, servo, oscillator, switches, control) from their
 schematics. The per-corner table with limits and margins, the extracted rows beside their
@@ -22,15 +22,15 @@ schematic values, the power by block and the headroom table are generated from t
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | C_neg at 100 MHz, fF | -153.0 / -151.6 | -152.1 / -162.1 | -153.5 / -152.8 | -153.0 / -150.2 | -138.4 / -135.1 | -180 to -120 |
-| C_off, powered down, fF | 264.2 / 260.8 | 264.5 / 261.1 | 265.8 / 262.5 | 263.2 / 259.5 | 264.4 / 260.9 | <= 150 (project row): missed |
-| net capacitance the cell adds, C_off + C_neg, fF | +111.3 / +109.2 | +112.4 / +99.1 | +112.3 / +109.7 | +110.2 / +109.3 | +126.0 / +125.8 | <= 0 (project row): missed |
-| bandwidth with the NIC on over the bare node's (3.18 GHz) | 0.919 | 0.893 | 0.878 | 0.954 | 0.886 | >= 1 (project row): missed |
-| bandwidth, NIC on over powered down | 1.864 | 1.825 | 1.794 | 1.920 | 1.794 | >= 1.5 (stretch 1.8: 1.794 at ss_hot and ff_hot) |
+| C_off, powered down, fF | 265.2 / 261.8 | 265.6 / 262.2 | 266.9 / 263.6 | 264.1 / 260.4 | 265.3 / 261.8 | <= 150 (project row): missed |
+| net capacitance the cell adds, C_off + C_neg, fF | +112.3 / +110.2 | +113.5 / +100.2 | +113.4 / +110.8 | +111.1 / +110.2 | +126.9 / +126.7 | <= 0 (project row): missed |
+| bandwidth with the NIC on over the bare node's (3.18 GHz) | 0.916 | 0.890 | 0.875 | 0.951 | 0.884 | >= 1 (project row): missed |
+| bandwidth, NIC on over powered down | 1.862 | 1.823 | 1.792 | 1.918 | 1.793 | >= 1.5 (stretch 1.8: missed at ss_hot and ff_hot) |
 | C_neg flatness, 100 MHz to 3 GHz, % | 15.2 / 13.6 | 13.5 / 12.6 | 17.7 / 15.6 | 13.5 / 12.1 | 16.3 / 14.5 | <= 20 |
 | the same with the drawn paths' resistance, % | 16.3 / 14.6 | 15.0 / 14.1 | 19.5 / 17.3 | 14.3 / 12.8 | 17.2 / 15.4 | <= 20 (project row) |
-| rise-time ratio from power-up, whole circuit | 1.915 | 1.861 | 1.846 | 1.957 | 1.829 | >= 1.5 |
+| rise-time ratio from power-up, whole circuit | 1.915 | 1.869 | 1.831 | 1.957 | 1.829 | >= 1.5 |
 | port noise current at 1 GHz, pA/rtHz | 22.6 | 20.7 | 22.8 | 22.3 | 23.9 | stretch <= 20: missed |
-| test-mode ratio against .ac, % | 62.3 | 142.8 | 39.9 | 133.2 | 9.9 | <= 15: missed at four corners (the next revision's) |
+| test-mode ratio against .ac, % | 63.0 | 143.8 | 39.9 | 133.2 | 9.9 | <= 15: missed at four corners (the next revision's) |
 
 Over the five corners and both supply ends C_neg spans -135.1 to -162.1 fF (27 fF); the figures
 above are what those ten points show, no more. Port offset over 30 fixed-seed mismatch samples at
@@ -131,7 +131,7 @@ read the three counts with care where N2 and N1 differ by only a few counts.
   output conductance at L 0.13u; `zin.re_ynic_100m_us`): about a fifth of the bench node's 5 mS.
   In (1,0,1) with the servo held the port's real admittance is positive from 1 kHz to 10 GHz at
   every corner (least +262 uS, ff_cold; row `test_port_g`).
-- The cell is not yet a net gain to the node: with the NIC on the node holds 99 to 126 fF more than
+- The cell is not yet a net gain to the node: with the NIC on the node holds 100 to 127 fF more than
   with no cell, so a receiver sees it as added capacitance that it partly cancels (summary).
 - Measuring C_neg on a chip: run N0 (0,1,0), N1 (0,1,1) and N2 (1,1,1), each with a reset edge on
   the counter and its window opened after the state has settled, read the three counts and take
@@ -144,7 +144,7 @@ read the three counts with care where N2 and N1 differ by only a few counts.
   oscillator's Cosc and the port's C_off against C_neg), so one count in ~300 is ~2.4 % of the ratio
   and 1 % of N2's period ~7 %; the port CM of the three states is held within 8 to 13 mV (~0.7 %/mV
   of the ratio); C_test's own spread enters C_neg directly. Against the .ac ratio the counts read
-  62.3 % (tt), 142.8 % (ss_cold), 39.9 % (ss_hot), 133.2 % (ff_cold) and 9.9 % (ff_hot) off in
+  63.0 % (tt), 143.8 % (ss_cold), 39.9 % (ss_hot), 133.2 % (ff_cold) and 9.9 % (ff_hot) off in
   this revision: the PMOS sources' larger conductance in N2 against N0 and N1 (design review RV10)
   makes the counts unusable at four corners until the next revision (signoff/pending).
 
