@@ -52,8 +52,10 @@ tt: all
 #               and against the whole circuit at tt (mk/eye.mk, issue 8); eye-tr15 is the long one
 #  power-blocks: the supply power by block at every corner (schematic operating point; .ci/run
 #               prints it too, for the datasheet)
-.PHONY: records testmode-mc headroom pinseq testmode power-blocks
-records: testmode headroom testmode-mc power-blocks eye
+#  offset-extracted: the offset deck with the core extracted (records/extracted.toml), 30 fixed-seed
+#               samples at every corner, beside the sign-off's offset row on the schematic
+.PHONY: records testmode-mc headroom pinseq testmode power-blocks offset-extracted
+records: testmode headroom testmode-mc power-blocks eye offset-extracted
 testmode: all
 	@mkdir -p build/records
 	signoff sim records/records.toml testmode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/records/testmode 2>&1 | tee build/records/testmode.log
@@ -66,6 +68,9 @@ pinseq: all
 power-blocks: all
 	@mkdir -p build/records
 	signoff sim records/records.toml power_blocks --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/records/power_blocks 2>&1 | tee build/records/power_blocks.log
+offset-extracted: all
+	@mkdir -p build/records
+	set -o pipefail; signoff sim records/extracted.toml offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 --out build/records/offset_extracted 2>&1 | tee build/records/offset_extracted.log
 headroom: all
 	@mkdir -p build/records
 	signoff sim records/records.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/records/headroom 2>&1 | tee build/records/headroom.log
