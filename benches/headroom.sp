@@ -15,8 +15,8 @@ let v_trp = v(xdut.xtop.trp)
 let hd_m1  = v(inp) - v_sp - @n.xdut.xtop.xcore.xnic.xm1.nsg13_lv_nmos[vdss]
 let hd_mc1 = v_sp - v_trp - @n.xdut.xtop.xcore.xnic.xmc1.nsg13_lv_nmos[vdss]
 let hd_ms1 = v_trp - @n.xdut.xtop.xcore.xnic.xms1.nsg13_lv_nmos[vdss]
-let hd_m5a = v(vdd) - v(inp) - @n.xdut.xtop.xcore.xcmfb.xm5a.nsg13_lv_pmos[vdss]
-let hd_m5b = v(vdd) - v(inp) - @n.xdut.xtop.xcore.xcmfb.xm5b.nsg13_lv_pmos[vdss]
+let hd_m5a = v(vdd) - v(inp) - @n.xdut.xtop.xcore.xcmfb.xm5a_1_.nsg13_lv_pmos[vdss]
+let hd_m5b = v(vdd) - v(inp) - @n.xdut.xtop.xcore.xcmfb.xm5b_1_.nsg13_lv_pmos[vdss]
 let hd = min(hd_m1, min(hd_mc1, min(hd_ms1, min(hd_m5a, hd_m5b))))
 let hd_mv = hd*1000
 let hmv_m1 = hd_m1*1000
@@ -37,7 +37,7 @@ let rs_k = (1 + gmc/gdc)/gds/1000
 echo "rsink_kohm = $&rs_k"
 * each stacked device's Vds and PSP's Vdsat (vdss) in mV, for the headroom table (docs/review.md)
 let vds_m5a = (v(vdd) - v(inp))*1000
-let vdsat_m5a = @n.xdut.xtop.xcore.xcmfb.xm5a.nsg13_lv_pmos[vdss]*1000
+let vdsat_m5a = @n.xdut.xtop.xcore.xcmfb.xm5a_1_.nsg13_lv_pmos[vdss]*1000
 let vds_m1 = (v(inp) - v_sp)*1000
 let vdsat_m1 = @n.xdut.xtop.xcore.xnic.xm1.nsg13_lv_nmos[vdss]*1000
 let vds_mc1 = (v_sp - v_trp)*1000

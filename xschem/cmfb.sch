@@ -16,30 +16,30 @@ C {iopin.sym} -400 -390 0 0 {name=pvss lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=ppgo lab=pgo}
 C {iopin.sym} -400 -330 0 0 {name=ppgi lab=pgi}
 T {pgo (OTA output) and pgi (M5b/M6b gates) are joined at the level above; the cmfb bench breaks the loop there (double injection, DR6)} -380 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5a l=0.13u w=148u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5a[1:18] l=0.13u w=8.2222u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {fixed source ~2.1 mA from vbp (46 x the 50 uA bias diode, 4u fingers; at its lower VSD it carries less than 50 x), straight onto the port: no cascode, so the stack is four devices at 1.08 V (RV1). L 0.13u: a third of the width that 0.3u needs at the same Vdsat, so ~20 fF less C_off (RV9) and +50 mV at ff_hot with the port CM 0.33 V below VDD; its larger output conductance is real, in Re Y_nic, and the NIC's R_neg is 20 to 40 Ohm smaller with it (schematic)} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6a l=0.13u w=148u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed source ~2.1 mA from vbp (46 x the 50 uA bias diode, 4u fingers; at its lower VSD it carries less than 50 x), straight onto the port: no cascode, so the stack is four devices at 1.08 V (RV1). L 0.13u: a third of the width that 0.3u needs at the same Vdsat, so ~20 fF less C_off (RV9) and +50 mV at ff_hot with the port CM 0.33 V below VDD; its larger output conductance is real, in Re Y_nic, and the NIC's R_neg is 20 to 40 Ohm smaller with it (schematic). 148u in 36 fingers, entered as 18 instances of two fingers that share a drain strip, as drawn (the same drain area on the port as one 36-finger device): the kit draws the 2 nm gate-length mismatch once an instance, and one draw moving the whole source put 26 mV (3 sigma) of offset on the port at ff_hot; 18 draws give the offset row on the schematic what the drawn fingers give} 40 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6a[1:18] l=0.13u w=8.2222u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l5 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {as M5a} 640 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M5b l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M5a: 18 instances of two fingers} 640 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M5b[1:5] l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 280 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=pgi}
 C {lab_pin.sym} 20 220 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 250 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {CMFB-controlled source ~0.3 mA (of the 2.4 mA a side): with the fixed part carrying most, the OTA's output sits near its mirror node and the port CM within 10 to 20 mV of vcm (the test mode's N2 against N1 CM): enough range for the sink's spread over corners; Vsg ~0.7 V keeps pg above the OTA's input pair source} 40 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M6b l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CMFB-controlled source ~0.3 mA (of the 2.4 mA a side): with the fixed part carrying most, the OTA's output sits near its mirror node and the port CM within 10 to 20 mV of vcm (the test mode's N2 against N1 CM): enough range for the sink's spread over corners; Vsg ~0.7 V keeps pg above the OTA's input pair source. 40u in 10 fingers, entered as 5 instances of two fingers, as M5a} 40 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M6b[1:5] l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 280 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 580 250 0 0 {name=l14 sig_type=std_logic lab=pgi}
 C {lab_pin.sym} 620 220 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 250 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {as M5b} 640 210 0 0 0.2 0.2 {}
+T {as M5b: 5 instances of two fingers} 640 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -200 250 0 0 {name=Rs1 w=0.5e-6 l=10.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 220 0 0 {name=l17 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -200 280 0 0 {name=l18 sig_type=std_logic lab=cms}

@@ -458,6 +458,26 @@ signoff/vescel.toml zin | zin_paths --corner tt` in working copies, 23 Dec 2026.
   re-made on the script; cc_decimal now enters Cc 4.8 um wide (C_neg -97 to -112 fF), cc_own_drain
   ties each Cc to its own drain (C_neg +167 fF).
 
+### Issue 20: the port offset on the schematic (row `offset`)
+
+`signoff sim signoff/vescel.toml offset --samples 30` at the five corners, every cell from its
+schematic (python/vescel/schematic.py), 24 Dec 2026.
+- **The offset missed its 15 mV on the schematic: mean +- 3 sigma -25.2 / +27.9 mV at ff_hot,
+  -21.7 / +23.9 at ff_cold, -15.4 / +17.1 at tt** (ss_cold, ss_hot within 8.4). The sign-off had
+  run the row at tt alone and with the core extracted, where each drawn finger is a device of its
+  own (3 sigma about 6 to 7 mV), so it passed. Cause: the PMOS sources M5a/M6a (148u, 36 fingers)
+  and M5b/M6b (40u, 10) were one schematic instance each, and the kit's mismatch model draws its
+  2 nm gate-length term once an instance, not scaled with area: one draw, about 1.5 % of L 0.13u,
+  moved a whole source's current, and the port's DC resistance with the bench node (~170 ohm) made
+  it offset. Fix: the row's deck runs with the drawn core from its schematic at all five corners,
+  and the sources are entered as the layout draws them, 18 and 5 instances of two fingers that
+  share a drain strip (the same drain area on the port; LVS merges them): -8.5 / +8.4 mV at
+  ff_cold, the worst corner, -7.2 / +7.8 at ff_hot, -6.9 / +6.7 at tt. The operating point is
+  unchanged (headroom table equal within 1 uV); the schematic's C_off rose 4.3 fF at tt (233.6 ->
+  237.9 fF at 1.08 V), since PSP adds a per-instance edge term, which the extracted core's 36
+  one-finger devices carry too. Not tried: longer PMOS sources, whose L 0.2u cost C_off +14 fF and
+  left the source at ff_hot +32 mV over Vdsat in issue 13's attempt.
+
 ## flow (the counter through the stock ORFS flow: flow/, mk/flow.mk)
 
 - **Reset into the osc domain at -0.740 ns (slow) and -0.310 ns (fast) on the first routed run.**
