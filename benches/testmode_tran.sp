@@ -9,8 +9,9 @@
 * Reset: rst_n starts high, falls at 1 ns and rises at 60 ns (both clock domains see the edge;
 * kit-notes); the window (after the RTL's settle of 20 ref cycles: 100 cycles of a 100 MHz
 * ref_clk with 50 ps edges through 50 ohm) runs from 0.26 to 1.26 us, after the oscillator and
-* the port have settled (N2's period settles within 0.1 % by 0.25 us after osc_en rises; N1 and
-* N0 start settled). tmax 100 ps: the period comes out about 2.7 % short of a 5 ps / reltol 1e-5
+* the port have settled at tt (there N2's period settles within 0.1 % by 0.25 us after osc_en
+* rises; at the slow corners it takes longer, and at ss_cold the window opens while N2's period
+* still runs long; N1 and N0 start settled). tmax 100 ps: the period comes out about 2.7 % short of a 5 ps / reltol 1e-5
 * run, but as a common delay: r_count moves 0.75 % between tmax 100 ps and 20 ps (stand-alone).
 * The comparator's inputs sit at the port CM, and the period moves about -0.06 %/mV of it (tt):
 * the oscillator's CM loop holds N1/N0 within 9 to 16 mV of the CMFB-held N2 (35 mV before it).

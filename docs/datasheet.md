@@ -66,11 +66,13 @@ back at every corner, and no state latches or fails to oscillate. Timing:
 
 | transition | settle |
 |---|---|
-| power-up or `nic_en` rising | the gates are precharged for ~1 us; the node is ready 2 us after (the rise-time ratio is measured there; `gate_settle_mv` 0.44 to 0.53 mV from the gates' bias) |
+| `nic_en` rising on a supply already up, after `nic_en` has been low for longer than the one-shot's delay (Rd-Cd, ~1 us) | the gates are precharged for ~1 us; the node is ready 2 us after (the rise-time ratio is measured there; `gate_settle_mv` 0.44 to 0.53 mV from the gates' bias) |
+| a supply ramp with `nic_en` already high, or `nic_en` high again within the one-shot's delay | the one-shot compares `nic_en` with its own delayed copy, and here the two follow each other: it does not fire, and the gates settle with the ~6.5 us Rb-Cc time constant; allow several of them (seen failing: the gates still far from their bias 2 us after such a start) |
 | into N2 from anything but a settled (1,0,1) | `ctrl` runs the offset servo for its settle (~1 us at tt, 0.75 to 1.6 us over the corners), then starts the oscillator |
 | into N2 from a settled (1,0,1) | the oscillator starts at once; the servo holds |
 | into N0 or N1 | allow 1 us for the port CM before the count window opens |
 | count window | the counter's reset release, 20 settle cycles, then 100 counted cycles of a 100 MHz reference (1 us) |
+| N2's count window | opens only after N2's period has settled once the oscillator runs: at tt within 0.1 % by 0.25 us after `osc_en` rises; at the slow corners it takes longer (seen failing: a window opened at 0.25 us at ss_cold read N2's period long) |
 
 ## How it works
 
@@ -83,9 +85,12 @@ sink (2.4 mA; sink 720u/0.3u and cascode 240u/0.13u, sized for Vdsat so that eac
 stacked devices keeps 50 mV over it at 1.08 V; output resistance 3.9 to 5.8 kOhm) and a
 threshold-tracking MOS capacitor (64u/0.2u) on it. PMOS sources at L 0.13u (no cascode; 148u fixed
 from a bias diode, 40u set by a 5-transistor OTA) hold the port's common mode at VDD - 0.33 V
-(CMFB); 28 kOhm keepers hold it with the NIC off. When the NIC turns on, a one-shot in the bias
-closes PMOS switches from VDD to the gates for about 1 us, so the gates start at their bias and the
-~6.5 us Rb-Cc time constant costs no settling. The drawn core has cut arrays on the gate, port and
+(CMFB); 28 kOhm keepers hold it with the NIC off. When `nic_en` rises on a supply that is already up,
+after being low for longer than the one-shot's delay, a one-shot in the bias closes PMOS switches
+from VDD to the gates for about 1 us, so the gates start at their bias and the ~6.5 us Rb-Cc time
+constant costs no settling. After a slow supply ramp with `nic_en` already high, or a power-down
+shorter than that delay, the one-shot does not fire, and the gates settle with the Rb-Cc time
+constant instead: the node then needs several of them. The drawn core has cut arrays on the gate, port and
 source paths, tap rings round the pair and the sinks, and every matched pair on one centroid
 (`make layout` checks it from the GDS).
 
