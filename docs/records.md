@@ -51,6 +51,16 @@ oscillator mended the tt samples (samples 3 and 17 to 1.4 and 4.0 % at best) but
 corners (ss_cold 31.5 -> 37.3 %, ff_cold 17.0 -> 20.4 % on the schematic) and were not taken;
 open in signoff/pending (`testmode_mc`).
 
+## Offset with the core extracted, `make offset-extracted`
+
+The offset row (`offset.vdiff_mv`) is judged by the sign-off on the schematic, every cell from its
+schematic (signoff/vescel.toml). The same deck with the core extracted from its layout (capacitance
+only; records/extracted.toml), where each drawn finger is a device of its own, over the row's 30
+fixed-seed samples: mean +- 3 sigma -6.7 / +5.2 mV at tt, -5.7 / +4.6 at ss_cold, -5.2 / +4.1 at
+ss_hot, -8.1 / +6.3 at ff_cold and -7.4 / +5.7 at ff_hot (`make offset-extracted`, 24 Dec 2026,
+on the revision with the PMOS sources entered as drawn; the extracted core itself is unchanged by
+that revision). Every sample's gates sat within 0.51 mV of their bias at the measurement.
+
 ## Eye with the port model (issue 8), `make eye`
 
 What was run: `make eye EYE_JOBS=2` (mk/eye.mk; 23 Dec 2026, 13:39 to 13:41 UTC, the design of
