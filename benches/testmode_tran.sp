@@ -14,7 +14,8 @@
 * still runs long; N1 and N0 start settled). tmax 100 ps: the period comes out about 2.7 % short of a 5 ps / reltol 1e-5
 * run, but as a common delay: r_count moves 0.75 % between tmax 100 ps and 20 ps (stand-alone).
 * The comparator's inputs sit at the port CM, and the period moves about -0.06 %/mV of it (tt):
-* the oscillator's CM loop holds N1/N0 within 9 to 16 mV of the CMFB-held N2 (35 mV before it).
+* the oscillator's CM loop holds N1/N0 8 (ff_cold) to 22 mV (ss_hot) above the CMFB-held N2 (core
+* extracted, clean-clone .ci/run of 2cdeaa4; 35 mV before that loop).
 * Prints the state's count, the swing over the window, the oscillator frequency (DR8), the port
 * CM over the window and its drift (RV6: the CM differs between the CMFB-held N2 and N1/N0);
 * writes the count to the file count_n<state>.

@@ -3,11 +3,12 @@
 #
 # Two clock domains (architecture section 5):
 #  ref_clk  100 MHz from the bench: 10 ns.
-#  osc_clk  the relaxation oscillator. Its fastest state is N0 at ff_cold: 360 MHz (2.78 ns;
+#  osc_clk  the relaxation oscillator. Its fastest state is N0 at ff_hot: 420 MHz (2.38 ns;
 #           testmode bench's f_osc_mhz_n0, core extracted, `signoff run signoff/vescel.toml` in
-#           the clean-clone .ci/run of 23 Dec 2026, 15:53 UTC; N1 312, N2 353 MHz). DR8 asks for
-#           that period less 20%, 2.78 x 0.8 = 2.22 ns; the clock is constrained tighter, at 2.0 ns (a 400 MHz bound less
-#           20%), so that the flow's result holds while the oscillator stays under 400 MHz.
+#           the clean-clone .ci/run of 2cdeaa4, 24 Dec 2026; N2 414, N1 371 MHz there). DR8 asks
+#           for that period less 20%, 2.38 x 0.8 = 1.90 ns. The clock is constrained at 2.0 ns:
+#           shorter than the fastest period, so the flow's slack rows cover the oscillator, but by
+#           16%, not DR8's 20% (the 2.0 ns keeps 20% only for an oscillator under 400 MHz).
 # The domains meet only at two-flop synchronisers (gate_ref, ack_ref into osc; req_osc into ref),
 # the reset synchroniser of the osc domain, and the count bus, which the ref domain reads only while
 # the handshake holds it frozen.

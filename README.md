@@ -44,15 +44,19 @@ package in `python/vescel/`.
 ## Results
 
 From `spec/table.md` of `signoff run signoff/vescel.toml` as `.ci/run` ran it on a clean clone of
-b008f48 with an empty HOME (24 Dec 2026, 01:19 UTC start, 36 minutes in all; verdict SIGNOFF OPEN,
-and SIGNOFF PASS for `signoff/vescel_core.toml`: DRC, LVS and C_neg of the drawn core at five
-corners and both supply ends). The core is simulated extracted from its layout and every other
-cell from its schematic (the tool's status column says "on the schematic" for that reason). What
-is not met is in `signoff/pending`: the cell still adds net capacitance to the node (C_off, the
-net capacitance and the bandwidth against the bare node, project rows), the drawn gate path and
-R_neg with the drawn paths (project rows), the test-mode ratio (the next revision's), and the test
-mode over mismatch; per-corner values, limits and margins, the extracted rows beside their
-schematic values and the design-review figures are in docs/datasheet_table.md.
+2cdeaa4 with an empty HOME (24 Dec 2026, 16:32 UTC start, 86 minutes in all on this machine; verdict
+SIGNOFF OPEN, and SIGNOFF PASS for `signoff/vescel_core.toml`: DRC, LVS and C_neg of the drawn core
+at five corners and both supply ends). The core is simulated extracted from its layout and every
+other cell from its schematic (the tool's status column says "on the schematic" for that reason),
+except in the offset row, which the specification judges on the schematic: its bench runs every
+cell from its schematic, the core too (`python/vescel/schematic.py`), at the five corners over 30
+fixed-seed samples; its figure below is that schematic one (with the core extracted the same deck
+gives -8.1 / +6.3 mV at ff_cold, its worst corner: the record `make offset-extracted`,
+docs/records.md). What is not met is in `signoff/pending`: the cell still adds net capacitance to
+the node (C_off, the net capacitance and the bandwidth against the bare node, project rows), the
+drawn gate path and R_neg with the drawn paths (project rows), the test-mode ratio (the next
+revision's), and the test mode over mismatch; per-corner values, limits and margins, the extracted
+rows beside their schematic values and the design-review figures are in docs/datasheet_table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +71,7 @@ schematic values and the design-review figures are in docs/datasheet_table.md.
 | test-mode ratio C_neg/C_test from three counts against the .ac ratio, on transistors | at most 15 | 143.77 | % | ss_cold | 9.8614 | 143.77 | missed on the schematic |
 | oscillator's peak-to-peak differential port swing in test mode | at most 100 | 53.015 | mV | ff_cold | 37.707 | 53.015 | met on the schematic |
 | fewest oscillator cycles gated in one window, over the three counts | at least 100 | 234 |  | ss_cold | 234 | 371 | met on the schematic |
-| differential DC offset at the port, NIC enabled, fixed-seed mismatch | at least -15, at most 15 | -6.6691 | mV | tt, 3sigma of 30 samples | -6.6691 | 5.2129 | met on the schematic |
+| differential DC offset at the port, NIC enabled, fixed-seed mismatch, on the schematic | at least -15, at most 15 | -8.5319 | mV | ff_cold, 3sigma of 30 samples | -8.5319 | 8.4222 | met on the schematic |
 | supply power, NIC enabled, test mode off | at most 11 | 6.686 | mW | tt | 6.686 | 6.686 | met on the schematic |
 | stretch: bandwidth extension of at least 1.8 | at least 1.8 | 1.7921 |  | ss_hot | 1.7921 | 1.918 | missed on the schematic (stretch) |
 | stretch: differential short-circuit port noise current at 1 GHz, from .noise | at most 20 | 23.912 | pA/rtHz | ff_hot | 20.703 | 23.912 | missed on the schematic (stretch) |
@@ -102,7 +106,7 @@ and run, the first the main job, the second the tests:
 `make test`, prints the schematic's headroom figures, the power by block and the extracted rows'
 benches on the schematic for the datasheet, then `signoff run` on each configuration in
 `signoff/`). `make records` runs the records that CI does not: the testmode bench on the schematic,
-headroom, power by block, testmode-mc, and the port model's eyes against the powered-down node
+headroom, power by block, testmode-mc, the offset with the core extracted (`make offset-extracted`), and the port model's eyes against the powered-down node
 and the transistors (`make eye`; docs/records.md).
 
 The project needs `signoff`, the sign-off tool on the chip machine (`signoff help`). Its last line

@@ -9,10 +9,11 @@ than with no cell at all and reaches 0.88 to 0.95 of the bare node's bandwidth; 
 cell powered down (1.79 to 1.92) is met because powered down is slower still (summary below;
 signoff/pending).
 
-Every figure here comes from one run: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of b008f48 with an empty HOME (24 Dec 2026, 01:19 UTC start, 36 minutes in all; SIGNOFF OPEN; `signoff/vescel_core.toml` SIGNOFF PASS), unless a line names another. The core (NIC, sinks,
+Every figure here comes from one run: `signoff run signoff/vescel.toml` in `.ci/run` on a clean clone of 2cdeaa4 with an empty HOME (24 Dec 2026, 16:32 UTC start, 86 minutes in all; SIGNOFF OPEN; `signoff/vescel_core.toml` SIGNOFF PASS), unless a line names another. The core (NIC, sinks,
 CMFB, load capacitor) is drawn (`layout/core.tcl`) and simulated extracted from that layout
 (capacitance only; the drawn paths' resistance added by the `zin_paths` bench); the other cells (bias, servo, oscillator, switches, control) from their
-schematics. The per-corner table with limits and margins, the extracted rows beside their
+schematics. The port offset is the exception: the specification judges it on the schematic, so its
+bench runs every cell from its schematic, the core too (`python/vescel/schematic.py`). The per-corner table with limits and margins, the extracted rows beside their
 schematic values, the power by block and the headroom table are generated from that run
 (docs/datasheet_table.md, by scripts/datasheet_table.py); the plots from the same run's data
 (docs/img, by `make plots`: scripts/plots.py, scripts/eye_plot.py for the eye record, layout/png.py for the layout). What is not met is listed in `signoff/pending`.
@@ -31,10 +32,10 @@ schematic values, the power by block and the headroom table are generated from t
 | rise-time ratio from power-up, whole circuit | 1.915 | 1.869 | 1.831 | 1.957 | 1.829 | >= 1.5 |
 | port noise current at 1 GHz, pA/rtHz | 22.6 | 20.7 | 22.8 | 22.3 | 23.9 | stretch <= 20: missed |
 | test-mode ratio against .ac, % | 63.0 | 143.8 | 39.9 | 133.2 | 9.9 | <= 15: missed at four corners (the next revision's) |
+| port offset, mean -3 sigma / mean +3 sigma of 30 fixed-seed samples, mV (schematic) | -6.9 / +6.7 | -6.8 / +6.0 | -5.2 / +4.8 | -8.5 / +8.4 | -7.3 / +7.6 | -15 to +15 |
 
 Over the five corners and both supply ends C_neg spans -135.1 to -162.1 fF (27 fF); the figures
-above are what those ten points show, no more. Port offset over 30 fixed-seed mismatch samples at
-tt: -6.7 / +5.2 mV (3 sigma, limit +-15 mV). Supply power, NIC on, tt: 6.69 mW (limit 11 mW).
+above are what those ten points show, no more. Supply power, NIC on, tt: 6.69 mW (limit 11 mW).
 Drawn core area: 34,421 um2 (`signoff run signoff/vescel_core.toml` in the same CI run, figure
 core.area_um2).
 
@@ -119,8 +120,21 @@ docs/datasheet_table.md).
 
 ## Mismatch
 
-The port's differential offset over 30 fixed-seed mismatch samples at tt (row `offset`, NIC on,
-normal mode): 3 sigma -6.7 / +5.2 mV against +-15 mV. The test mode over 30 fixed-seed samples at
+The port's differential offset (row `offset`, NIC on, normal mode, bench node, end of a transient
+from a supply ramp), over 30 fixed-seed mismatch samples a corner, mean -3 sigma / mean +3 sigma,
+against +-15 mV:
+
+| view | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| schematic, every cell (the row; this document's run) | -6.9 / +6.7 | -6.8 / +6.0 | -5.2 / +4.8 | -8.5 / +8.4 | -7.3 / +7.6 |
+| core extracted, other cells schematic (`make offset-extracted`, 24 Dec 2026; a record) | -6.7 / +5.2 | -5.7 / +4.6 | -5.2 / +4.1 | -8.1 / +6.3 | -7.4 / +5.7 |
+
+The fast corners are the worst: the PMOS sources' current mismatch flows in the port's DC
+resistance (the bench node's 200 ohm in parallel with the cell's own). The PMOS sources are entered in the schematic as drawn, one
+instance for each pair of fingers that share a drain strip, since the kit's mismatch model draws its
+gate-length term once an instance.
+
+The test mode over 30 fixed-seed samples at
 tt, on the previous revision (schematic, `make testmode-mc`, 23 Dec 2026, 15:13 UTC; Long records; not rerun on this one, whose ratio misses without mismatch): all 30 samples gave
 counts, and 11 of them read the ratio more than 15 % off (mean 19.6 %, sigma 24.6 %, worst 92.2 %)
 while the .ac ratio moved +-2 %; swing (46.9 to 53.6 mV) and window (>= 271 counts) held in all.
@@ -143,12 +157,15 @@ read the three counts with care where N2 and N1 differ by only a few counts.
 
       C_neg / C_test = (1/N2 - 1/N1) / (1/N1 - 1/N0)
 
-  with C_test the on-chip 2 x 400 fF MIM in series (200 fF nominal, +-10 % over the process;
+  with C_test the on-chip 2 x 400 fF MIM in series (200 fF nominal; through its switch 190.5 fF at tt,
+  170.8 fF at the ff corners and 210.0 fF at the ss corners, `testmode.ctest_ff`: -14.6 % to +5.0 %
+  of nominal;
   `python3 -m vescel.post testmode` does it from the counts and the .ac files). Error budget: the
   numerator is the difference of two nearly equal periods (|T2 / (T2 - T1)| ~ 7 at tt: the
   oscillator's Cosc and the port's C_off against C_neg), so one count in ~300 is ~2.4 % of the ratio
-  and 1 % of N2's period ~7 %; the port CM of the three states is held within 8 to 13 mV (~0.7 %/mV
-  of the ratio); C_test's own spread enters C_neg directly. Against the .ac ratio the counts read
+  and 1 % of N2's period ~7 %; N2's port CM sits 8 (ff_cold) to 22 mV (ss_hot) below N0's
+  and N1's, which agree within 0.2 mV (`testmode.cm_mv_n0` to `_n2`: tt 13, ss_cold 21, ff_hot
+  17 mV), at ~0.7 %/mV of the ratio; C_test's own spread enters C_neg directly. Against the .ac ratio the counts read
   63.0 % (tt), 143.8 % (ss_cold), 39.9 % (ss_hot), 133.2 % (ff_cold) and 9.9 % (ff_hot) off in
   this revision: the PMOS sources' larger conductance in N2 against N0 and N1 (design review RV10)
   makes the counts unusable at four corners until the next revision (signoff/pending).

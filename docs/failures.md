@@ -472,7 +472,8 @@ schematic (python/vescel/schematic.py), 24 Dec 2026.
   it offset. Fix: the row's deck runs with the drawn core from its schematic at all five corners,
   and the sources are entered as the layout draws them, 18 and 5 instances of two fingers that
   share a drain strip (the same drain area on the port; LVS merges them): -8.5 / +8.4 mV at
-  ff_cold, the worst corner, -7.2 / +7.8 at ff_hot, -6.9 / +6.7 at tt. The operating point is
+  ff_cold, the worst corner, -7.3 / +7.6 at ff_hot, -6.9 / +6.7 at tt (clean-clone `.ci/run` of
+  2cdeaa4). The operating point is
   unchanged (headroom table equal within 1 uV); the schematic's C_off rose 4.3 fF at tt (233.6 ->
   237.9 fF at 1.08 V), since PSP adds a per-instance edge term, which the extracted core's 36
   one-finger devices carry too. Not tried: longer PMOS sources, whose L 0.2u cost C_off +14 fF and

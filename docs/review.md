@@ -102,7 +102,7 @@ replica to leave. The cost: the cascodes' drain capacitance on sp/sn (taken from
 ## Review of the drawn revision (RV9 to RV14)
 
 Values below: `signoff run signoff/vescel.toml` and `signoff/vescel_core.toml` in `.ci/run` on a
-clean clone of b008f48 with an empty HOME (24 Dec 2026, 01:19 UTC start, 36 minutes in all; SIGNOFF OPEN, and SIGNOFF PASS for the core), core extracted from its layout, other
+clean clone of 2cdeaa4 with an empty HOME (24 Dec 2026, 16:32 UTC start, 86 minutes in all; SIGNOFF OPEN, and SIGNOFF PASS for the core), core extracted from its layout, other
 cells schematic, unless the row names another run; the worst corner is named, and the C_neg rows
 hold at 1.08 and 1.32 V at each of the five corners. RV10 (the test mode's N2) is the next issue's.
 
@@ -113,3 +113,4 @@ hold at 1.08 and 1.32 V at each of the five corners. RV10 (the test mode's N2) i
 | RV12 the drawn gate path's resistance, unseen by the extraction | the core re-drawn: cut arrays at every level on g1/g2, the port and the source nodes, Metal4 bars with via3 arrays along the NIC row, CL moved beside the pair (the 58 um source trunk gone), mirrored gate taps; `layout/core.tcl` writes the drawn path table from its own drawing; the `zin_paths` bench (python/vescel/paths.py) puts each path's metal and via resistance, from the kit's sheet values (high-end values at the ss corners), between the extracted pair's fingers and their nets | `zin_paths.gate_path_max_ohm` (row `gate_path`, <= 5 ohm), `gate_path_diff_ohm` (row `gate_path_match`, <= 1 ohm), `zin_paths.cneg_dev_pct` (row `cneg_flat_paths`), `zin_paths.rneg_3g_ohm` (row `rneg_paths`) | gate path 6.1 (ff), 6.8 (tt) and 8.4 ohm (ss, the kit's high-end via resistance) against 5: missed (the fingers' own 4.3 ohm of it; pending, three drawings); halves within 0.32 to 0.45 ohm: met; source paths 0.84 to 1.88 ohm and port paths 1.3 to 3.0 ohm (11 to 18 and 4 to 7 ohm in the first re-draw); flatness with the paths 12.8 to 19.5 % (ss_hot, 1.08 V): met; R_neg with the paths -88 to +12 ohm: above -30 ohm at tt 1.32 V and the ff corners (missed, pending: the PMOS sources' conductance in parallel) |
 | RV13 nothing checks the drawn matching; no guard ring | `layout/match.py`, run by `make layout` from the drawn GDS (Magic extracts the flat core; each pair's fingers found by their nets; centroids within 0.1 finger pitch; dummies at both ends); tap rings to vss round the NIC row and the sinks; the planted slip `tests/faults/nic_order_swap.patch` (the NIC row as M1 M1 M2 M2) in `make test` (tests/test_match.py) | `make layout` (MATCH PASS), `make test` | six pairs matched (M1/M2, Mc, Ms, Mk, M5a, M5b), centroid differences 0.0000 um; the slip is caught on M1/M2 (11 um apart); the odd finger count of M5a (45) that put its centroids 1.014 um apart is gone (36) |
 | RV14 the pair simulated without its gate resistance | M1/M2 on the kit's RF model (`sg13_lv_rf_nmos`, rfmode = 1) in the schematic, drawn with Magic's RF generator (gate ring, gates contacted at both ends); the sign-off's LVS matches it; the extracted fingers carry rfmode = 1 each; four fingers a device in the schematic (the model's rgo of 40 ohm is per device) | rows `cneg_flat` and `cneg_flat_paths`; LVS of `signoff/vescel_core.toml` | LVS matches the RF device (SIGNOFF PASS of the core); flatness with rfmode = 1 12.1 to 17.7 % extracted and 12.8 to 17.1 % on the schematic (RV14's 21.9 to 24.4 %), 19.5 % at most with the drawn paths added (`zin_paths`); one 144u RF device had 22.5 % at tt and 28.2 % at ff_hot on the schematic (its 40 ohm rgo) |
+| Issue 20 offset judged extracted, at tt only | the row at five corners, every cell from its schematic; PMOS sources entered as drawn, two fingers an instance | `offset.vdiff_mv` (row `offset`) | -8.5 / +8.4 mV at ff_cold, schematic (limit 15) |
