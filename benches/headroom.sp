@@ -15,6 +15,7 @@ let v_trp = v(xdut.xtop.trp)
 let hd_m1  = v(inp) - v_sp - @n.xdut.xtop.xcore.xnic.xm1.nsg13_lv_nmos[vdss]
 let hd_mc1 = v_sp - v_trp - @n.xdut.xtop.xcore.xnic.xmc1.nsg13_lv_nmos[vdss]
 let hd_ms1 = v_trp - @n.xdut.xtop.xcore.xnic.xms1.nsg13_lv_nmos[vdss]
+* M5a and M5b are entered as units (xm5a_1_ to _18_, xm5b_1_ to _5_), alike without mismatch: the first stands for each
 let hd_m5a = v(vdd) - v(inp) - @n.xdut.xtop.xcore.xcmfb.xm5a_1_.nsg13_lv_pmos[vdss]
 let hd_m5b = v(vdd) - v(inp) - @n.xdut.xtop.xcore.xcmfb.xm5b_1_.nsg13_lv_pmos[vdss]
 let hd = min(hd_m1, min(hd_mc1, min(hd_ms1, min(hd_m5a, hd_m5b))))

@@ -52,7 +52,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -60,7 +59,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .errors import VescelError
+from .errors import VescelError, signoff_paths
 from .figures import ynic
 from .testmode import inline
 from .wrdata import read_complex, read_real
@@ -407,12 +406,9 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     order = args.prbs or (15 if args.mode == "model" else 7)
     try:
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as exc:
-        print(f"vescel.eye: error: {exc.args[0]} is not set (run it from signoff)",
-              file=sys.stderr)
+        run, header, netlist = signoff_paths()
+    except VescelError as exc:
+        print(f"vescel.eye: error: {exc}", file=sys.stderr)
         return 1
     try:
         figures = bench(args.mode, order, run, header, netlist)

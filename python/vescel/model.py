@@ -38,7 +38,6 @@ figure and exits 1.
 from __future__ import annotations
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -47,7 +46,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import VescelError
+from .errors import VescelError, signoff_paths
 from .figures import cap_parallel, spot, ynic
 from .testmode import failures, inline
 from .wrdata import read_complex
@@ -328,12 +327,9 @@ def bench(run: Path, header: Path, netlist: Path) -> dict[str, float]:
 
 def main() -> int:
     try:
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as exc:
-        print(f"vescel.model: error: {exc.args[0]} is not set (run it from signoff)",
-              file=sys.stderr)
+        run, header, netlist = signoff_paths()
+    except VescelError as exc:
+        print(f"vescel.model: error: {exc}", file=sys.stderr)
         return 1
     try:
         figures = bench(run, header, netlist)

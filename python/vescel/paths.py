@@ -46,14 +46,13 @@ from __future__ import annotations
 import argparse
 import ast
 import math
-import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import VescelError
+from .errors import VescelError, signoff_paths
 from .post import compute
 from .testmode import failures, inline
 
@@ -551,12 +550,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--table", default=TABLE, help=f"the drawn path table (default {TABLE})")
     args = ap.parse_args(argv)
     try:
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        res = os.environ["SIGNOFF_RES"]
-    except KeyError as exc:
-        print(f"vescel.paths: error: {exc.args[0]} is not set (run it from signoff)", file=sys.stderr)
+        run, header, netlist, res = signoff_paths("SIGNOFF_RES")
+    except VescelError as exc:
+        print(f"vescel.paths: error: {exc}", file=sys.stderr)
         return 1
     try:
         figures = run_bench(run, header, netlist, ROOT / args.table, res)

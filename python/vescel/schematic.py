@@ -14,13 +14,12 @@ a deck's `error:` line, or no figure printed. It prints the deck's `name = numbe
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from .errors import VescelError
+from .errors import VescelError, signoff_paths
 from .testmode import FIGURE, ROOT, inline
 
 # the drawn cell, from its schematic: xschem writes core.spice with its children nic and cmfb
@@ -67,11 +66,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("bench", help="the deck benches/BENCH.sp")
     args = ap.parse_args(argv)
     try:
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as exc:
-        print(f"vescel.schematic: error: {exc.args[0]} is not set (run it from signoff)", file=sys.stderr)
+        run, header, netlist = signoff_paths()
+    except VescelError as exc:
+        print(f"vescel.schematic: error: {exc}", file=sys.stderr)
         return 1
     try:
         figures = run_deck(write_deck(args.bench, run, header, netlist))

@@ -28,7 +28,7 @@ import sys
 import time
 from pathlib import Path
 
-from .errors import VescelError
+from .errors import VescelError, signoff_paths
 from .post import compute
 
 ROOT = Path.cwd()
@@ -92,11 +92,9 @@ def failures(name: str, rc: int, log: str) -> list[str]:
 
 def main() -> int:
     try:
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as exc:
-        print(f"vescel.testmode: error: {exc.args[0]} is not set (run it from signoff)", file=sys.stderr)
+        run, header, netlist = signoff_paths()
+    except VescelError as exc:
+        print(f"vescel.testmode: error: {exc}", file=sys.stderr)
         return 1
     try:
         image = ROOT / IMAGE

@@ -108,7 +108,7 @@ hold at 1.08 and 1.32 V at each of the five corners. RV10 (the test mode's N2) i
 
 | finding | handled by | shown by | value at the worst corner |
 |---|---|---|---|
-| RV9 the cell adds more capacitance than it cancels | C_off cut at its sources: M1/M2 from 144u in one device to 128u as four RF devices of 4 x 8u; the PMOS sources at L 0.13u (148u + 40u against 180u + 48u at 0.3u); Rb 600 um of rhigh (1000 um before); C_test's switch its NMOS half alone; the re-drawn port wiring (CL beside the pair, the port's tracks narrow outside the NIC row); the sinks at 2.4 mA | `zin.coff_100m_ff` (project row `coff_max`, <= 150 fF), `zin.cnet_100m_ff` (row `cnet_zero`, <= 0), `node.bw_bare_ratio` (row `bw_bare`, >= 1) | C_off 260.4 (ff_cold, 1.32 V) to 266.9 fF (ss_hot, 1.08 V), extracted (333 to 341 fF before; 227.7 to 233.2 fF on the schematic): the limit of 150 fF missed; net capacitance C_off + C_neg +100.2 (ss_cold, 1.32 V) to +126.9 fF (ff_hot, 1.08 V): missed; bandwidth with the NIC on 0.875 (ss_hot) to 0.951 (ff_cold) of the bare node's 3.18 GHz (0.69 to 0.74 before): missed; all three in signoff/pending with their attempts (a narrower pair starves the sinks, less current breaks the flatness, a port cascode does not fit 1.08 V). The ratio to powered down (row `bw_ext`) 1.79 (ss_hot) to 1.92 (ff_cold) |
+| RV9 the cell adds more capacitance than it cancels | C_off cut at its sources: M1/M2 from 144u in one device to 128u as four RF devices of 4 x 8u; the PMOS sources at L 0.13u (148u + 40u against 180u + 48u at 0.3u); Rb 600 um of rhigh (1000 um before); C_test's switch its NMOS half alone; the re-drawn port wiring (CL beside the pair, the port's tracks narrow outside the NIC row); the sinks at 2.4 mA | `zin.coff_100m_ff` (project row `coff_max`, <= 150 fF), `zin.cnet_100m_ff` (row `cnet_zero`, <= 0), `node.bw_bare_ratio` (row `bw_bare`, >= 1) | C_off 260.4 (ff_cold, 1.32 V) to 266.9 fF (ss_hot, 1.08 V), extracted (333 to 341 fF before; 232.9 to 238.4 fF on the schematic): the limit of 150 fF missed; net capacitance C_off + C_neg +100.2 (ss_cold, 1.32 V) to +126.9 fF (ff_hot, 1.08 V): missed; bandwidth with the NIC on 0.875 (ss_hot) to 0.951 (ff_cold) of the bare node's 3.18 GHz (0.69 to 0.74 before): missed; all three in signoff/pending with their attempts (a narrower pair starves the sinks, less current breaks the flatness, a port cascode does not fit 1.08 V). The ratio to powered down (row `bw_ext`) 1.79 (ss_hot) to 1.92 (ff_cold) |
 | RV11 the corners hide the supply; C_neg leaves its window, M1 its headroom at ff_hot | the lock's fifth corner and both supply ends in every C_neg row; the threshold-tracking capacitors Mk cut to 64u (most of the supply dependence, at ss_cold, is theirs); the top of the stack given room where VGS1 is small by the PMOS sources at L 0.13u and vcm 0.33 V below VDD (a replica that lowers the gates was tried: its clamp sat 80 to 150 mV below VDD and starved the sinks, docs/failures.md); the sinks at 2.4 mA and Rx 13.15 um so that every stacked device keeps +50 mV | rows `cneg_100m`, `cneg_flat`, `core_cneg_100m` at 1.08 and 1.32 V; `headroom.headroom_*_mv` (records/records.toml, printed by .ci/run at every corner) | C_neg -135.1 (ff_hot, 1.32 V) to -162.1 fF (ss_cold, 1.32 V) at five corners and both supply ends, extracted (RV11's case -180.6 fF; design target -170 to -130: met; spread 27 fF against 45); `core_cneg_100m` met at all ten points (`signoff/vescel_core.toml` SIGNOFF PASS); flatness 12.1 to 17.7 % (ss_hot, 1.08 V). Headroom at each corner's supply (schematic): smallest +50.2 mV (ff_hot: sink +50.2, M1 +51.4, PMOS source +52.4 mV; ss_hot: cascode +50.3 mV); M1 at ff_hot +15 mV before |
 | RV12 the drawn gate path's resistance, unseen by the extraction | the core re-drawn: cut arrays at every level on g1/g2, the port and the source nodes, Metal4 bars with via3 arrays along the NIC row, CL moved beside the pair (the 58 um source trunk gone), mirrored gate taps; `layout/core.tcl` writes the drawn path table from its own drawing; the `zin_paths` bench (python/vescel/paths.py) puts each path's metal and via resistance, from the kit's sheet values (high-end values at the ss corners), between the extracted pair's fingers and their nets | `zin_paths.gate_path_max_ohm` (row `gate_path`, <= 5 ohm), `gate_path_diff_ohm` (row `gate_path_match`, <= 1 ohm), `zin_paths.cneg_dev_pct` (row `cneg_flat_paths`), `zin_paths.rneg_3g_ohm` (row `rneg_paths`) | gate path 6.1 (ff), 6.8 (tt) and 8.4 ohm (ss, the kit's high-end via resistance) against 5: missed (the fingers' own 4.3 ohm of it; pending, three drawings); halves within 0.32 to 0.45 ohm: met; source paths 0.84 to 1.88 ohm and port paths 1.3 to 3.0 ohm (11 to 18 and 4 to 7 ohm in the first re-draw); flatness with the paths 12.8 to 19.5 % (ss_hot, 1.08 V): met; R_neg with the paths -88 to +12 ohm: above -30 ohm at tt 1.32 V and the ff corners (missed, pending: the PMOS sources' conductance in parallel) |
 | RV13 nothing checks the drawn matching; no guard ring | `layout/match.py`, run by `make layout` from the drawn GDS (Magic extracts the flat core; each pair's fingers found by their nets; centroids within 0.1 finger pitch; dummies at both ends); tap rings to vss round the NIC row and the sinks; the planted slip `tests/faults/nic_order_swap.patch` (the NIC row as M1 M1 M2 M2) in `make test` (tests/test_match.py) | `make layout` (MATCH PASS), `make test` | six pairs matched (M1/M2, Mc, Ms, Mk, M5a, M5b), centroid differences 0.0000 um; the slip is caught on M1/M2 (11 um apart); the odd finger count of M5a (45) that put its centroids 1.014 um apart is gone (36) |
